@@ -1,0 +1,47 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# review_run.sh       One review deck at one process, supply and temperature
+# ----------------------------------------------------------------------------
+# usage: scripts/review_run.sh DECK NAME PROCESS VDD VDDL TEMP [CAP]
+# Runs outside signoff for the crossings that the lock's corners leave out.
+set -euo pipefail
+
+deck=$1 name=$2 process=$3 vdd=$4 vddl=$5 temp=$6 cap=${7:-}
+root=$(pwd)
+models=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/models
+stdcells=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+dir=build/review/$name
+mkdir -p "$dir"
+
+case $process in
+  tt) side=typ ;;
+  ss|sf) side=wcs ;;
+  ff|fs) side=bcs ;;
+  *) echo "unknown process $process" >&2; exit 2 ;;
+esac
+cap=${cap:-$side}
+
+# ---- header ------------------------------------------------------------------
+{
+  echo "* review run $name: $process, VDDH $vdd V, VDDL $vddl V, $temp C, cap $cap"
+  echo ".lib $models/cornerMOSlv.lib mos_$process"
+  echo ".lib $models/cornerMOShv.lib mos_$process"
+  echo ".lib $models/cornerRES.lib res_$side"
+  echo ".lib $models/cornerCAP.lib cap_$cap"
+  echo ".option seed=1"
+  echo ".temp $temp"
+  echo ".param vdd=$vdd vddl=$vddl"
+  echo ".include $stdcells"
+  for cell in build/netlist/*.spice build/sequencer/sequencer.spice; do
+    echo ".include $root/$cell"
+  done
+  sed -e '1d' -e "s|\$ROOT|$root|g" "$deck"
+} > "$dir/run.sp"
+
+# ---- run ---------------------------------------------------------------------
+cd "$dir"
+ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log; echo "ngspice failed in $dir" >&2; exit 1; }
+if grep -qiE '^(error|.*fatal)' run.log; then
+  grep -iE 'error|fatal' run.log | head; exit 1
+fi
+grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+' run.log || { echo "no figures printed in $dir/run.log" >&2; exit 1; }
