@@ -29,6 +29,29 @@ build/netlist/%.spice: xschem/%.sch
 
 # ---- tests -------------------------------------------------------------------
 
+# ---- review runs -------------------------------------------------------------
+
+# Crossings outside the lock's corners, run once and recorded in the review table.
+REVIEW_TT := tt 2.0 1.2 27
+
+.PHONY: review review-r1 review-r3 review-r5 review-ls-up wakeup
+
+review: review-r1 review-r3 review-r5 review-ls-up
+
+review-r1: all
+	scripts/review_run.sh benches/review/r1_vddl_late.sp r1_vddl_late $(REVIEW_TT)
+	scripts/review_run.sh benches/review/r1_vddl_off.sp r1_vddl_off $(REVIEW_TT)
+
+review-r3: all
+	scripts/review_run.sh benches/review/r3_en_droop.sp r3_en_droop $(REVIEW_TT)
+
+review-r5: all
+	scripts/review_run.sh benches/review/r5_en_fall_clk_high.sp r5_en_fall_clk_high $(REVIEW_TT)
+
+review-ls-up: all
+	scripts/review_run.sh benches/review/ls_up_r4.sp ls_up_r4_ss ss 3.3 1.08 0
+	scripts/review_run.sh benches/review/ls_up_r4.sp ls_up_r4_sf sf 3.3 1.08 0
+
 # ---- signoff -----------------------------------------------------------------
 
 signoff: all

@@ -1,0 +1,57 @@
+* powerdown.sp   Supply currents of the macro held in power-down
+
+* ---- loads and drivers -----------------------------------------------------------
+.subckt hv_inverter in out vdd vss
+xmp out in vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+xmn out in vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+.ends hv_inverter
+
+* ---- supplies ---------------------------------------------------------------------
+vvddh    vddh  0 pwl(0 0 2u {vdd})
+vvddl    vddl  0 pwl(0 0 2u {vddl})
+vvddload vload 0 pwl(0 0 2u {vdd})
+
+* ---- enable held low through an hv inverter ----------------------------------------
+ven    en_in 0 pwl(0 0 2u {vdd})
+xdrive en_in en vload 0 hv_inverter
+
+* ---- macro --------------------------------------------------------------------------
+.include $ROOT/spice/refcore.spice
+.include $ROOT/spice/trickle_refclock.spice
+xdut vddh vddl 0 en vref clk ready trickle_refclock
+
+* ---- output loads -------------------------------------------------------------------
+xcvref  vref  0 cap_cmim w=18.3u l=18.3u
+xclkinv clk   clk_next   vload 0 hv_inverter
+xclkcap clk   0 cap_cmim w=7.9u l=7.9u
+xrdyinv ready ready_next vload 0 hv_inverter
+xrdycap ready 0 cap_cmim w=7.9u l=7.9u
+
+.control
+save v(vddh) v(vref) v(clk) v(ready) i(vvddh) i(vvddl)
+tran 100n 200u
+
+let vh = vecmax(v(vddh))
+
+* ---- currents after the supplies settle --------------------------------------------
+meas tran i_vddh avg i(vvddh) from=150u to=200u
+meas tran i_vddl avg i(vvddl) from=150u to=200u
+let i_vddh_na = -i_vddh*1e9
+let i_vddl_na = -i_vddl*1e9
+
+* ---- outputs held low --------------------------------------------------------------
+let outputs_low = 1
+if vecmax(v(vref)*(time gt 150e-6)) gt 0.05
+  let outputs_low = 0
+end
+if vecmax(v(clk)*(time gt 150e-6)) gt 0.1*vh
+  let outputs_low = 0
+end
+if vecmax(v(ready)*(time gt 150e-6)) gt 0.1*vh
+  let outputs_low = 0
+end
+
+print i_vddh_na i_vddl_na outputs_low
+.endc
+
+.end

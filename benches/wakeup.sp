@@ -1,0 +1,117 @@
+* wakeup.sp   Whole-macro wake-up from enable to ready
+
+* ---- loads and drivers -----------------------------------------------------------
+.subckt hv_inverter in out vdd vss
+xmp out in vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
+xmn out in vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+.ends hv_inverter
+
+* ---- supplies ---------------------------------------------------------------------
+vvddh    vddh  0 pwl(0 0 2u {vdd})
+vvddl    vddl  0 pwl(0 0 2u {vddl})
+vvddload vload 0 pwl(0 0 2u {vdd})
+
+* ---- enable through an hv inverter, 20 ns edges, rising at 10 us ------------------
+ven    en_in 0 pwl(0 0 2u {vdd} 10u {vdd} 10.02u 0)
+xdrive en_in en vload 0 hv_inverter
+
+* ---- macro --------------------------------------------------------------------------
+.include $ROOT/spice/refcore.spice
+.include $ROOT/spice/trickle_refclock.spice
+xdut vddh vddl 0 en vref clk ready trickle_refclock
+
+* ---- output loads -------------------------------------------------------------------
+xcvref  vref  0 cap_cmim w=18.3u l=18.3u
+xclkinv clk   clk_next   vload 0 hv_inverter
+xclkcap clk   0 cap_cmim w=7.9u l=7.9u
+xrdyinv ready ready_next vload 0 hv_inverter
+xrdycap ready 0 cap_cmim w=7.9u l=7.9u
+
+.control
+save v(vddh) v(vddl) v(en) v(vref) v(clk) v(ready) v(xdut.clk_ring)
+tran 100n 420u
+
+* ---- levels ---------------------------------------------------------------------------
+let vh = vecmax(v(vddh))
+let vl = vecmax(v(vddl))
+let half_h = vh/2
+let half_l = vl/2
+let tend = 420e-6
+let tavg = tend - 20e-6
+
+* ---- edges (a failed measure leaves the -1 in place) --------------------------------
+let t_en = -1
+let t_rdy = -1
+let t_ring = -1
+let t_clk1 = -1
+let t_clk6 = -1
+meas tran t_en when v(en)=$&half_h rise=1
+meas tran t_rdy when v(ready)=$&half_h rise=1
+meas tran t_ring when v(xdut.clk_ring)=$&half_l rise=1
+if t_rdy gt 0
+  meas tran t_clk1 when v(clk)=$&half_h rise=1 td=$&t_rdy
+  meas tran t_clk6 when v(clk)=$&half_h rise=6 td=$&t_rdy
+end
+
+* ---- reference at ready and at the end ------------------------------------------------
+let vref_rdy = 0
+let vref_final = 1
+meas tran vref_final avg v(vref) from=$&tavg to=$&tend
+if t_rdy gt 0
+  meas tran vref_rdy find v(vref) at=$&t_rdy
+end
+
+* ---- figures --------------------------------------------------------------------------
+let t_ready_us = 1e9
+let vref_error_at_ready_pct = 100
+let t_first_edge_us = 1e9
+let f_clk_khz = 0
+if t_rdy gt 0
+  let t_ready_us = (t_rdy - t_en)*1e6
+  let vref_error_at_ready_pct = abs(vref_rdy - vref_final)/vref_final*100
+end
+if t_ring gt 0
+  let t_first_edge_us = (t_ring - t_en)*1e6
+end
+if t_clk6 gt 0
+  let f_clk_khz = 5/(t_clk6 - t_clk1)/1e3
+end
+
+* ---- function ---------------------------------------------------------------------------
+let function_ok = 1
+if t_rdy le 0
+  let function_ok = 0
+else
+  let ready_after = v(ready) + 10*vh*(time lt (t_rdy + 1e-6))
+  let clk_before = v(clk) - 10*vh*(time gt t_rdy)
+  let clk_after_max = vecmax(v(clk)*(time gt t_rdy))
+  let clk_after_min = vecmin(v(clk) + 10*vh*(time lt t_clk1))
+  if vecmin(ready_after) lt 0.9*vh
+    let function_ok = 0
+  end
+  if vecmax(clk_before) gt 0.1*vh
+    let function_ok = 0
+  end
+  if t_clk6 le 0
+    let function_ok = 0
+  end
+  if clk_after_max lt 0.9*vh
+    let function_ok = 0
+  end
+  if clk_after_min gt 0.1*vh
+    let function_ok = 0
+  end
+  if vref_error_at_ready_pct gt 1
+    let function_ok = 0
+  end
+end
+
+print function_ok t_ready_us vref_error_at_ready_pct t_first_edge_us f_clk_khz vref_final
+
+* ---- waveforms for the datasheet plot, kept in the run folder ------------------------
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.dat v(en) v(vref) v(clk) v(ready)
+.endc
+
+.end
