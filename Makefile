@@ -27,7 +27,39 @@ build/netlist/%.spice: xschem/%.sch
 
 # ---- sequencer ---------------------------------------------------------------
 
+COUNT    ?= 6
+STDCELLS := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+SEQUENCE := build/sequencer
+
+sequencer: $(SEQUENCE)/sequencer.spice
+
+# The stamp changes only with COUNT, so `make sequencer COUNT=7` resynthesises.
+$(SEQUENCE)/count: FORCE
+	@mkdir -p $(@D)
+	@echo $(COUNT) | cmp -s - $@ || echo $(COUNT) > $@
+
+$(SEQUENCE)/sequencer.v: rtl/sequencer.sv scripts/synth.ys $(SEQUENCE)/count
+	yosys -q -l $(SEQUENCE)/synth.log -w 'Latch inferred for signal .*gate_open' \
+	  -p 'read_verilog -sv -defer $<; chparam -set COUNT $(COUNT) sequencer; script scripts/synth.ys'
+
+$(SEQUENCE)/sequencer.spice: $(SEQUENCE)/sequencer.v scripts/gates_to_spice.py
+	python3 scripts/gates_to_spice.py $< $(STDCELLS) $@ --top sequencer --source rtl/sequencer.sv
+
+FORCE:
+
 # ---- tests -------------------------------------------------------------------
+
+test:
+	python3 -m pytest -q tests
+
+# ---- main job ------------------------------------------------------------------
+
+WAKEUP_RUN := build/signoff/trickle_refclock.sim.wakeup/spec/wakeup/tt
+
+wakeup: all
+	signoff sim $(CONFIG) wakeup --corner tt
+	python3 scripts/plot_wakeup.py $(WAKEUP_RUN)/wakeup.dat doc/wakeup_tt.png \
+	  "wakeup bench, typical corner, schematic netlists"
 
 # ---- review runs -------------------------------------------------------------
 
