@@ -1,0 +1,9 @@
+* ----------------------------------------------------------------------------
+* refcore.spice       Reference core: start-up, PTAT loop, output stack
+* ----------------------------------------------------------------------------
+
+.subckt refcore VDDH VSS en_h pd_h vref ibias core_ok
+xstartup  VDDH VSS en_h pd_h pg core_ok             startup
+xcore     VDDH VSS en_h pd_h vg pg nb ibias         ptat_core
+xstack    VDDH VSS pd_h pg nb vref vg               vref_stage
+.ends refcore
