@@ -1,4 +1,4 @@
-* startup bench: refcore and en_ctrl on supply ramps and an enable edge
+* Start-up of refcore and en_ctrl on supply ramps and an enable edge
 * ----------------------------------------------------------------------------
 * startup.sp          Core start-up on ramps and enable edges
 * ----------------------------------------------------------------------------
@@ -6,15 +6,16 @@
 .include $ROOT/spice/refcore.spice
 .csparam vdd_bench={vdd}
 
-* ---- supplies -----------------------------------------------------------------
-* copy 1: VDDH ramps in 1 us, en tied high; copy 2: 1 ms ramp; copy 3: en edge
+* ---- supplies --------------------------------------------------------------
+* Copies 1 and 2 ramp VDDH in 1 us and 1 ms with en tied high. Copy 3 gets an
+* enable edge on a steady VDDH.
 vh1 vddh1 0 pwl(0 0 10u 0 11u {vdd})
 vh2 vddh2 0 pwl(0 0 10u 0 1.01m {vdd})
 vh3 vddh3 0 {vdd}
 vl  vddl  0 {vddl}
 ve3 ein3  0 pwl(0 {vdd} 10u {vdd} 10.02u 0)
 
-* ---- enable drivers --------------------------------------------------------------
+* ---- enable drivers --------------------------------------------------------
 xdp1 en1 0    vddh1 vddh1 sg13_hv_pmos w=4u l=0.5u
 xdn1 en1 0    0     0     sg13_hv_nmos w=2u l=0.6u
 xdp2 en2 0    vddh2 vddh2 sg13_hv_pmos w=4u l=0.5u
@@ -22,7 +23,7 @@ xdn2 en2 0    0     0     sg13_hv_nmos w=2u l=0.6u
 xdp3 en3 ein3 vddh3 vddh3 sg13_hv_pmos w=4u l=0.5u
 xdn3 en3 ein3 0     0     sg13_hv_nmos w=2u l=0.6u
 
-* ---- devices under test -----------------------------------------------------------
+* ---- devices under test ----------------------------------------------------
 xen1 en1 ok1 vddl vddh1 0 enh1 pdh1 run1 en_ctrl
 xen2 en2 ok2 vddl vddh2 0 enh2 pdh2 run2 en_ctrl
 xen3 en3 ok3 vddl vddh3 0 enh3 pdh3 run3 en_ctrl
@@ -30,8 +31,8 @@ xdut1 vddh1 0 enh1 pdh1 vref1 ib1 ok1 refcore
 xdut2 vddh2 0 enh2 pdh2 vref2 ib2 ok2 refcore
 xdut3 vddh3 0 enh3 pdh3 vref3 ib3 ok3 refcore
 
-* ---- loads ------------------------------------------------------------------------
-* ibias sinks into a stand-in for the oscillator bias diode
+* ---- loads -----------------------------------------------------------------
+* The hv diode on ibias stands in for the oscillator bias diode.
 xcv1 vref1 0 cap_cmim w=18.26e-6 l=18.26e-6
 xcv2 vref2 0 cap_cmim w=18.26e-6 l=18.26e-6
 xcv3 vref3 0 cap_cmim w=18.26e-6 l=18.26e-6
@@ -49,7 +50,8 @@ save @n.xdut2.xstartup.xmkk.nsg13_hv_nmos[ids] @n.xdut2.xstartup.xmps.nsg13_hv_p
 save @n.xdut3.xstartup.xmkk.nsg13_hv_nmos[ids] @n.xdut3.xstartup.xmps.nsg13_hv_pmos[ids] @n.xdut3.xstartup.xmpt.nsg13_hv_pmos[ids]
 tran 1u 1.4m
 
-* ---- start-up branch currents ----------------------------------------------------
+* ---- start-up branch currents ----------------------------------------------
+* Kick device and both sense mirrors, read by instance path in startup.sch.
 let ksu1 = abs(@n.xdut1.xstartup.xmkk.nsg13_hv_nmos[ids]) + abs(@n.xdut1.xstartup.xmps.nsg13_hv_pmos[ids]) + abs(@n.xdut1.xstartup.xmpt.nsg13_hv_pmos[ids])
 let ksu2 = abs(@n.xdut2.xstartup.xmkk.nsg13_hv_nmos[ids]) + abs(@n.xdut2.xstartup.xmps.nsg13_hv_pmos[ids]) + abs(@n.xdut2.xstartup.xmpt.nsg13_hv_pmos[ids])
 let ksu3 = abs(@n.xdut3.xstartup.xmkk.nsg13_hv_nmos[ids]) + abs(@n.xdut3.xstartup.xmps.nsg13_hv_pmos[ids]) + abs(@n.xdut3.xstartup.xmpt.nsg13_hv_pmos[ids])
@@ -60,8 +62,7 @@ let okx1 = (v(vddh1) gt 0.6) * v(ok1) / (v(vddh1) + 1m)
 let okx2 = (v(vddh2) gt 0.6) * v(ok2) / (v(vddh2) + 1m)
 let okx3 = v(ok3) / vdd_bench
 
-* ---- sentinels --------------------------------------------------------------------
-* A failed meas keeps the value set here, which fails the checks below.
+* ---- final state -----------------------------------------------------------
 let i_end1 = 0
 let i_end2 = 0
 let i_end3 = 0
@@ -71,13 +72,6 @@ let v_end3 = 0
 let k_end1 = 1
 let k_end2 = 1
 let k_end3 = 1
-let t_ok1 = 10
-let t_ok2 = 10
-let t_ok3 = 10
-let t_v3 = 10
-let t_i3 = 10
-
-* ---- final state ------------------------------------------------------------------
 meas tran i_end1 avg is1 from=1.35m to=1.4m
 meas tran i_end2 avg is2 from=1.35m to=1.4m
 meas tran i_end3 avg is3 from=1.35m to=1.4m
@@ -88,50 +82,56 @@ meas tran k_end1 max ksu1 from=1.35m to=1.4m
 meas tran k_end2 max ksu2 from=1.35m to=1.4m
 meas tran k_end3 max ksu3 from=1.35m to=1.4m
 
-* ---- core_ok timing ---------------------------------------------------------------
-meas tran t_ok1 when okx1=0.5 rise=1
-meas tran t_ok2 when okx2=0.5 rise=1
-meas tran t_ok3 when okx3=0.5 rise=1
-let i_ok1 = 0
-let i_ok2 = 0
-let i_ok3 = 0
-let ok_min1 = 0
-let ok_min2 = 0
-let ok_min3 = 0
+* ---- core_ok timing --------------------------------------------------------
+* Every waveform below is forced across its threshold in the last microsecond,
+* so each meas finds a crossing. An event that never happened then reads as
+* 1.399 ms, which fails the checks.
+let late = time ge 1.399m
+let oke1 = okx1 * (1 - late) + late
+let oke2 = okx2 * (1 - late) + late
+let oke3 = okx3 * (1 - late) + late
+meas tran t_ok1 when oke1=0.5 rise=1
+meas tran t_ok2 when oke2=0.5 rise=1
+meas tran t_ok3 when oke3=0.5 rise=1
 meas tran i_ok1 find is1 at=t_ok1
 meas tran i_ok2 find is2 at=t_ok2
 meas tran i_ok3 find is3 at=t_ok3
 let t_ok1_late = t_ok1 + 2u
 let t_ok2_late = t_ok2 + 2u
 let t_ok3_late = t_ok3 + 2u
+let t_ok1_late = t_ok1_late * (t_ok1_late lt 1.39m) + 1.39m * (t_ok1_late ge 1.39m)
+let t_ok2_late = t_ok2_late * (t_ok2_late lt 1.39m) + 1.39m * (t_ok2_late ge 1.39m)
+let t_ok3_late = t_ok3_late * (t_ok3_late lt 1.39m) + 1.39m * (t_ok3_late ge 1.39m)
 meas tran ok_min1 min okx1 from=t_ok1_late to=1.4m
 meas tran ok_min2 min okx2 from=t_ok2_late to=1.4m
 meas tran ok_min3 min okx3 from=t_ok3_late to=1.4m
 
-* ---- settling after the enable edge ------------------------------------------------
-let dv3 = abs(v(vref3) / v_end3 - 1)
-let di3 = abs(is3 / i_end3 - 1)
+* ---- settling after the enable edge ----------------------------------------
+let early = time lt 11u
+let dv3 = abs(v(vref3) - v_end3) / (abs(v_end3) + 1u) * (1 - late) + early
+let di3 = abs(is3 - i_end3) / (abs(i_end3) + 1f) * (1 - late) + early
 meas tran t_v3 when dv3=0.01 cross=last
 meas tran t_i3 when di3=0.01 cross=last
 
-* ---- checks -----------------------------------------------------------------------
+* ---- checks ----------------------------------------------------------------
 let conducting = i_end3 gt 2n
-let same1 = (abs(v_end1 / v_end3 - 1) lt 0.01) * (abs(i_end1 / i_end3 - 1) lt 0.01)
-let same2 = (abs(v_end2 / v_end3 - 1) lt 0.01) * (abs(i_end2 / i_end3 - 1) lt 0.01)
-let rise1 = (abs(i_ok1 / i_end1 - 1) lt 0.1) * (ok_min1 gt 0.5)
-let rise2 = (abs(i_ok2 / i_end2 - 1) lt 0.1) * (ok_min2 gt 0.5)
-let rise3 = (abs(i_ok3 / i_end3 - 1) lt 0.1) * (ok_min3 gt 0.5)
+let same1 = (abs(v_end1 - v_end3) lt 0.01 * v_end3) * (abs(i_end1 - i_end3) lt 0.01 * i_end3)
+let same2 = (abs(v_end2 - v_end3) lt 0.01 * v_end3) * (abs(i_end2 - i_end3) lt 0.01 * i_end3)
+let rise1 = (abs(i_ok1 - i_end1) lt 0.1 * i_end1) * (ok_min1 gt 0.5)
+let rise2 = (abs(i_ok2 - i_end2) lt 0.1 * i_end2) * (ok_min2 gt 0.5)
+let rise3 = (abs(i_ok3 - i_end3) lt 0.1 * i_end3) * (ok_min3 gt 0.5)
 let quiet = (k_end1 lt 0.01 * i_end1) * (k_end2 lt 0.01 * i_end2) * (k_end3 lt 0.01 * i_end3)
 let settled = (t_v3 lt 1.3m) * (t_i3 lt 1.3m)
 let startup_ok = conducting * same1 * same2 * rise1 * rise2 * rise3 * quiet * settled
 
+* ---- figures ---------------------------------------------------------------
 let t_core_ok_ramp_1us_us = (t_ok1 - 10u) * 1e6
 let t_core_ok_ramp_1ms_us = (t_ok2 - 10u) * 1e6
 let t_core_ok_en_us = (t_ok3 - 10u) * 1e6
 let t_vref_settled_en_us = (t_v3 - 10u) * 1e6
 let t_current_settled_en_us = (t_i3 - 10u) * 1e6
-let i_ratio_at_core_ok_en = i_ok3 / i_end3
-let i_ratio_at_core_ok_ramp_1ms = i_ok2 / i_end2
+let i_ratio_at_core_ok_en = i_ok3 / (i_end3 + 1f)
+let i_ratio_at_core_ok_ramp_1ms = i_ok2 / (i_end2 + 1f)
 let i_startup_branch_na = k_end3 * 1e9
 let i_s_na = i_end3 * 1e9
 print startup_ok

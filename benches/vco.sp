@@ -28,17 +28,16 @@ xw_ibias  ibias    VSS cparasitic c=6f
 xw_run_l  run_l    VSS cparasitic c=4f
 xw_clk    clk_ring VSS cparasitic c=4f
 
-.save v(clk_ring) v(VDDL)
+.save v(clk_ring)
+* The default charge tolerance (10 fC) exceeds the charge moved per step at nA
+* currents, and the run then stops with a too-small time step. 1e-18 C holds it.
+* Gear and reltol repeat the sign-off options for the review runs.
+.option method=gear reltol=1e-4 chgtol=1e-18
 .tran 0.1u 350u
 
 * ---- frequency over ten whole cycles once the core has settled -------------------
-.control
-run
-let half = mean(v(VDDL)) / 2
-meas tran t_first when v(clk_ring)=$&half rise=1 td=150u
-meas tran t_last  when v(clk_ring)=$&half rise=11 td=150u
-let f_khz = 10 / (t_last - t_first) / 1e3
-print f_khz
-.endc
+.meas tran t_first when v(clk_ring)='vddl/2' rise=1  td=150u
+.meas tran t_last  when v(clk_ring)='vddl/2' rise=11 td=150u
+.meas tran f_khz   param='10 / (t_last - t_first) / 1e3'
 
 .end

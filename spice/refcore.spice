@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* refcore.spice       Reference core: start-up, PTAT loop, output stack
+* refcore.spice       Reference core with start-up, PTAT loop and stack
 * ----------------------------------------------------------------------------
 
 .subckt refcore VDDH VSS en_h pd_h vref ibias core_ok

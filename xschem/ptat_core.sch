@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {------------------------------------------------------------
+ptat_core.sch       PTAT loop with triode MOS resistor and clamps
+------------------------------------------------------------} -400 -400 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -400 -100 0 0 {name=p1 lab=VDDH}
 C {devices/iopin.sym} -400 -60 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -20 0 0 {name=p3 lab=en_h}
@@ -28,7 +31,7 @@ N 20 -30 20 -50 {lab=VDDH}
 C {devices/lab_pin.sym} 20 -50 3 1 {name=l0_s sig_type=std_logic lab=VDDH}
 N 20 0 40 0 {lab=VDDH}
 C {devices/lab_pin.sym} 40 0 0 1 {name=l0_b sig_type=std_logic lab=VDDH}
-T {4/20: mirror unit, long L for line (I_P)} 60 45 0 0 0.2 0.2 {}
+T {4/20: mirror unit I_P, long L for line} 60 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 0 0 0 {name=MP2B
 l=20u
 w=4u
@@ -93,7 +96,7 @@ N 1700 -30 1700 -50 {lab=VDDH}
 C {devices/lab_pin.sym} 1700 -50 3 1 {name=l4_s sig_type=std_logic lab=VDDH}
 N 1700 0 1720 0 {lab=VDDH}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l4_b sig_type=std_logic lab=VDDH}
-T {3/20: I_S about 0.75 I_P} 1740 45 0 0 0.2 0.2 {}
+T {3/20: I_S = 0.75 I_P into the vco diode} 1740 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=M1
 l=25u
 w=4u
@@ -110,10 +113,10 @@ N 20 290 20 310 {lab=VSS}
 C {devices/lab_pin.sym} 20 310 1 1 {name=l5_s sig_type=std_logic lab=VSS}
 N 20 260 40 260 {lab=VSS}
 C {devices/lab_pin.sym} 40 260 0 1 {name=l5_b sig_type=std_logic lab=VSS}
-T {4/25: loop device ~100 um2 (R10)} 60 305 0 0 0.2 0.2 {}
+T {4/25: loop device 100 um2 (R10)} 60 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 260 0 0 {name=M2
 l=5u
-w=20u
+w=19u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -127,7 +130,7 @@ N 440 290 440 310 {lab=x}
 C {devices/lab_pin.sym} 440 310 1 1 {name=l6_s sig_type=std_logic lab=x}
 N 440 260 460 260 {lab=VSS}
 C {devices/lab_pin.sym} 460 260 0 1 {name=l6_b sig_type=std_logic lab=VSS}
-T {20/5: 25x density step, VDS(MR) ~ VT ln 25} 480 305 0 0 0.2 0.2 {}
+T {19/5: 24x density step, VDS(MR) = VT ln 24} 480 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 260 0 0 {name=M3
 l=25u
 w=4u
@@ -144,10 +147,10 @@ N 860 290 860 310 {lab=VSS}
 C {devices/lab_pin.sym} 860 310 1 1 {name=l7_s sig_type=std_logic lab=VSS}
 N 860 260 880 260 {lab=VSS}
 C {devices/lab_pin.sym} 880 260 0 1 {name=l7_b sig_type=std_logic lab=VSS}
-T {4/25: second loop pair (R10)} 900 305 0 0 0.2 0.2 {}
+T {second pair, same sizes (R10)} 900 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 260 0 0 {name=M4
 l=5u
-w=20u
+w=19u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -162,7 +165,7 @@ C {devices/lab_pin.sym} 1280 310 1 1 {name=l8_s sig_type=std_logic lab=x}
 N 1280 260 1300 260 {lab=VSS}
 C {devices/lab_pin.sym} 1300 260 0 1 {name=l8_b sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 260 0 0 {name=MR
-l=55u
+l=60u
 w=0.5u
 ng=1
 m=1
@@ -177,7 +180,7 @@ N 1700 290 1700 310 {lab=VSS}
 C {devices/lab_pin.sym} 1700 310 1 1 {name=l9_s sig_type=std_logic lab=VSS}
 N 1700 260 1720 260 {lab=VSS}
 C {devices/lab_pin.sym} 1720 260 0 1 {name=l9_b sig_type=std_logic lab=VSS}
-T {0.5/55: triode MOS resistor, gate from stack} 1740 305 0 0 0.2 0.2 {}
+T {0.5/60: triode MOS resistor, overdrive > 0.3 V} 1740 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MPC
 l=0.5u
 w=1u
@@ -254,7 +257,7 @@ N 1680 490 1680 470 {lab=VDDH}
 C {devices/lab_pin.sym} 1680 470 3 1 {name=l14_c0 sig_type=std_logic lab=VDDH}
 N 1680 550 1680 570 {lab=pg}
 C {devices/lab_pin.sym} 1680 570 1 1 {name=l14_c1 sig_type=std_logic lab=pg}
-T {holds pg to VDDH on fast ramps, helps PSRR} 1740 565 0 0 0.2 0.2 {}
+T {pg follows fast VDDH ramps, so no false sense charge} 1740 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 780 0 0 {name=C1 model=cparasitic C=8f spiceprefix=X}
 N 0 750 0 730 {lab=pg}
 C {devices/lab_pin.sym} 0 730 3 1 {name=l15_c0 sig_type=std_logic lab=pg}

@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {------------------------------------------------------------
+startup.sch         Core kick, core_ok delay and headroom replica
+------------------------------------------------------------} -400 -400 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -400 -100 0 0 {name=p1 lab=VDDH}
 C {devices/iopin.sym} -400 -60 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -20 0 0 {name=p3 lab=en_h}
@@ -26,7 +29,7 @@ N 20 -30 20 -50 {lab=VDDH}
 C {devices/lab_pin.sym} 20 -50 3 1 {name=l0_s sig_type=std_logic lab=VDDH}
 N 20 0 40 0 {lab=VDDH}
 C {devices/lab_pin.sym} 40 0 0 1 {name=l0_b sig_type=std_logic lab=VDDH}
-T {4/20: I_P ends the kick} 60 45 0 0 0.2 0.2 {}
+T {4/20: core current ends the kick} 60 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=CS
 model=cap_cmim
 w=16e-6
@@ -38,7 +41,7 @@ N 420 -30 420 -50 {lab=st}
 C {devices/lab_pin.sym} 420 -50 3 1 {name=l1_c0 sig_type=std_logic lab=st}
 N 420 30 420 50 {lab=VSS}
 C {devices/lab_pin.sym} 420 50 1 1 {name=l1_c1 sig_type=std_logic lab=VSS}
-T {kick length, swamps coupling from VDDH} 480 45 0 0 0.2 0.2 {}
+T {sets kick length, swamps coupling from VDDH} 480 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=MSR
 l=0.6u
 w=0.5u
@@ -72,7 +75,7 @@ N 1280 -30 1280 -50 {lab=VDDH}
 C {devices/lab_pin.sym} 1280 -50 3 1 {name=l3_s sig_type=std_logic lab=VDDH}
 N 1280 0 1300 0 {lab=VDDH}
 C {devices/lab_pin.sym} 1300 0 0 1 {name=l3_b sig_type=std_logic lab=VDDH}
-T {low-threshold inverter, small gate to limit coupling} 1320 45 0 0 0.2 0.2 {}
+T {low-threshold inverter, small gate} 1320 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 0 0 0 {name=MNK
 l=0.6u
 w=2u
@@ -151,7 +154,7 @@ N 1260 230 1260 210 {lab=tm}
 C {devices/lab_pin.sym} 1260 210 3 1 {name=l8_c0 sig_type=std_logic lab=tm}
 N 1260 290 1260 310 {lab=VSS}
 C {devices/lab_pin.sym} 1260 310 1 1 {name=l8_c1 sig_type=std_logic lab=VSS}
-T {core_ok delay after kick} 1320 305 0 0 0.2 0.2 {}
+T {core_ok delay, core settles within 10 %} 1320 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 260 0 0 {name=MTR
 l=0.6u
 w=0.5u
@@ -201,7 +204,7 @@ N 440 490 440 470 {lab=VDDH}
 C {devices/lab_pin.sym} 440 470 3 1 {name=l11_s sig_type=std_logic lab=VDDH}
 N 440 520 460 520 {lab=VDDH}
 C {devices/lab_pin.sym} 460 520 0 1 {name=l11_b sig_type=std_logic lab=VDDH}
-T {trip near VDDH/2 lengthens the delay at high VDDH} 480 565 0 0 0.2 0.2 {}
+T {trip near VDDH/2 stretches the delay at 3.3 V} 480 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 520 0 0 {name=MNO
 l=0.6u
 w=0.5u
@@ -220,7 +223,7 @@ N 860 520 880 520 {lab=VSS}
 C {devices/lab_pin.sym} 880 520 0 1 {name=l12_b sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 520 0 0 {name=MPH
 l=20u
-w=4u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -234,10 +237,10 @@ N 1280 490 1280 470 {lab=VDDH}
 C {devices/lab_pin.sym} 1280 470 3 1 {name=l13_s sig_type=std_logic lab=VDDH}
 N 1280 520 1300 520 {lab=VDDH}
 C {devices/lab_pin.sym} 1300 520 0 1 {name=l13_b sig_type=std_logic lab=VDDH}
-T {headroom replica} 1320 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 520 0 0 {name=MH
-l=100u
-w=0.6u
+T {1/20: headroom replica at I_P/4} 1320 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 520 0 0 {name=MH1
+l=20u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -247,46 +250,45 @@ N 1700 490 1700 470 {lab=hr}
 C {devices/lab_pin.sym} 1700 470 3 1 {name=l14_d sig_type=std_logic lab=hr}
 N 1660 520 1640 520 {lab=hr}
 C {devices/lab_pin.sym} 1640 520 0 0 {name=l14_g sig_type=std_logic lab=hr}
-N 1700 550 1700 570 {lab=VSS}
-C {devices/lab_pin.sym} 1700 570 1 1 {name=l14_s sig_type=std_logic lab=VSS}
+N 1700 550 1700 570 {lab=hm}
+C {devices/lab_pin.sym} 1700 570 1 1 {name=l14_s sig_type=std_logic lab=hm}
 N 1700 520 1720 520 {lab=VSS}
 C {devices/lab_pin.sym} 1720 520 0 1 {name=l14_b sig_type=std_logic lab=VSS}
-T {0.6/100: VGS just above vref} 1740 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=MHS
-l=100u
-w=0.6u
+T {0.5/20: two stacked diodes, taller than vref plus margin} 1740 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=MH0
+l=20u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 20 750 20 730 {lab=hs}
-C {devices/lab_pin.sym} 20 730 3 1 {name=l15_d sig_type=std_logic lab=hs}
-N -20 780 -40 780 {lab=hr}
-C {devices/lab_pin.sym} -40 780 0 0 {name=l15_g sig_type=std_logic lab=hr}
+N 20 750 20 730 {lab=hm}
+C {devices/lab_pin.sym} 20 730 3 1 {name=l15_d sig_type=std_logic lab=hm}
+N -20 780 -40 780 {lab=hm}
+C {devices/lab_pin.sym} -40 780 0 0 {name=l15_g sig_type=std_logic lab=hm}
 N 20 810 20 830 {lab=VSS}
 C {devices/lab_pin.sym} 20 830 1 1 {name=l15_s sig_type=std_logic lab=VSS}
 N 20 780 40 780 {lab=VSS}
 C {devices/lab_pin.sym} 40 780 0 1 {name=l15_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 780 0 0 {name=MPHL
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 780 0 0 {name=MHS
 l=20u
-w=2u
+w=0.5u
 ng=1
 m=1
-model=sg13_hv_pmos
+model=sg13_hv_nmos
 spiceprefix=X
 }
-N 440 810 440 830 {lab=hs}
-C {devices/lab_pin.sym} 440 830 1 1 {name=l16_d sig_type=std_logic lab=hs}
-N 400 780 380 780 {lab=pg}
-C {devices/lab_pin.sym} 380 780 0 0 {name=l16_g sig_type=std_logic lab=pg}
-N 440 750 440 730 {lab=VDDH}
-C {devices/lab_pin.sym} 440 730 3 1 {name=l16_s sig_type=std_logic lab=VDDH}
-N 440 780 460 780 {lab=VDDH}
-C {devices/lab_pin.sym} 460 780 0 1 {name=l16_b sig_type=std_logic lab=VDDH}
-T {I_P/2 against the replica} 480 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 780 0 0 {name=MPHC
-l=0.5u
+N 440 750 440 730 {lab=hs}
+C {devices/lab_pin.sym} 440 730 3 1 {name=l16_d sig_type=std_logic lab=hs}
+N 400 780 380 780 {lab=hm}
+C {devices/lab_pin.sym} 380 780 0 0 {name=l16_g sig_type=std_logic lab=hm}
+N 440 810 440 830 {lab=VSS}
+C {devices/lab_pin.sym} 440 830 1 1 {name=l16_s sig_type=std_logic lab=VSS}
+N 440 780 460 780 {lab=VSS}
+C {devices/lab_pin.sym} 460 780 0 1 {name=l16_b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 780 0 0 {name=MPHL
+l=20u
 w=0.5u
 ng=1
 m=1
@@ -295,14 +297,31 @@ spiceprefix=X
 }
 N 860 810 860 830 {lab=hs}
 C {devices/lab_pin.sym} 860 830 1 1 {name=l17_d sig_type=std_logic lab=hs}
-N 820 780 800 780 {lab=en_h}
-C {devices/lab_pin.sym} 800 780 0 0 {name=l17_g sig_type=std_logic lab=en_h}
+N 820 780 800 780 {lab=pg}
+C {devices/lab_pin.sym} 800 780 0 0 {name=l17_g sig_type=std_logic lab=pg}
 N 860 750 860 730 {lab=VDDH}
 C {devices/lab_pin.sym} 860 730 3 1 {name=l17_s sig_type=std_logic lab=VDDH}
 N 860 780 880 780 {lab=VDDH}
 C {devices/lab_pin.sym} 880 780 0 1 {name=l17_b sig_type=std_logic lab=VDDH}
-T {power-down clamps} 900 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 780 0 0 {name=MNHC
+T {I_P/8 against the replica} 900 825 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 780 0 0 {name=MPHC
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 1280 810 1280 830 {lab=hs}
+C {devices/lab_pin.sym} 1280 830 1 1 {name=l18_d sig_type=std_logic lab=hs}
+N 1240 780 1220 780 {lab=en_h}
+C {devices/lab_pin.sym} 1220 780 0 0 {name=l18_g sig_type=std_logic lab=en_h}
+N 1280 750 1280 730 {lab=VDDH}
+C {devices/lab_pin.sym} 1280 730 3 1 {name=l18_s sig_type=std_logic lab=VDDH}
+N 1280 780 1300 780 {lab=VDDH}
+C {devices/lab_pin.sym} 1300 780 0 1 {name=l18_b sig_type=std_logic lab=VDDH}
+T {power-down clamps} 1320 825 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 780 0 0 {name=MNHC
 l=0.6u
 w=0.5u
 ng=1
@@ -310,48 +329,15 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 1280 750 1280 730 {lab=hr}
-C {devices/lab_pin.sym} 1280 730 3 1 {name=l18_d sig_type=std_logic lab=hr}
-N 1240 780 1220 780 {lab=pd_h}
-C {devices/lab_pin.sym} 1220 780 0 0 {name=l18_g sig_type=std_logic lab=pd_h}
-N 1280 810 1280 830 {lab=VSS}
-C {devices/lab_pin.sym} 1280 830 1 1 {name=l18_s sig_type=std_logic lab=VSS}
-N 1280 780 1300 780 {lab=VSS}
-C {devices/lab_pin.sym} 1300 780 0 1 {name=l18_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 780 0 0 {name=MPN1
-l=2u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-N 1700 810 1700 830 {lab=nn}
-C {devices/lab_pin.sym} 1700 830 1 1 {name=l19_d sig_type=std_logic lab=nn}
-N 1660 780 1640 780 {lab=so}
-C {devices/lab_pin.sym} 1640 780 0 0 {name=l19_g sig_type=std_logic lab=so}
-N 1700 750 1700 730 {lab=VDDH}
-C {devices/lab_pin.sym} 1700 730 3 1 {name=l19_s sig_type=std_logic lab=VDDH}
-N 1700 780 1720 780 {lab=VDDH}
-C {devices/lab_pin.sym} 1720 780 0 1 {name=l19_b sig_type=std_logic lab=VDDH}
-T {core_ok NOR, slow pull-up against ramp glitches} 1740 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=MPN2
-l=2u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-N 20 1070 20 1090 {lab=core_ok}
-C {devices/lab_pin.sym} 20 1090 1 1 {name=l20_d sig_type=std_logic lab=core_ok}
-N -20 1040 -40 1040 {lab=hs}
-C {devices/lab_pin.sym} -40 1040 0 0 {name=l20_g sig_type=std_logic lab=hs}
-N 20 1010 20 990 {lab=nn}
-C {devices/lab_pin.sym} 20 990 3 1 {name=l20_s sig_type=std_logic lab=nn}
-N 20 1040 40 1040 {lab=VDDH}
-C {devices/lab_pin.sym} 40 1040 0 1 {name=l20_b sig_type=std_logic lab=VDDH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1040 0 0 {name=MNN1
+N 1700 750 1700 730 {lab=hr}
+C {devices/lab_pin.sym} 1700 730 3 1 {name=l19_d sig_type=std_logic lab=hr}
+N 1660 780 1640 780 {lab=pd_h}
+C {devices/lab_pin.sym} 1640 780 0 0 {name=l19_g sig_type=std_logic lab=pd_h}
+N 1700 810 1700 830 {lab=VSS}
+C {devices/lab_pin.sym} 1700 830 1 1 {name=l19_s sig_type=std_logic lab=VSS}
+N 1700 780 1720 780 {lab=VSS}
+C {devices/lab_pin.sym} 1720 780 0 1 {name=l19_b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=MNHC0
 l=0.6u
 w=0.5u
 ng=1
@@ -359,15 +345,48 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 440 1010 440 990 {lab=core_ok}
-C {devices/lab_pin.sym} 440 990 3 1 {name=l21_d sig_type=std_logic lab=core_ok}
+N 20 1010 20 990 {lab=hm}
+C {devices/lab_pin.sym} 20 990 3 1 {name=l20_d sig_type=std_logic lab=hm}
+N -20 1040 -40 1040 {lab=pd_h}
+C {devices/lab_pin.sym} -40 1040 0 0 {name=l20_g sig_type=std_logic lab=pd_h}
+N 20 1070 20 1090 {lab=VSS}
+C {devices/lab_pin.sym} 20 1090 1 1 {name=l20_s sig_type=std_logic lab=VSS}
+N 20 1040 40 1040 {lab=VSS}
+C {devices/lab_pin.sym} 40 1040 0 1 {name=l20_b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1040 0 0 {name=MPN1
+l=2u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 440 1070 440 1090 {lab=nn}
+C {devices/lab_pin.sym} 440 1090 1 1 {name=l21_d sig_type=std_logic lab=nn}
 N 400 1040 380 1040 {lab=so}
 C {devices/lab_pin.sym} 380 1040 0 0 {name=l21_g sig_type=std_logic lab=so}
-N 440 1070 440 1090 {lab=VSS}
-C {devices/lab_pin.sym} 440 1090 1 1 {name=l21_s sig_type=std_logic lab=VSS}
-N 440 1040 460 1040 {lab=VSS}
-C {devices/lab_pin.sym} 460 1040 0 1 {name=l21_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1040 0 0 {name=MNN2
+N 440 1010 440 990 {lab=VDDH}
+C {devices/lab_pin.sym} 440 990 3 1 {name=l21_s sig_type=std_logic lab=VDDH}
+N 440 1040 460 1040 {lab=VDDH}
+C {devices/lab_pin.sym} 460 1040 0 1 {name=l21_b sig_type=std_logic lab=VDDH}
+T {core_ok NOR, weak pull-up rides out ramp glitches} 480 1085 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1040 0 0 {name=MPN2
+l=2u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 860 1070 860 1090 {lab=core_ok}
+C {devices/lab_pin.sym} 860 1090 1 1 {name=l22_d sig_type=std_logic lab=core_ok}
+N 820 1040 800 1040 {lab=hs}
+C {devices/lab_pin.sym} 800 1040 0 0 {name=l22_g sig_type=std_logic lab=hs}
+N 860 1010 860 990 {lab=nn}
+C {devices/lab_pin.sym} 860 990 3 1 {name=l22_s sig_type=std_logic lab=nn}
+N 860 1040 880 1040 {lab=VDDH}
+C {devices/lab_pin.sym} 880 1040 0 1 {name=l22_b sig_type=std_logic lab=VDDH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1040 0 0 {name=MNN1
 l=0.6u
 w=0.5u
 ng=1
@@ -375,21 +394,37 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 860 1010 860 990 {lab=core_ok}
-C {devices/lab_pin.sym} 860 990 3 1 {name=l22_d sig_type=std_logic lab=core_ok}
-N 820 1040 800 1040 {lab=hs}
-C {devices/lab_pin.sym} 800 1040 0 0 {name=l22_g sig_type=std_logic lab=hs}
-N 860 1070 860 1090 {lab=VSS}
-C {devices/lab_pin.sym} 860 1090 1 1 {name=l22_s sig_type=std_logic lab=VSS}
-N 860 1040 880 1040 {lab=VSS}
-C {devices/lab_pin.sym} 880 1040 0 1 {name=l22_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1260 1040 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
-N 1260 1010 1260 990 {lab=st}
-C {devices/lab_pin.sym} 1260 990 3 1 {name=l23_c0 sig_type=std_logic lab=st}
-N 1260 1070 1260 1090 {lab=VSS}
-C {devices/lab_pin.sym} 1260 1090 1 1 {name=l23_c1 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1680 1040 0 0 {name=C2 model=cparasitic C=4f spiceprefix=X}
-N 1680 1010 1680 990 {lab=core_ok}
-C {devices/lab_pin.sym} 1680 990 3 1 {name=l24_c0 sig_type=std_logic lab=core_ok}
-N 1680 1070 1680 1090 {lab=VSS}
-C {devices/lab_pin.sym} 1680 1090 1 1 {name=l24_c1 sig_type=std_logic lab=VSS}
+N 1280 1010 1280 990 {lab=core_ok}
+C {devices/lab_pin.sym} 1280 990 3 1 {name=l23_d sig_type=std_logic lab=core_ok}
+N 1240 1040 1220 1040 {lab=so}
+C {devices/lab_pin.sym} 1220 1040 0 0 {name=l23_g sig_type=std_logic lab=so}
+N 1280 1070 1280 1090 {lab=VSS}
+C {devices/lab_pin.sym} 1280 1090 1 1 {name=l23_s sig_type=std_logic lab=VSS}
+N 1280 1040 1300 1040 {lab=VSS}
+C {devices/lab_pin.sym} 1300 1040 0 1 {name=l23_b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1040 0 0 {name=MNN2
+l=0.6u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1700 1010 1700 990 {lab=core_ok}
+C {devices/lab_pin.sym} 1700 990 3 1 {name=l24_d sig_type=std_logic lab=core_ok}
+N 1660 1040 1640 1040 {lab=hs}
+C {devices/lab_pin.sym} 1640 1040 0 0 {name=l24_g sig_type=std_logic lab=hs}
+N 1700 1070 1700 1090 {lab=VSS}
+C {devices/lab_pin.sym} 1700 1090 1 1 {name=l24_s sig_type=std_logic lab=VSS}
+N 1700 1040 1720 1040 {lab=VSS}
+C {devices/lab_pin.sym} 1720 1040 0 1 {name=l24_b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
+N 0 1270 0 1250 {lab=st}
+C {devices/lab_pin.sym} 0 1250 3 1 {name=l25_c0 sig_type=std_logic lab=st}
+N 0 1330 0 1350 {lab=VSS}
+C {devices/lab_pin.sym} 0 1350 1 1 {name=l25_c1 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 420 1300 0 0 {name=C2 model=cparasitic C=4f spiceprefix=X}
+N 420 1270 420 1250 {lab=core_ok}
+C {devices/lab_pin.sym} 420 1250 3 1 {name=l26_c0 sig_type=std_logic lab=core_ok}
+N 420 1330 420 1350 {lab=VSS}
+C {devices/lab_pin.sym} 420 1350 1 1 {name=l26_c1 sig_type=std_logic lab=VSS}

@@ -882,8 +882,8 @@ C {devices/lab_pin.sym} 40 2600 0 1 {name=l50_b sig_type=std_logic lab=VDDL}
 T {drives the sequencer clock} 60 2645 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2960 0 0 {name=C1
 model=cap_cmim
-w=4u
-l=4u
+w=3u
+l=3u
 m=1
 spiceprefix=X
 }
@@ -891,11 +891,11 @@ N 0 2930 0 2910 {lab=n1}
 C {devices/lab_pin.sym} 0 2910 3 1 {name=c0_a sig_type=std_logic lab=n1}
 N 0 2990 0 3010 {lab=VSS}
 C {devices/lab_pin.sym} 0 3010 1 1 {name=c0_b sig_type=std_logic lab=VSS}
-T {4x4: stage load, sets f near 83 kHz} 40 2950 0 0 0.2 0.2 {}
+T {3x3: stage load, sets f near 83 kHz} 40 2950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 2960 0 0 {name=C2
 model=cap_cmim
-w=4u
-l=4u
+w=3u
+l=3u
 m=1
 spiceprefix=X
 }
@@ -903,11 +903,11 @@ N 420 2930 420 2910 {lab=n2}
 C {devices/lab_pin.sym} 420 2910 3 1 {name=c1_a sig_type=std_logic lab=n2}
 N 420 2990 420 3010 {lab=VSS}
 C {devices/lab_pin.sym} 420 3010 1 1 {name=c1_b sig_type=std_logic lab=VSS}
-T {4x4: stage load, sets f near 83 kHz} 460 2950 0 0 0.2 0.2 {}
+T {3x3: stage load, sets f near 83 kHz} 460 2950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 2960 0 0 {name=C3
 model=cap_cmim
-w=4u
-l=4u
+w=3u
+l=3u
 m=1
 spiceprefix=X
 }
@@ -915,11 +915,11 @@ N 840 2930 840 2910 {lab=n3}
 C {devices/lab_pin.sym} 840 2910 3 1 {name=c2_a sig_type=std_logic lab=n3}
 N 840 2990 840 3010 {lab=VSS}
 C {devices/lab_pin.sym} 840 3010 1 1 {name=c2_b sig_type=std_logic lab=VSS}
-T {4x4: stage load, sets f near 83 kHz} 880 2950 0 0 0.2 0.2 {}
+T {3x3: stage load, sets f near 83 kHz} 880 2950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1260 2960 0 0 {name=C4
 model=cap_cmim
-w=4u
-l=4u
+w=3u
+l=3u
 m=1
 spiceprefix=X
 }
@@ -927,11 +927,11 @@ N 1260 2930 1260 2910 {lab=n4}
 C {devices/lab_pin.sym} 1260 2910 3 1 {name=c3_a sig_type=std_logic lab=n4}
 N 1260 2990 1260 3010 {lab=VSS}
 C {devices/lab_pin.sym} 1260 3010 1 1 {name=c3_b sig_type=std_logic lab=VSS}
-T {4x4: stage load, sets f near 83 kHz} 1300 2950 0 0 0.2 0.2 {}
+T {3x3: stage load, sets f near 83 kHz} 1300 2950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1680 2960 0 0 {name=C5
 model=cap_cmim
-w=4u
-l=4u
+w=3u
+l=3u
 m=1
 spiceprefix=X
 }
@@ -939,7 +939,7 @@ N 1680 2930 1680 2910 {lab=n5}
 C {devices/lab_pin.sym} 1680 2910 3 1 {name=c4_a sig_type=std_logic lab=n5}
 N 1680 2990 1680 3010 {lab=VSS}
 C {devices/lab_pin.sym} 1680 3010 1 1 {name=c4_b sig_type=std_logic lab=VSS}
-T {4x4: stage load, sets f near 83 kHz} 1720 2950 0 0 0.2 0.2 {}
+T {3x3: stage load, sets f near 83 kHz} 1720 2950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 3160 0 0 {name=CP1 model=cparasitic C=2f  spiceprefix=X}
 N 0 3130 0 3110 {lab=n1}
 C {devices/lab_pin.sym} 0 3110 3 1 {name=c5_a sig_type=std_logic lab=n1}
@@ -988,3 +988,21 @@ C {devices/lab_pin.sym} 840 3310 3 1 {name=c12_a sig_type=std_logic lab=clk_l}
 N 840 3390 840 3410 {lab=VSS}
 C {devices/lab_pin.sym} 840 3410 1 1 {name=c12_b sig_type=std_logic lab=VSS}
 T {clock wire} 880 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 3360 0 0 {name=CPX model=cparasitic C=2f  spiceprefix=X}
+N 1260 3330 1260 3310 {lab=qx}
+C {devices/lab_pin.sym} 1260 3310 3 1 {name=c13_a sig_type=std_logic lab=qx}
+N 1260 3390 1260 3410 {lab=VSS}
+C {devices/lab_pin.sym} 1260 3410 1 1 {name=c13_b sig_type=std_logic lab=VSS}
+T {squarer wire} 1300 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 3360 0 0 {name=CPQP model=cparasitic C=1f  spiceprefix=X}
+N 1680 3330 1680 3310 {lab=qp}
+C {devices/lab_pin.sym} 1680 3310 3 1 {name=c14_a sig_type=std_logic lab=qp}
+N 1680 3390 1680 3410 {lab=VSS}
+C {devices/lab_pin.sym} 1680 3410 1 1 {name=c14_b sig_type=std_logic lab=VSS}
+T {squarer wire} 1720 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3560 0 0 {name=CPQN model=cparasitic C=1f  spiceprefix=X}
+N 0 3530 0 3510 {lab=qn}
+C {devices/lab_pin.sym} 0 3510 3 1 {name=c15_a sig_type=std_logic lab=qn}
+N 0 3590 0 3610 {lab=VSS}
+C {devices/lab_pin.sym} 0 3610 1 1 {name=c15_b sig_type=std_logic lab=VSS}
+T {squarer wire} 40 3550 0 0 0.2 0.2 {}

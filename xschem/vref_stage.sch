@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {------------------------------------------------------------
+vref_stage.sch      Subthreshold diode stack for vref and MR gate
+------------------------------------------------------------} -400 -400 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -400 -100 0 0 {name=p1 lab=VDDH}
 C {devices/iopin.sym} -400 -60 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -20 0 0 {name=p3 lab=pd_h}
@@ -93,10 +96,10 @@ N 1700 30 1700 50 {lab=VSS}
 C {devices/lab_pin.sym} 1700 50 1 1 {name=l4_s sig_type=std_logic lab=VSS}
 N 1700 0 1720 0 {lab=VSS}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l4_b sig_type=std_logic lab=VSS}
-T {1/30: dense diode of first pair} 1740 45 0 0 0.2 0.2 {}
+T {1/30: dense diode, 150x density step} 1740 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=MB1
-l=2u
-w=10u
+l=2.8u
+w=14u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -110,7 +113,7 @@ N 20 290 20 310 {lab=q1}
 C {devices/lab_pin.sym} 20 310 1 1 {name=l5_s sig_type=std_logic lab=q1}
 N 20 260 40 260 {lab=VSS}
 C {devices/lab_pin.sym} 40 260 0 1 {name=l5_b sig_type=std_logic lab=VSS}
-T {10/2: sparse follower, q1 ~ VT ln 50} 60 305 0 0 0.2 0.2 {}
+T {14/2.8: sparse follower, L against DIBL} 60 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 260 0 0 {name=MS1
 l=9.4u
 w=1u
@@ -145,8 +148,8 @@ C {devices/lab_pin.sym} 860 310 1 1 {name=l7_s sig_type=std_logic lab=q1}
 N 860 260 880 260 {lab=VSS}
 C {devices/lab_pin.sym} 880 260 0 1 {name=l7_b sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 260 0 0 {name=MB2
-l=2u
-w=10u
+l=2.8u
+w=14u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -160,7 +163,7 @@ N 1280 290 1280 310 {lab=q2}
 C {devices/lab_pin.sym} 1280 310 1 1 {name=l8_s sig_type=std_logic lab=q2}
 N 1280 260 1300 260 {lab=VSS}
 C {devices/lab_pin.sym} 1300 260 0 1 {name=l8_b sig_type=std_logic lab=VSS}
-T {second pair adds VT ln 50} 1320 305 0 0 0.2 0.2 {}
+T {second pair adds another VT ln 150} 1320 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 260 0 0 {name=MS2
 l=9.4u
 w=1u
@@ -178,8 +181,8 @@ C {devices/lab_pin.sym} 1700 310 1 1 {name=l9_s sig_type=std_logic lab=VSS}
 N 1700 260 1720 260 {lab=VSS}
 C {devices/lab_pin.sym} 1720 260 0 1 {name=l9_b sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MB3
-l=2u
-w=10u
+l=2.8u
+w=14u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -193,7 +196,7 @@ N 20 550 20 570 {lab=q3}
 C {devices/lab_pin.sym} 20 570 1 1 {name=l10_s sig_type=std_logic lab=q3}
 N 20 520 40 520 {lab=VSS}
 C {devices/lab_pin.sym} 40 520 0 1 {name=l10_b sig_type=std_logic lab=VSS}
-T {own follower for vref, keeps q2 free of the load} 60 565 0 0 0.2 0.2 {}
+T {own follower, vref charging leaves q2 alone} 60 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 520 0 0 {name=MS3
 l=9.4u
 w=2u
@@ -212,7 +215,7 @@ N 440 520 460 520 {lab=VSS}
 C {devices/lab_pin.sym} 460 520 0 1 {name=l11_b sig_type=std_logic lab=VSS}
 T {2/9.4: sink 4/3 I_P} 480 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 520 0 0 {name=MT
-l=8.0u
+l=4.666666666666667u
 w=1u
 ng=1
 m=1
@@ -227,7 +230,7 @@ N 860 550 860 570 {lab=q3}
 C {devices/lab_pin.sym} 860 570 1 1 {name=l12_s sig_type=std_logic lab=q3}
 N 860 520 880 520 {lab=VSS}
 C {devices/lab_pin.sym} 880 520 0 1 {name=l12_b sig_type=std_logic lab=VSS}
-T {1/8: output diode, density sets tempco} 900 565 0 0 0.2 0.2 {}
+T {1/4.67: output diode, density trims tempco} 900 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 520 0 0 {name=MTG
 l=36u
 w=0.5u
@@ -244,7 +247,7 @@ N 1280 550 1280 570 {lab=q2}
 C {devices/lab_pin.sym} 1280 570 1 1 {name=l13_s sig_type=std_logic lab=q2}
 N 1280 520 1300 520 {lab=VSS}
 C {devices/lab_pin.sym} 1300 520 0 1 {name=l13_b sig_type=std_logic lab=VSS}
-T {0.5/36: MR gate diode, kept off the 0.5 pF load} 1320 565 0 0 0.2 0.2 {}
+T {0.5/36: MR gate diode, off the 0.5 pF load} 1320 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 520 0 0 {name=MNC1
 l=0.6u
 w=0.5u

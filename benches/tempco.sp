@@ -1,0 +1,70 @@
+* Reference voltage of refcore from 0 to 70 C, box method
+* ----------------------------------------------------------------------------
+* tempco.sp           Reference drift over temperature
+* ----------------------------------------------------------------------------
+
+.include $ROOT/spice/refcore.spice
+
+* ---- supplies and enable ---------------------------------------------------
+vh vddh 0 {vdd}
+vl vddl 0 {vddl}
+ve ein  0 pwl(0 {vdd} 5u {vdd} 5.02u 0)
+xdp en ein vddh vddh sg13_hv_pmos w=4u l=0.5u
+xdn en ein 0    0    sg13_hv_nmos w=2u l=0.6u
+
+* ---- device under test -----------------------------------------------------
+xen  en core_ok vddl vddh 0 en_h pd_h run_h en_ctrl
+xdut vddh 0 en_h pd_h vref ib core_ok refcore
+xcv  vref 0 cap_cmim w=18.26e-6 l=18.26e-6
+vm   ib bd 0
+xbd  bd bd 0 0 sg13_hv_nmos w=2u l=20u
+
+.control
+save v(vref) i(vm)
+
+* Each temperature gets its own start-up transient, so no operating point can
+* settle on the zero-current state of the core.
+set vlist = ( )
+set ilist = ( )
+set vref_room = 0
+foreach t 0 10 20 27 30 40 50 60 70
+  option temp = $t
+  tran 1u 300u
+  let v_end = 0
+  let i_end = 0
+  meas tran v_end avg v(vref) from=280u to=300u
+  meas tran i_end avg i(vm) from=280u to=300u
+  if $t = 27
+    set vref_room = "$&v_end"
+  end
+  set vlist = ( $vlist "$&v_end" )
+  set ilist = ( $ilist "$&i_end" )
+  destroy all
+end
+
+* ---- box method ------------------------------------------------------------
+let v_max = 0
+let v_min = 100
+let v_sum = 0
+let count = 0
+foreach v $vlist
+  let v_max = v_max * (v_max ge $v) + $v * ($v gt v_max)
+  let v_min = v_min * (v_min le $v) + $v * ($v lt v_min)
+  let v_sum = v_sum + $v
+  let count = count + 1
+end
+let i_min = 1
+foreach i $ilist
+  let i_min = i_min * (i_min le $i) + $i * ($i lt i_min)
+end
+
+* A core that did not start at some temperature reads as a huge drift.
+let conducting = (i_min gt 2n) * (count eq 9)
+let tc_ppm_per_c = conducting * (v_max - v_min) / (v_sum / count) / 70 * 1e6 + (1 - conducting) * 1e6
+let i_s_min_na = i_min * 1e9
+let vref_v = $vref_room
+print tc_ppm_per_c
+print vref_v
+print i_s_min_na
+.endc
+.end
