@@ -34,6 +34,8 @@ module sequencer #(
     assign clk_count = clk_ring & ~gate_open;
 
     // ---- reset synchroniser ----------------------------------------------------
+    // It runs on clk_count, which equals clk_ring until ready, so it stops with
+    // the counter and draws no clock power afterwards.
 
     always_ff @(posedge clk_count or negedge run_l) begin
         if (!run_l)

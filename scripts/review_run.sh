@@ -29,6 +29,7 @@ cap=${cap:-$side}
   echo ".lib $models/cornerRES.lib res_$side"
   echo ".lib $models/cornerCAP.lib cap_$cap"
   echo ".option seed=1"
+  echo ".option method=gear reltol=1e-4"
   echo ".temp $temp"
   echo ".param vdd=$vdd vddl=$vddl"
   echo ".include $stdcells"
