@@ -6,12 +6,14 @@
 .include $ROOT/spice/refcore.spice
 
 * ---- supplies ----------------------------------------------------------------
-vh  VDDH 0 {vdd}
-vl  VDDL 0 {vddl}
+* Both rails ramp up in 1 us from zero. At 3.3 V and 70 C no DC operating point
+* is found with the sequencer in place, while the ramp from zero always starts.
+vh  VDDH 0 pwl(0 0 1u {vdd})
+vl  VDDL 0 pwl(0 0 1u {vddl})
 vs  VSS  0 0
 
 * ---- enable through an hv inverter on VDDH -----------------------------------
-ven     en_b VSS pwl(0 {vdd} 10u {vdd} 10.02u 0)
+ven     en_b VSS pwl(0 0 1u {vdd} 10u {vdd} 10.02u 0)
 xmen_p  en en_b VDDH VDDH sg13_hv_pmos w=4u l=0.5u ng=1 m=1
 xmen_n  en en_b VSS  VSS  sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 

@@ -29,7 +29,7 @@ cap=${cap:-$side}
   echo ".lib $models/cornerRES.lib res_$side"
   echo ".lib $models/cornerCAP.lib cap_$cap"
   echo ".option seed=1"
-  echo ".option method=gear reltol=1e-4"
+  echo ".option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 vntol=1e-9"
   echo ".temp $temp"
   echo ".param vdd=$vdd vddl=$vddl"
   echo ".include $stdcells"

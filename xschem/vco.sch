@@ -31,7 +31,7 @@ N 20 0 40 0 {lab=VSS}
 C {devices/lab_pin.sym} 40 0 0 1 {name=l0_b sig_type=std_logic lab=VSS}
 T {10/10: I_S diode, matching area here, never clamped (R6)} 60 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=MNM
-l=10u
+l=20u
 w=5u
 ng=1
 m=1
@@ -46,9 +46,9 @@ N 440 30 440 50 {lab=VSS}
 C {devices/lab_pin.sym} 440 50 1 1 {name=l1_s sig_type=std_logic lab=VSS}
 N 440 0 460 0 {lab=VSS}
 C {devices/lab_pin.sym} 460 0 0 1 {name=l1_b sig_type=std_logic lab=VSS}
-T {5/10: I_S/2 to the PMOS diode, matched to MNB} 480 45 0 0 0.2 0.2 {}
+T {5/20: I_S/4 to the PMOS diode, 100 um2 for mismatch} 480 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=MPB
-l=10u
+l=20u
 w=5u
 ng=1
 m=1
@@ -63,7 +63,7 @@ N 860 -30 860 -50 {lab=VDDL}
 C {devices/lab_pin.sym} 860 -50 3 1 {name=l2_s sig_type=std_logic lab=VDDL}
 N 860 0 880 0 {lab=VDDL}
 C {devices/lab_pin.sym} 880 0 0 1 {name=l2_b sig_type=std_logic lab=VDDL}
-T {5/10: PMOS bias diode, never clamped (R6)} 900 45 0 0 0.2 0.2 {}
+T {5/20: PMOS bias diode at I_S/4, 100 um2, never clamped (R6)} 900 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 0 0 0 {name=MRN
 l=0.45u
 w=0.3u
