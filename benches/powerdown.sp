@@ -40,14 +40,18 @@ let i_vddh_na = -i_vddh*1e9
 let i_vddl_na = -i_vddl*1e9
 
 * ---- outputs held low --------------------------------------------------------------
+let late = time gt 150e-6
+let vref_late = vecmax(v(vref)*late)
+let clk_late = vecmax(v(clk)*late)
+let ready_late = vecmax(v(ready)*late)
 let outputs_low = 1
-if vecmax(v(vref)*(time gt 150e-6)) gt 0.05
+if vref_late gt 0.05
   let outputs_low = 0
 end
-if vecmax(v(clk)*(time gt 150e-6)) gt 0.1*vh
+if clk_late gt 0.1*vh
   let outputs_low = 0
 end
-if vecmax(v(ready)*(time gt 150e-6)) gt 0.1*vh
+if ready_late gt 0.1*vh
   let outputs_low = 0
 end
 

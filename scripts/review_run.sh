@@ -45,6 +45,7 @@ osdi=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/osdi
 printf "osdi '%s'\n" "$osdi/psp103.osdi" "$osdi/psp103_nqs.osdi" "$osdi/r3_cmc.osdi" "$osdi/mosvar.osdi" \
   > "$dir/.spiceinit"
 echo "set num_threads=1" >> "$dir/.spiceinit"
+export ROOT=$root
 cd "$dir"
 ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log; echo "ngspice failed in $dir" >&2; exit 1; }
 if grep -qiE '^(error|.*fatal)' run.log; then
