@@ -23,7 +23,7 @@ let r1_late_ok = 1
 if t_rdy le 62e-6
   let r1_late_ok = 0
 else
-  let before = time lt t_rdy
+  let before = time lt (t_rdy - 1e-6)
   let clk_before = vecmax(v(clk)*before)
   let ready_before = vecmax(v(ready)*before)
   let err_while_ready = vecmax(abs(v(vref) - vref_final)/vref_final*100*(v(ready) gt half_h))

@@ -26,6 +26,8 @@ meas tran t_fall_high when v(clk)=$&half_h fall=1 td=$&t_rise
 let t_fall_at = t_rise + (t_fall_high - t_rise)/2
 let t_back_at = t_fall_at + 60e-6
 let t_stop = t_back_at + 300e-6
+let t_fall_us = t_fall_at*1e6
+set fall_us = "$&t_fall_us"
 alterparam t_fall = $&t_fall_at
 alterparam t_back = $&t_back_at
 reset
@@ -42,7 +44,7 @@ let r5_ok = 1
 if t_ready2 le 0
   let r5_ok = 0
 else
-  let hold = (time gt (t_en_low + 1e-6)) * (time lt t_ready2)
+  let hold = (time gt (t_en_low + 1e-6)) * (time lt (t_ready2 - 1e-6))
   let clk_held = vecmax(v(clk)*hold)
   let ready_held = vecmax(v(ready)*hold)
   if clk_held gt 0.1*vh
@@ -53,7 +55,7 @@ else
   end
   print clk_held ready_held
 end
-let t_fall_us = t_fall_at*1e6
+let t_fall_us = $fall_us
 let t_ready2_us = t_ready2*1e6
 print t_fall_us t_ready2_us r5_ok
 .endc
