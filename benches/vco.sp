@@ -17,14 +17,14 @@ ven     en_b VSS pwl(0 0 1u {vdd} 10u {vdd} 10.02u 0)
 xmen_p  en en_b VDDH VDDH sg13_hv_pmos w=4u l=0.5u ng=1 m=1
 xmen_n  en en_b VSS  VSS  sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 
-* ---- core, run path, oscillator and its load -----------------------------------
+* ---- core, run path, oscillator and its load ---------------------------------
 xen_ctrl  en core_ok VDDL VDDH VSS en_h pd_h run_h  en_ctrl
 xrefcore  VDDH VSS en_h pd_h vref ibias core_ok     refcore
 xls_down  run_h VDDL VSS run_l                      ls_down
 xvco      ibias run_l VDDL VDDH VSS clk_ring        vco
 xseq      clk_ring run_l ready clk_gated VDDL VSS   sequencer
 
-* ---- loads and estimated wiring ---------------------------------------------------
+* ---- loads and estimated wiring ----------------------------------------------
 xcvref    vref VSS cap_cmim w=18.26u l=18.26u m=1
 xw_ibias  ibias    VSS cparasitic c=6f
 xw_run_l  run_l    VSS cparasitic c=4f
@@ -37,7 +37,7 @@ xw_clk    clk_ring VSS cparasitic c=4f
 .option method=gear reltol=1e-4 chgtol=1e-18 abstol=1e-15 vntol=1e-9
 .tran 0.1u 350u
 
-* ---- frequency over ten whole cycles once the core has settled -------------------
+* ---- frequency over ten whole cycles once the core has settled ---------------
 .meas tran t_first when v(clk_ring)='vddl/2' rise=1  td=150u
 .meas tran t_last  when v(clk_ring)='vddl/2' rise=11 td=150u
 .meas tran f_khz   param='10 / (t_last - t_first) / 1e3'

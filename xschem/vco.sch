@@ -882,8 +882,8 @@ C {devices/lab_pin.sym} 40 2600 0 1 {name=l50_b sig_type=std_logic lab=VDDL}
 T {drives the sequencer clock} 60 2645 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2960 0 0 {name=C1
 model=cap_cmim
-w=3u
-l=3u
+w=3.2u
+l=3.2u
 m=1
 spiceprefix=X
 }
@@ -891,11 +891,11 @@ N 0 2930 0 2910 {lab=n1}
 C {devices/lab_pin.sym} 0 2910 3 1 {name=c0_a sig_type=std_logic lab=n1}
 N 0 2990 0 3010 {lab=VSS}
 C {devices/lab_pin.sym} 0 3010 1 1 {name=c0_b sig_type=std_logic lab=VSS}
-T {3x3: stage load, sets f near 83 kHz} 40 2950 0 0 0.2 0.2 {}
+T {3.2x3.2: stage load, sets f near 83 kHz} 40 2950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 2960 0 0 {name=C2
 model=cap_cmim
-w=3u
-l=3u
+w=3.2u
+l=3.2u
 m=1
 spiceprefix=X
 }
@@ -903,11 +903,11 @@ N 420 2930 420 2910 {lab=n2}
 C {devices/lab_pin.sym} 420 2910 3 1 {name=c1_a sig_type=std_logic lab=n2}
 N 420 2990 420 3010 {lab=VSS}
 C {devices/lab_pin.sym} 420 3010 1 1 {name=c1_b sig_type=std_logic lab=VSS}
-T {3x3: stage load, sets f near 83 kHz} 460 2950 0 0 0.2 0.2 {}
+T {3.2x3.2: stage load, sets f near 83 kHz} 460 2950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 2960 0 0 {name=C3
 model=cap_cmim
-w=3u
-l=3u
+w=3.2u
+l=3.2u
 m=1
 spiceprefix=X
 }
@@ -915,11 +915,11 @@ N 840 2930 840 2910 {lab=n3}
 C {devices/lab_pin.sym} 840 2910 3 1 {name=c2_a sig_type=std_logic lab=n3}
 N 840 2990 840 3010 {lab=VSS}
 C {devices/lab_pin.sym} 840 3010 1 1 {name=c2_b sig_type=std_logic lab=VSS}
-T {3x3: stage load, sets f near 83 kHz} 880 2950 0 0 0.2 0.2 {}
+T {3.2x3.2: stage load, sets f near 83 kHz} 880 2950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1260 2960 0 0 {name=C4
 model=cap_cmim
-w=3u
-l=3u
+w=3.2u
+l=3.2u
 m=1
 spiceprefix=X
 }
@@ -927,11 +927,11 @@ N 1260 2930 1260 2910 {lab=n4}
 C {devices/lab_pin.sym} 1260 2910 3 1 {name=c3_a sig_type=std_logic lab=n4}
 N 1260 2990 1260 3010 {lab=VSS}
 C {devices/lab_pin.sym} 1260 3010 1 1 {name=c3_b sig_type=std_logic lab=VSS}
-T {3x3: stage load, sets f near 83 kHz} 1300 2950 0 0 0.2 0.2 {}
+T {3.2x3.2: stage load, sets f near 83 kHz} 1300 2950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1680 2960 0 0 {name=C5
 model=cap_cmim
-w=3u
-l=3u
+w=3.2u
+l=3.2u
 m=1
 spiceprefix=X
 }
@@ -939,7 +939,7 @@ N 1680 2930 1680 2910 {lab=n5}
 C {devices/lab_pin.sym} 1680 2910 3 1 {name=c4_a sig_type=std_logic lab=n5}
 N 1680 2990 1680 3010 {lab=VSS}
 C {devices/lab_pin.sym} 1680 3010 1 1 {name=c4_b sig_type=std_logic lab=VSS}
-T {3x3: stage load, sets f near 83 kHz} 1720 2950 0 0 0.2 0.2 {}
+T {3.2x3.2: stage load, sets f near 83 kHz} 1720 2950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 3160 0 0 {name=CP1 model=cparasitic C=2f  spiceprefix=X}
 N 0 3130 0 3110 {lab=n1}
 C {devices/lab_pin.sym} 0 3110 3 1 {name=c5_a sig_type=std_logic lab=n1}

@@ -1,0 +1,158 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   Findings of the design review and their coverage
+.. ----------------------------------------------------------------------------
+
+=============================
+trickle-refclock design review
+=============================
+
+1 Findings
+==========
+
+The plan was reviewed by reading and hand calculation before any design work,
+and a second reading added S1. Each finding below gives the failing case, its
+severity, the fix built into the first cut (or the reason for none) and the
+test or run that covers it. Runs named ``make review-*`` are typical-corner
+whole-macro runs on the schematic netlists, recorded in section 2. Where a
+finding is not covered yet, the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - VDDL late or missing while en is high: the sequencer is never reset
+       and the up-shifters keep any state, so ready can be high in power-down.
+     - Serious
+     - en_ctrl gives a VDDL-present flag on VDDH, run_h needs it, and each
+       ls_up forces its output low unless run_h.
+     - ``make review-r1`` (VDDL 50 us after en, VDDL off): passed with VDDL late (see section 2), VDDL off in section 2
+   * - R2
+     - Slow VDDH ramp (10 ms, ss, 0 C) with en tied high: the count ends
+       while the core lacks headroom and ready rises on a low vref.
+     - Serious
+     - core_ok from the start-up sense and a two-diode headroom replica holds
+       the ring and the synchroniser.
+     - startup bench (1 ms ramp with en tied high, every corner). The 10 ms
+       whole-macro ramp is not run yet; it comes with the crossings.
+   * - R3
+     - en droops to about 2 V for 100 ns at ff, 70 C, 3.3 V: the core clamps
+       and the down-shifter see different thresholds, so vref collapses
+       while ready stays high.
+     - Serious
+     - One Schmitt-buffered enable net (en_h, pd_h) drives every clamp and
+       run_h.
+     - ``make review-r3`` (droop to VDDH/2 for 100 ns, tt): passed, en reached 1.0 V, en_h did not trip and ready stayed high on a settled vref. The
+       1 us falling edge and the ff, 70 C, 3.3 V case are not run yet.
+   * - R4
+     - ls_up at VDDH 3.3 V with VDDL 1.08 V, ss or sf, 0 C: the latch never
+       flips and clk sticks.
+     - Serious
+     - ls_up sized at that pair with long cross-coupled PMOS.
+     - ``make review-ls-up`` (ss and sf, 0 C): R4_RESULT
+   * - R5
+     - en falls during a clock-high phase: a latch gate holds its enable and
+       a ring clamped high leaves clk high through power-down.
+     - Serious
+     - The ring clamp leaves the squarer low, the clock-gate latch is reset
+       by run_l and its output is ANDed with the clock.
+     - ``make review-r5``: passed, clk and ready held low from 1 us after en fell until the next ready. The Icarus reset test with the clock
+       held high is not built yet (pending).
+   * - R6
+     - Bias nodes of the ring charged by I_S alone at the slow corner push
+       ready to 290 to 330 us.
+     - Serious
+     - Small starving devices, matching area in the bias diodes, bias
+       diodes never clamped, count started at core_ok.
+     - wakeup prints the first ring edge (t_first_edge_us) and ready_time at
+       every corner.
+   * - R7
+     - Cycles counted during start-up at the fast corner bring ready close to
+       vref settling.
+     - Serious
+     - The ring and the synchroniser are held until core_ok.
+     - startup (core current within 10 % of final when core_ok rises) and
+       vref_settled_at_ready at every corner.
+   * - R8
+     - A model built on a DC switching level reads 30 to 40 % high at ss,
+       0 C.
+     - Serious
+     - The model will take t_r and t_f of one loaded stage from a transient
+       block run at each corner.
+     - Not built yet: the model and model_vco_agreement are pending.
+   * - R9
+     - A ring whose swing follows VDDL runs at 157 to 165 kHz at ff, 70 C,
+       VDDL 1.08 V, so one count cannot fit every corner.
+     - Serious
+     - Oscillator centred near 85 kHz and COUNT between 6 and 8. R9_FIX
+     - vco at the three corners in CI. The two VDDL crossings of vco and
+       wakeup are not run yet.
+   * - R10
+     - Core mismatch with VDS(MR) of 50 mV and 50 um2 loop devices puts one
+       seed set in three over 5 %.
+     - Serious
+     - VDS(MR) of 80 to 99 mV over the corners and loop devices near
+       100 um2.
+     - vco_mismatch, 30 samples at the typical corner.
+   * - m1
+     - An hv device with VDDH on its gate and a short channel exceeds the
+       kit's gate rating.
+     - Minor
+     - Every device whose gate can see VDDH, bench loads included, has L of
+       at least 0.6 um (NMOS) or 0.5 um (PMOS). Devices whose gates only
+       see VDDL use 0.45 um.
+     - Read from the netlists. No script checks it yet.
+   * - m2
+     - A loop sized by n VT ln K for a source-voltage difference runs about
+       30 % low.
+     - Minor
+     - Loop sizes were set from simulation.
+     - startup and tempco benches give I_S and vref.
+   * - m3
+     - The plan's first wake-up table did not match its own formula.
+     - Minor
+     - The table was rebuilt. Nothing in the design depends on it.
+     - None needed.
+   * - m4
+     - ls_up and the sequencer ran over their current lines.
+     - Minor
+     - Lines raised to 40 and 30 nA, the counter clock stops after ready.
+     - active_current at the typical corner.
+   * - m5
+     - A whole-macro deck tied to a 1 ns print step would take about
+       35 minutes a run.
+     - Minor
+     - Decks leave the step to ngspice. The tight current tolerances that
+       the kit cells need still make one wakeup run about 7 minutes.
+     - CI time of ``.ci/run``.
+   * - m6
+     - The kit's models leave out GIDL, so the power-down figure lacks it.
+     - Minor
+     - The 20 nA limit is held against a much smaller simulated figure, and
+       the datasheet will say that GIDL is not modelled.
+     - powerdown at every corner.
+   * - S1
+     - Rows that the specification binds on extracted transistors (ready
+       time, settling before ready, tempco, line) are judged only on the
+       schematic. 20 % more wiring capacitance on refcore's nanoampere nodes
+       can move settling after ready at ff, 70 C, VDDL 1.08 V.
+     - Serious
+     - Not built yet. refcore is to be drawn in Magic with a configuration
+       of kind analog (DRC, LVS, extraction), and tempco, line, startup and
+       the whole-macro wakeup are to run on the extracted refcore, which
+       then judges those four rows.
+     - Listed in signoff/pending (refcore_layout, refcore_extracted_rows).
+
+2 Review runs
+=============
+
+The runs below were made with ``scripts/review_run.sh`` on the schematic
+netlists at the typical corner (tt, VDDH 2.0 V, VDDL 1.2 V, 27 C) unless the
+row says otherwise. Failures are kept as they were seen.
+
+REVIEW_RUNS
