@@ -82,3 +82,95 @@ In the start-up bench a measure that failed voided the run, so the planted
 start-up fault showed as a missing figure instead of startup_ok = 0. Every
 waveform is now forced across its threshold at the end of the run, and values
 from earlier edges are carried in control variables.
+
+2 Oscillator and level shifters
+===============================
+
+2.1 Squarer loaded the ring
+---------------------------
+
+The first squarer was an unstarved six-transistor Schmitt trigger. It put about
+12 fF on ring node n2, drew 40 to 50 nA with spikes of 0.1 to 0.3 mA, and clk_l
+dipped back through the threshold at the flop input. It was replaced by a
+starved Schmitt trigger with minimum-size inputs, followed by a minimum
+inverter and a buffer.
+
+2.2 Ring nodes floated while held
+---------------------------------
+
+With I_S at zero the held ring nodes floated, and the DC operating point
+failed at VDDL 1.32 V. Small switches now bypass every starving device while
+run_l is low.
+
+2.3 No operating point at 3.3 V and 70 C
+----------------------------------------
+
+At 3.3 V and 70 C no DC operating point was found with the sequencer in
+place. The vco bench ramps both rails from zero in 1 us instead.
+
+2.4 Frequency follows VDDL
+--------------------------
+
+The ring's swing still follows VDDL. At the typical corner the ring runs at
+92.5 kHz with VDDL at 1.08 V and 71.5 kHz at 1.32 V, about -107 %/V against
+the nominal 81.5 kHz. Both crossings of the wake-up budget stay inside their
+budgets (107.9 kHz at ff, 70 C, VDDL 1.08 V and 61.4 kHz at ss, 0 C, VDDL
+1.32 V, from ``scripts/review_run.sh benches/vco.sp``), so the first cut keeps
+the plain ring. A local ring rail from an hv follower set by the core was not
+tried yet.
+
+2.5 Centring after the mirror change
+------------------------------------
+
+The PMOS bias mirror was changed to 5/20 at a quarter of I_S for matching,
+which raised the typical frequency to 90 kHz. The stage capacitors were
+raised from 3.0 to 3.2 um square.
+
+3 Sequencer
+===========
+
+3.1 Latch reset lost by read_slang
+----------------------------------
+
+read_slang folded the asynchronous clear of the clock-gate latch into the data
+and enable of a plain latch (sg13g2_dlhq_1), which cannot be reset while the
+clock is high. The sequencer is read with ``read_verilog -sv``, so the latch
+maps to sg13g2_dllrq_1 with its reset pin.
+
+3.2 Leakage at the fast corner
+------------------------------
+
+The synthesised sequencer (20 cells) draws 3.7 nA idle at the typical corner
+but about 119 nA from VDDL at ff, 1.32 V, 70 C, mostly in the six flops and
+the latch. This lands on the logic-rail leakage in power-down, which is
+reported and not bound.
+
+4 Simulation
+============
+
+4.1 Time step too small at clock edges
+--------------------------------------
+
+With gear integration and reltol=1e-4 alone, every run that contained the kit's
+standard cells stopped with a time step too small at the first clock or reset
+edge, reported on whatever node was switching (en_ctrl, ls_down and the kit
+cells). The default charge, current and voltage tolerances (10 fC, 1 pA,
+1 uV) are coarse against nanoampere currents. The configuration now sets
+abstol=1e-15, chgtol=1e-18 and vntol=1e-9, and a typical-corner wakeup run
+takes about 7 minutes.
+
+4.2 Kit standard cells in the benches
+-------------------------------------
+
+signoff supplied only the cells named in a deck, not the kit cells inside the
+synthesised sequencer netlist, so every deck with the sequencer stopped on an
+unknown subcircuit. The configuration now includes the kit's
+sg13g2_stdcell.spice through its ``[spice] include`` list.
+
+5 Open points
+=============
+
+Some long devices exceed the 10 um length over which the hv models are
+usually characterised (the start-up kick NMOS at 400 um, the en_ctrl flag
+PMOS at 100 um, MR at 60 um). They simulate, but each will be split into a
+series stack before refcore is drawn.
