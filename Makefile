@@ -66,9 +66,9 @@ wakeup: all
 # Crossings outside the lock's corners, run once and recorded in the review table.
 REVIEW_TT := tt 2.0 1.2 27
 
-.PHONY: review review-r1 review-r3 review-r5 review-ls-up wakeup
+.PHONY: review review-r1 review-r3 review-r5 review-r9 review-ls-up wakeup
 
-review: review-r1 review-r3 review-r5 review-ls-up
+review: review-r1 review-r3 review-r5 review-r9 review-ls-up
 
 review-r1: all
 	scripts/review_run.sh benches/review/r1_vddl_late.sp r1_vddl_late $(REVIEW_TT)
@@ -79,6 +79,10 @@ review-r3: all
 
 review-r5: all
 	scripts/review_run.sh benches/review/r5_en_fall_clk_high.sp r5_en_fall_clk_high $(REVIEW_TT)
+
+review-r9: all
+	scripts/review_run.sh benches/vco.sp vco_ff_70c_vddl_1v08 ff 3.3 1.08 70
+	scripts/review_run.sh benches/vco.sp vco_ss_0c_vddl_1v32 ss 1.6 1.32 0
 
 review-ls-up: all
 	scripts/review_run.sh benches/review/ls_up_r4.sp ls_up_r4_ss ss 3.3 1.08 0

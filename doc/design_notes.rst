@@ -170,7 +170,8 @@ sg13g2_stdcell.spice through its ``[spice] include`` list.
 5 Open points
 =============
 
-Some long devices exceed the 10 um length over which the hv models are
-usually characterised (the start-up kick NMOS at 400 um, the en_ctrl flag
-PMOS at 100 um, MR at 60 um). They simulate, but each will be split into a
-series stack before refcore is drawn.
+Three devices are very long: the start-up kick NMOS (400 um), the en_ctrl
+flag PMOS (100 um) and MR (60 um). They simulate, but their length has not
+been checked against the range over which the kit's hv models were fitted,
+and they are awkward to draw. Each will be checked and, where needed, split
+into a series stack before refcore is drawn.

@@ -54,7 +54,8 @@ finding is not covered yet, the table says so.
        flips and clk sticks.
      - Serious
      - ls_up sized at that pair with long cross-coupled PMOS.
-     - ``make review-ls-up`` (ss and sf, 0 C): R4_RESULT
+     - ``make review-ls-up`` (VDDH 3.3 V, VDDL 1.08 V, 0 C): flips at ss and
+       sf, see section 2
    * - R5
      - en falls during a clock-high phase: a latch gate holds its enable and
        a ring clamped high leaves clk high through power-down.
@@ -89,9 +90,12 @@ finding is not covered yet, the table says so.
      - A ring whose swing follows VDDL runs at 157 to 165 kHz at ff, 70 C,
        VDDL 1.08 V, so one count cannot fit every corner.
      - Serious
-     - Oscillator centred near 85 kHz and COUNT between 6 and 8. R9_FIX
-     - vco at the three corners in CI. The two VDDL crossings of vco and
-       wakeup are not run yet.
+     - Oscillator centred near 82 kHz and COUNT set to 6. The ring's swing
+       still follows VDDL (about -107 %/V at tt), so this fix is only partly
+       built.
+     - vco at the three corners in CI. The vco bench at both VDDL crossings
+       gave 107.9 kHz (ff, 70 C, 1.08 V) and 61.4 kHz (ss, 0 C, 1.32 V).
+       wakeup at the crossings is not run yet.
    * - R10
      - Core mismatch with VDS(MR) of 50 mV and 50 um2 loop devices puts one
        seed set in three over 5 %.
@@ -155,4 +159,46 @@ The runs below were made with ``scripts/review_run.sh`` on the schematic
 netlists at the typical corner (tt, VDDH 2.0 V, VDDL 1.2 V, 27 C) unless the
 row says otherwise. Failures are kept as they were seen.
 
-REVIEW_RUNS
+The figures of each run are those its deck prints. Every run below passed
+except where the last column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 40 20
+
+   * - Run
+     - Make target
+     - Result
+     - Finding
+   * - r1_vddl_late
+     - review-r1
+     - VDDL rises 52 us after en. clk and ready stay under 33 mV until the
+       count ends, ready rises 122.7 us after VDDL with vref 0.003 % from
+       final (r1_late_ok = 1).
+     - R1
+   * - r1_vddl_off
+     - review-r1
+     - R1_OFF_RESULT
+     - R1
+   * - r3_en_droop
+     - review-r3
+     - en droops to 1.0 V for 100 ns at 300 us. en_h does not trip, ready
+       stays at 2.0 V and vref stays within 0.015 % (r3_ok = 1).
+     - R3
+   * - r5_en_fall_clk_high
+     - review-r5
+     - en falls at 201.9 us inside a clock-high phase and returns 60 us
+       later. clk and ready stay under 0.1 mV from 1 us after the fall until
+       the second ready at 407.1 us (r5_ok = 1).
+     - R5
+   * - ls_up_r4_ss, ls_up_r4_sf
+     - review-ls-up
+     - ls_up alone at VDDH 3.3 V, VDDL 1.08 V, 0 C flips both ways
+       (ls_up_ok = 1). Delays up and down are 6.3 and 3.5 ns at ss, 5.6 and
+       2.9 ns at sf, with 68 and 70 nA from VDDH including the load.
+     - R4
+   * - vco_ff_70c_vddl_1v08, vco_ss_0c_vddl_1v32
+     - review-r9
+     - vco bench at the two VDDL crossings gives 107.9 kHz (ff, 3.3 V,
+       70 C, VDDL 1.08 V) and 61.4 kHz (ss, 1.6 V, 0 C, VDDL 1.32 V).
+     - R9
