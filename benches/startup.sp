@@ -6,6 +6,10 @@
 .include $ROOT/spice/refcore.spice
 .csparam vdd_bench={vdd}
 
+* This deck holds no standard cells, so the kit's usual tolerances serve. The
+* tight ones that the logic needs stall the 1 ms ramp at ff, 3.3 V, 70 C.
+.option abstol=1e-12 chgtol=1e-14 vntol=1e-6
+
 * ---- supplies --------------------------------------------------------------
 * Copies 1 and 2 ramp VDDH in 1 us and 1 ms with en tied high. Copy 3 gets an
 * enable edge on a steady VDDH.

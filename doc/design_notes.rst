@@ -167,8 +167,23 @@ synthesised sequencer netlist, so every deck with the sequencer stopped on an
 unknown subcircuit. The configuration now includes the kit's
 sg13g2_stdcell.spice through its ``[spice] include`` list.
 
+4.3 Start-up bench stalled at the fast corner
+---------------------------------------------
+
+With the tight tolerances of 4.1 the startup bench ran for more than 30
+minutes at ff, 3.3 V, 70 C without finishing the 1 ms ramp, while tt and slow
+took 20 s. That deck contains no standard cells, so it sets the usual
+tolerances (abstol=1e-12, chgtol=1e-14, vntol=1e-6) itself, and the fast run
+then takes 10 s.
+
 5 Open points
 =============
+
+The line bench reports that its operating point converged only through
+ngspice's transient fallback. Its figures agree across the corners (0.44 to
+0.49 %/V), but the operating point of that deck is to be made to converge
+directly.
+
 
 Three devices are very long: the start-up kick NMOS (400 um), the en_ctrl
 flag PMOS (100 um) and MR (60 um). They simulate, but their length has not

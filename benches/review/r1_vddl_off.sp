@@ -5,15 +5,15 @@ vvddh   vddh   0 pwl(0 0 2u {vdd})
 vvddl   vddl   0 0
 vvload  vload  0 pwl(0 0 2u {vdd})
 vvdrive vdrive 0 pwl(0 0 2u {vdd})
-ven     en_in  0 pwl(0 0 2u {vdd} 150u {vdd} 150.02u 0)
+ven     en_in  0 pwl(0 0 2u {vdd} 60u {vdd} 60.02u 0)
 
 .include $ROOT/benches/review/macro_loads.inc
 
 .control
 save v(vddh) v(en) v(clk) v(ready) i(vvddh)
-tran 100n 400u
+tran 100n 160u
 let vh = vecmax(v(vddh))
-meas tran i_pd avg i(vvddh) from=100u to=150u
+meas tran i_pd avg i(vvddh) from=40u to=60u
 let i_vddh_pd_na = -i_pd*1e9
 let window = time gt 20e-6
 let clk_max = vecmax(v(clk)*window)

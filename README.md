@@ -47,11 +47,29 @@ the sign-off (tt 2.0 V 27 C VDDL 1.2 V, slow ss 1.6 V 0 C VDDL 1.08 V, fast ff
 3.3 V 70 C VDDL 1.32 V). Every figure comes from the schematic netlists
 (first-cut transistors, estimated wire loads) in the `signoff run` of
 `.ci/run`, from the bench named in the last column. No layout has been
-extracted yet.
+extracted yet, so the rows that the specification binds on extracted
+transistors (ready time, settling, tempco, line) are still open on that
+account. The power-down figures do not contain GIDL, which the kit's models
+leave out.
 
 | Row | Limit | tt | slow | fast | Bench (schematic) |
 |-----|-------|----|------|------|-------------------|
-| function_typical, function | 1 | RESULTS | | | wakeup |
+| function_typical, function (whole macro wakes, settles and clocks) | at least 1 | 1 | 1 | 1 | wakeup |
+| ready_time (enable to ready) | at most 250 us | 153.9 us | 202.3 us | 145.9 us | wakeup |
+| vref_settled_at_ready (vref from final at ready) | at most 1 % | 0.011 % | 0.004 % | 0.022 % | wakeup |
+| startup (core starts on ramps and enable edge) | at least 1 | 1 | 1 | 1 | startup |
+| tempco (box, 0 to 70 C, VDDH 2.0 V) | at most 250 ppm/C | 20.4 ppm/C | 17.1 ppm/C | 24.6 ppm/C | tempco |
+| tempco_stretch | at most 120 ppm/C | 20.4 ppm/C | 17.1 ppm/C | 24.6 ppm/C | tempco |
+| vref_value (27 C, VDDH 2.0 V, not bound) | reported | 0.979 V | 1.021 V | 0.934 V | tempco |
+| line_sensitivity (VDDH 1.6 to 3.3 V) | at most 1 %/V | 0.46 %/V | 0.44 %/V | 0.49 %/V | line |
+| psrr_100hz (stretch) | at least 40 dB | 47.3 dB | 46.7 dB | 45.6 dB | psrr |
+| active_current (both rails, 2.0 V, 27 C) | at most 0.6 uA | 0.190 uA | | | current |
+| powerdown_current (VDDH, 70 C) | at most 20 nA | 0.028 nA | 0.042 nA | 0.287 nA | powerdown |
+| powerdown_vddl_leakage (VDDL, 70 C, not bound) | reported | 16.2 nA | 1.5 nA | 118.9 nA | powerdown |
+| vco_frequency | 50 to 150 kHz | 81.5 kHz | 67.5 kHz | 81.7 kHz | vco |
+| vco_mismatch (sigma/mean, 30 samples) | at most 0.05 | 0.035 | | | vco |
+| model_vco_agreement | at most 3 % | not built | | | model |
+| logic_bench, logic_reset, flow rows | 0 failures, 0 unknowns, slack at least 0, 0 violations | not built | | | sequencer, sequencer_reset, flow |
 
 Rows that are not met, and parts not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -65,6 +83,13 @@ plots en, vref, clk and ready to `doc/wakeup_tt.png`:
 ```
 make wakeup
 ```
+
+![Wake-up at the typical corner](doc/wakeup_tt.png)
+
+The plot shows en, vref, clk and ready of the wakeup bench at the typical
+corner, simulated on the schematic netlists (`signoff sim`, the same deck as
+the table above). en rises at 10 us, vref settles within about 40 us, and
+ready and the clock follow once the count ends.
 
 The tests that `.ci/run` calls are run by:
 
