@@ -59,7 +59,7 @@ WAKEUP_RUN := build/signoff/trickle_refclock.sim.wakeup/spec/wakeup/tt
 wakeup: all
 	signoff sim $(CONFIG) wakeup --corner tt
 	python3 scripts/plot_wakeup.py $(WAKEUP_RUN)/wakeup.dat doc/wakeup_tt.png \
-	  "wakeup bench at tt (signoff sim wakeup --corner tt), schematic netlists"
+	  "wakeup bench at tt, schematic netlists"
 
 # ---- review runs -------------------------------------------------------------
 

@@ -87,8 +87,8 @@ make wakeup
 ![Wake-up at the typical corner](doc/wakeup_tt.png)
 
 The plot shows en, vref, clk and ready of the wakeup bench at the typical
-corner, simulated on the schematic netlists (`signoff sim`, the same deck as
-the table above). en rises at 10 us, vref settles within about 40 us, and
+corner on the schematic netlists, from the tt run of the `signoff run` that
+gave the table above. `make wakeup` makes the same plot through `signoff sim`. en rises at 10 us, vref settles within about 40 us, and
 ready and the clock follow once the count ends.
 
 The tests that `.ci/run` calls are run by:
