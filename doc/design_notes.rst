@@ -174,7 +174,9 @@ With the tight tolerances of 4.1 the startup bench ran for more than 30
 minutes at ff, 3.3 V, 70 C without finishing the 1 ms ramp, while tt and slow
 took 20 s. That deck contains no standard cells, so it sets the usual
 tolerances (abstol=1e-12, chgtol=1e-14, vntol=1e-6) itself, and the fast run
-then takes 10 s.
+then takes 10 s. The review run with VDDL held at 0 V crawled the same way
+(no result after 45 minutes) and sets the same tolerances, since nothing on
+the logic rail switches there.
 
 5 Open points
 =============

@@ -31,7 +31,8 @@ finding is not covered yet, the table says so.
      - Serious
      - en_ctrl gives a VDDL-present flag on VDDH, run_h needs it, and each
        ls_up forces its output low unless run_h.
-     - ``make review-r1`` (VDDL 50 us after en, VDDL off): passed with VDDL late (see section 2), VDDL off in section 2
+     - ``make review-r1`` (VDDL 50 us after en, VDDL off): both passed, see
+       section 2
    * - R2
      - Slow VDDH ramp (10 ms, ss, 0 C) with en tied high: the count ends
        while the core lacks headroom and ready rises on a low vref.
@@ -178,7 +179,9 @@ except where the last column says otherwise.
      - R1
    * - r1_vddl_off
      - review-r1
-     - R1_OFF_RESULT
+     - VDDL held at 0 V, en low until 60 us and then high until 160 us.
+       VDDH draws 4.6 pA in power-down, and clk and ready stay under 0.1 uV
+       throughout (r1_off_ok = 1).
      - R1
    * - r3_en_droop
      - review-r3

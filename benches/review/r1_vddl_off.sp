@@ -1,6 +1,10 @@
 * r1_vddl_off.sp   Logic rail off, in power-down and then enabled
 * ----------------------------------------------------------------------------
 
+* With VDDL at zero nothing on the logic rail switches, so the usual tolerances
+* serve. The tight ones that the logic edges need make this run crawl.
+.option abstol=1e-12 chgtol=1e-14 vntol=1e-6
+
 vvddh   vddh   0 pwl(0 0 2u {vdd})
 vvddl   vddl   0 0
 vvload  vload  0 pwl(0 0 2u {vdd})
