@@ -397,19 +397,21 @@ def legal_name(bit):
     return text
 
 
+def claim(text, used):
+    """Return text, or text_N for the first free N, and mark it used."""
+    candidate = text
+    suffix = 1
+    while candidate.lower() in used:
+        suffix += 1
+        candidate = f"{text}_{suffix}"
+    used.add(candidate.lower())
+    return candidate
+
+
 def name_nets(module, nets, port_bits, path):
     """Give every bit group a legal, unique SPICE net name."""
     used = set(RESERVED_NETS)
     names = {}
-
-    def claim(text):
-        candidate = text
-        suffix = 1
-        while candidate.lower() in used:
-            suffix += 1
-            candidate = f"{text}_{suffix}"
-        used.add(candidate.lower())
-        return candidate
 
     group_port = {}
     for bit in port_bits:
@@ -435,7 +437,7 @@ def name_nets(module, nets, port_bits, path):
         text = legal_name(bit)
         if text.lower() in used:
             raise ConversionError(f"{path}: port {text} clashes with a reserved or earlier port name")
-        names[nets.find(bit)] = claim(text)
+        names[nets.find(bit)] = claim(text, used)
         port_names.append(names[nets.find(bit)])
 
     # Internal groups take the first public name they hold, so the netlist
@@ -448,7 +450,7 @@ def name_nets(module, nets, port_bits, path):
         if root in names:
             continue
         public = [bit for bit in bits if not bit[0].startswith(("_", "$"))]
-        names[root] = claim(legal_name((public or bits)[0]))
+        names[root] = claim(legal_name((public or bits)[0]), used)
 
     return names, port_names
 
@@ -521,13 +523,7 @@ def convert(netlist_path, cells_path, top, source, output_path):
     used_instances = set()
     body = []
     for cell_name, instance, pins, mapped in resolved:
-        base = "X" + re.sub(r"[^A-Za-z0-9_]", "_", instance)
-        label = base
-        suffix = 1
-        while label.lower() in used_instances:
-            suffix += 1
-            label = f"{base}_{suffix}"
-        used_instances.add(label.lower())
+        label = claim("X" + re.sub(r"[^A-Za-z0-9_]", "_", instance), used_instances)
 
         nodes = []
         for pin in pins:
