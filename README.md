@@ -17,27 +17,30 @@ wake-up count slows down with the reference at the slow corners.
 
 ## 1 Block diagram
 
-The analog blocks are sg13_hv MOS on the harvester rail VDDH (1.6 to 3.3 V),
-the ring and the sequencer run on the logic rail VDDL (1.08 to 1.32 V).
+All analog blocks are sg13_hv MOS. The enable control, the reference core and
+the up-shifters run on the harvester rail VDDH (1.6 to 3.3 V), and the ring
+and the sequencer on the logic rail VDDL (1.08 to 1.32 V). Every pin except
+VDDL is referenced to VDDH.
 
 ```
-          VDDH domain                                     VDDL domain
-   +----------------------------------------------+   +---------------------------+
-   |                                              |   |                           |
-en-+->[en_ctrl]--en_h, pd_h---+                   |   |                           |
-   |   Schmitt, VDDL flag     |                   |   |                           |
-   |   run_h = en.core_ok.    v                   |   |                           |
-   |           VDDL_ok   [refcore]----------------+---+-> vref                    |
-   |      ^      |       startup, ptat_core,      |   |                           |
-   |      |      |       vref_stage               |   |                           |
-   |   core_ok   |          |ibias (I_S)          |   |                           |
-   |      +------+----------+                     |   |                           |
-   |             |run_h     +---------------------+-->[vco]--clk_ring-->[sequencer]
-   |             +-->[ls_down]--run_l-------------+-->  ^ 5 starved      |  |      |
-   |                                              |   |   stages         |  |      |
-   |   clk   <--[ls_up]<--clk_gated---------------+---+------------------+  |      |
-   |   ready <--[ls_up]<--ready-------------------+---+---------------------+      |
-   +----------------------------------------------+   +---------------------------+
+              harvester rail VDDH                 |        logic rail VDDL
+                                                  |
+ en ---> en_ctrl ---- en_h, pd_h ---> refcore --> vref
+         Schmitt buffer               startup     |
+         VDDL-present flag            ptat_core   |
+         run_h = en_h and core_ok     vref_stage  |
+             and VDDL present          |     |    |
+           ^                 core_ok   |     |    |
+           +---------------------------+     |    |
+                                             +-- ibias (I_S) --> vco
+ run_h --> ls_down -------------------------------+-- run_l ---> vco, sequencer
+                                                  |
+                                                  |   vco -- clk_ring --> sequencer
+                                                  |   (five starved      (synchroniser,
+                                                  |    stages, squarer)   counter, ready,
+                                                  |                       clock gate)
+ clk   <--- ls_up, low unless run_h <-------------+-- clk_gated -------------+
+ ready <--- ls_up, low unless run_h <-------------+-- ready -----------------+
 ```
 
 ## 2 Results
