@@ -74,8 +74,11 @@ leave out.
 | model_vco_agreement | at most 3 % | not built | | | model |
 | logic_bench, logic_reset, flow rows | 0 failures, 0 unknowns, slack at least 0, 0 violations | not built | | | sequencer, sequencer_reset, flow |
 
-Rows that are not met, and parts not built yet, are listed in
-`signoff/pending`, which CI prints.
+The `signoff run` in `.ci/run` ends SIGNOFF OPEN. Every transistor row above
+is met on the schematic, and what stays open is listed in `signoff/pending`,
+which CI prints: the model, the sequencer's Icarus bench and reset test, its
+OpenROAD flow, the refcore layout with the extraction-bound rows, and three
+more planted faults.
 
 ## 3 Commands
 
