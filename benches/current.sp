@@ -1,31 +1,18 @@
 * current.sp   Active supply current of the whole macro
 
-* ---- loads and drivers -----------------------------------------------------------
-.subckt hv_inverter in out vdd vss
-xmp out in vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1
-xmn out in vss vss sg13_hv_nmos w=2u l=0.6u ng=1
-.ends hv_inverter
-
 * ---- supplies ---------------------------------------------------------------------
 vvddh    vddh  0 pwl(0 0 2u {vdd})
 vvddl    vddl  0 pwl(0 0 2u {vddl})
-vvddload vload 0 pwl(0 0 2u {vdd})
+vvload   vload  0 pwl(0 0 2u {vdd})
+vvdrive  vdrive 0 pwl(0 0 2u {vdd})
 
 * ---- enable through an hv inverter, 20 ns edges, rising at 10 us ------------------
 ven    en_in 0 pwl(0 0 2u {vdd} 10u {vdd} 10.02u 0)
-xdrive en_in en vload 0 hv_inverter
 
-* ---- macro --------------------------------------------------------------------------
+* ---- macro and its loads ------------------------------------------------------------
 .include $ROOT/spice/refcore.spice
 .include $ROOT/spice/trickle_refclock.spice
-xdut vddh vddl 0 en vref clk ready trickle_refclock
-
-* ---- output loads -------------------------------------------------------------------
-xcvref  vref  0 cap_cmim w=18.3u l=18.3u
-xclkinv clk   clk_next   vload 0 hv_inverter
-xclkcap clk   0 cap_cmim w=7.9u l=7.9u
-xrdyinv ready ready_next vload 0 hv_inverter
-xrdycap ready 0 cap_cmim w=7.9u l=7.9u
+.include $ROOT/benches/macro_loads.inc
 
 .control
 save v(vddh) v(en) v(clk) v(ready) i(vvddh) i(vvddl)

@@ -31,10 +31,6 @@ xw_run_l  run_l    VSS cparasitic c=4f
 xw_clk    clk_ring VSS cparasitic c=4f
 
 .save v(clk_ring)
-* Tolerances are tightened to the nA currents of the core: with the defaults
-* (10 fC, 1 pA, 1 uV) the run stops with a too-small time step on a clock edge.
-* Gear and reltol repeat the sign-off options for the review runs.
-.option method=gear reltol=1e-4 chgtol=1e-18 abstol=1e-15 vntol=1e-9
 .tran 0.1u 350u
 
 * ---- frequency over ten whole cycles once the core has settled ---------------

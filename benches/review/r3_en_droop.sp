@@ -8,7 +8,9 @@ vvload  vload  0 pwl(0 0 2u {vdd})
 vvdrive vdrive 0 pwl(0 0 2u {vdd} 300u {vdd} 300.02u {vdd/2} 300.1u {vdd/2} 300.12u {vdd})
 ven     en_in  0 pwl(0 0 2u {vdd} 10u {vdd} 10.02u 0)
 
-.include $ROOT/benches/review/macro_loads.inc
+.include $ROOT/spice/refcore.spice
+.include $ROOT/spice/trickle_refclock.spice
+.include $ROOT/benches/macro_loads.inc
 
 .control
 save v(vddh) v(en) v(vref) v(clk) v(ready)

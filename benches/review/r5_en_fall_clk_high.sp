@@ -10,7 +10,9 @@ vvload  vload  0 pwl(0 0 2u {vdd})
 vvdrive vdrive 0 pwl(0 0 2u {vdd})
 ven     en_in  0 pwl(0 0 2u {vdd} 10u {vdd} 10.02u 0 {t_fall} 0 {t_fall+20n} {vdd} {t_back} {vdd} {t_back+20n} 0)
 
-.include $ROOT/benches/review/macro_loads.inc
+.include $ROOT/spice/refcore.spice
+.include $ROOT/spice/trickle_refclock.spice
+.include $ROOT/benches/macro_loads.inc
 
 .control
 save v(vddh) v(en) v(vref) v(clk) v(ready)
