@@ -178,6 +178,37 @@ then takes 10 s. The review run with VDDL held at 0 V crawled the same way
 (no result after 45 minutes) and sets the same tolerances, since nothing on
 the logic rail switches there.
 
+4.4 Slips in the measurements
+-----------------------------
+
+Four measurement slips were met in the whole-macro decks. Each was caught
+because the run stopped or printed a false failure, and none had passed a
+row.
+
+* The powerdown deck wrote a comparison inside an ``if`` condition. ngspice
+  joins the words of a condition, so ``time gt 150e-6`` became a vector name
+  and the run stopped. Comparisons are now computed with ``let`` first.
+* The en-falling review run read, after ``reset``, a vector of the first
+  transient, which belongs to the previous plot and is gone. The value is now
+  carried in a control variable.
+* The en-falling review run checked that ready stayed low in a window that
+  ended exactly at ready's second crossing, where ready is at half the rail
+  by definition, so it reported a false failure. The late-VDDL run had the
+  same window and was stopped before its result was read. Both windows now
+  end 1 us earlier.
+* The review decks included a file that itself used ``$ROOT``, which is
+  replaced only in the deck's own lines, so ngspice looked for an environment
+  variable. The shared load file now holds no include, and
+  ``scripts/review_run.sh`` also exports ``ROOT``.
+
+4.5 Sequencer netlist named under the wrong key
+-----------------------------------------------
+
+The sequencer's synthesised netlist was first given to signoff under the
+``netlist`` key of its cell entry, which does not replace the schematic path,
+so a run stopped with no file at ``build/netlist/sequencer.spice``. It is now
+given under ``schematic``.
+
 5 Open points
 =============
 

@@ -55,7 +55,7 @@ transistors (ready time, settling, tempco, line) are still open on that
 account. The power-down figures do not contain GIDL, which the kit's models
 leave out.
 
-| Row | Limit | tt | slow | fast | Bench (schematic) |
+| Row | Limit | tt | slow | fast | Bench in `signoff run` (schematic) |
 |-----|-------|----|------|------|-------------------|
 | function_typical, function (whole macro wakes, settles and clocks) | at least 1 | 1 | 1 | 1 | wakeup |
 | ready_time (enable to ready) | at most 250 us | 153.9 us | 202.3 us | 145.9 us | wakeup |
