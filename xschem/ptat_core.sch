@@ -258,19 +258,4 @@ C {devices/lab_pin.sym} 1680 470 3 1 {name=l14_c0 sig_type=std_logic lab=VDDH}
 N 1680 550 1680 570 {lab=pg}
 C {devices/lab_pin.sym} 1680 570 1 1 {name=l14_c1 sig_type=std_logic lab=pg}
 T {pg follows fast VDDH ramps, so no false sense charge} 1740 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 780 0 0 {name=C1 model=cparasitic C=8f spiceprefix=X}
-N 0 750 0 730 {lab=pg}
-C {devices/lab_pin.sym} 0 730 3 1 {name=l15_c0 sig_type=std_logic lab=pg}
-N 0 810 0 830 {lab=VSS}
-C {devices/lab_pin.sym} 0 830 1 1 {name=l15_c1 sig_type=std_logic lab=VSS}
 T {mirror gate line} 60 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 780 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-N 420 750 420 730 {lab=nb}
-C {devices/lab_pin.sym} 420 730 3 1 {name=l16_c0 sig_type=std_logic lab=nb}
-N 420 810 420 830 {lab=VSS}
-C {devices/lab_pin.sym} 420 830 1 1 {name=l16_c1 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 840 780 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-N 840 750 840 730 {lab=x}
-C {devices/lab_pin.sym} 840 730 3 1 {name=l17_c0 sig_type=std_logic lab=x}
-N 840 810 840 830 {lab=VSS}
-C {devices/lab_pin.sym} 840 830 1 1 {name=l17_c1 sig_type=std_logic lab=VSS}

@@ -109,23 +109,135 @@ C {devices/lab_pin.sym} 20 310 1 1 {name=l5_s sig_type=std_logic lab=km}
 N 20 260 40 260 {lab=VSS}
 C {devices/lab_pin.sym} 40 260 0 1 {name=l5_b sig_type=std_logic lab=VSS}
 T {kick only while enabled} 60 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 260 0 0 {name=MKK
-l=400u
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 1500 0 0 {name=MKK1
+l=50u
 w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 440 230 440 210 {lab=km}
-C {devices/lab_pin.sym} 440 210 3 1 {name=l6_d sig_type=std_logic lab=km}
-N 400 260 380 260 {lab=kn}
-C {devices/lab_pin.sym} 380 260 0 0 {name=l6_g sig_type=std_logic lab=kn}
-N 440 290 440 310 {lab=VSS}
-C {devices/lab_pin.sym} 440 310 1 1 {name=l6_s sig_type=std_logic lab=VSS}
-N 440 260 460 260 {lab=VSS}
-C {devices/lab_pin.sym} 460 260 0 1 {name=l6_b sig_type=std_logic lab=VSS}
-T {0.5/400: kick current limit} 480 305 0 0 0.2 0.2 {}
+N -280 1470 -280 1450 {lab=km}
+C {devices/lab_pin.sym} -280 1450 3 1 {name=lkk0_d sig_type=std_logic lab=km}
+N -320 1500 -340 1500 {lab=kn}
+C {devices/lab_pin.sym} -340 1500 0 0 {name=lkk0_g sig_type=std_logic lab=kn}
+N -280 1530 -280 1550 {lab=kk1}
+C {devices/lab_pin.sym} -280 1550 1 1 {name=lkk0_s sig_type=std_logic lab=kk1}
+N -280 1500 -260 1500 {lab=VSS}
+C {devices/lab_pin.sym} -260 1500 0 1 {name=lkk0_b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -120 1500 0 0 {name=MKK2
+l=50u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -100 1470 -100 1450 {lab=kk1}
+C {devices/lab_pin.sym} -100 1450 3 1 {name=lkk1_d sig_type=std_logic lab=kk1}
+N -140 1500 -160 1500 {lab=kn}
+C {devices/lab_pin.sym} -160 1500 0 0 {name=lkk1_g sig_type=std_logic lab=kn}
+N -100 1530 -100 1550 {lab=kk2}
+C {devices/lab_pin.sym} -100 1550 1 1 {name=lkk1_s sig_type=std_logic lab=kk2}
+N -100 1500 -80 1500 {lab=VSS}
+C {devices/lab_pin.sym} -80 1500 0 1 {name=lkk1_b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 1500 0 0 {name=MKK3
+l=50u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 80 1470 80 1450 {lab=kk2}
+C {devices/lab_pin.sym} 80 1450 3 1 {name=lkk2_d sig_type=std_logic lab=kk2}
+N 40 1500 20 1500 {lab=kn}
+C {devices/lab_pin.sym} 20 1500 0 0 {name=lkk2_g sig_type=std_logic lab=kn}
+N 80 1530 80 1550 {lab=kk3}
+C {devices/lab_pin.sym} 80 1550 1 1 {name=lkk2_s sig_type=std_logic lab=kk3}
+N 80 1500 100 1500 {lab=VSS}
+C {devices/lab_pin.sym} 100 1500 0 1 {name=lkk2_b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 1500 0 0 {name=MKK4
+l=50u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 260 1470 260 1450 {lab=kk3}
+C {devices/lab_pin.sym} 260 1450 3 1 {name=lkk3_d sig_type=std_logic lab=kk3}
+N 220 1500 200 1500 {lab=kn}
+C {devices/lab_pin.sym} 200 1500 0 0 {name=lkk3_g sig_type=std_logic lab=kn}
+N 260 1530 260 1550 {lab=kk4}
+C {devices/lab_pin.sym} 260 1550 1 1 {name=lkk3_s sig_type=std_logic lab=kk4}
+N 260 1500 280 1500 {lab=VSS}
+C {devices/lab_pin.sym} 280 1500 0 1 {name=lkk3_b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1500 0 0 {name=MKK5
+l=50u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 440 1470 440 1450 {lab=kk4}
+C {devices/lab_pin.sym} 440 1450 3 1 {name=lkk4_d sig_type=std_logic lab=kk4}
+N 400 1500 380 1500 {lab=kn}
+C {devices/lab_pin.sym} 380 1500 0 0 {name=lkk4_g sig_type=std_logic lab=kn}
+N 440 1530 440 1550 {lab=kk5}
+C {devices/lab_pin.sym} 440 1550 1 1 {name=lkk4_s sig_type=std_logic lab=kk5}
+N 440 1500 460 1500 {lab=VSS}
+C {devices/lab_pin.sym} 460 1500 0 1 {name=lkk4_b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1500 0 0 {name=MKK6
+l=50u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 620 1470 620 1450 {lab=kk5}
+C {devices/lab_pin.sym} 620 1450 3 1 {name=lkk5_d sig_type=std_logic lab=kk5}
+N 580 1500 560 1500 {lab=kn}
+C {devices/lab_pin.sym} 560 1500 0 0 {name=lkk5_g sig_type=std_logic lab=kn}
+N 620 1530 620 1550 {lab=kk6}
+C {devices/lab_pin.sym} 620 1550 1 1 {name=lkk5_s sig_type=std_logic lab=kk6}
+N 620 1500 640 1500 {lab=VSS}
+C {devices/lab_pin.sym} 640 1500 0 1 {name=lkk5_b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 1500 0 0 {name=MKK7
+l=50u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 800 1470 800 1450 {lab=kk6}
+C {devices/lab_pin.sym} 800 1450 3 1 {name=lkk6_d sig_type=std_logic lab=kk6}
+N 760 1500 740 1500 {lab=kn}
+C {devices/lab_pin.sym} 740 1500 0 0 {name=lkk6_g sig_type=std_logic lab=kn}
+N 800 1530 800 1550 {lab=kk7}
+C {devices/lab_pin.sym} 800 1550 1 1 {name=lkk6_s sig_type=std_logic lab=kk7}
+N 800 1500 820 1500 {lab=VSS}
+C {devices/lab_pin.sym} 820 1500 0 1 {name=lkk6_b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 1500 0 0 {name=MKK8
+l=50u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 980 1470 980 1450 {lab=kk7}
+C {devices/lab_pin.sym} 980 1450 3 1 {name=lkk7_d sig_type=std_logic lab=kk7}
+N 940 1500 920 1500 {lab=kn}
+C {devices/lab_pin.sym} 920 1500 0 0 {name=lkk7_g sig_type=std_logic lab=kn}
+N 980 1530 980 1550 {lab=VSS}
+C {devices/lab_pin.sym} 980 1550 1 1 {name=lkk7_s sig_type=std_logic lab=VSS}
+N 980 1500 1000 1500 {lab=VSS}
+C {devices/lab_pin.sym} 1000 1500 0 1 {name=lkk7_b sig_type=std_logic lab=VSS}
+T {eight 0.5/50 in series: kick current limit, 0.5/400 in all} -300 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 260 0 0 {name=MPT
 l=20u
 w=1u
@@ -418,13 +530,3 @@ N 1700 1070 1700 1090 {lab=VSS}
 C {devices/lab_pin.sym} 1700 1090 1 1 {name=l24_s sig_type=std_logic lab=VSS}
 N 1700 1040 1720 1040 {lab=VSS}
 C {devices/lab_pin.sym} 1720 1040 0 1 {name=l24_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
-N 0 1270 0 1250 {lab=st}
-C {devices/lab_pin.sym} 0 1250 3 1 {name=l25_c0 sig_type=std_logic lab=st}
-N 0 1330 0 1350 {lab=VSS}
-C {devices/lab_pin.sym} 0 1350 1 1 {name=l25_c1 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 420 1300 0 0 {name=C2 model=cparasitic C=4f spiceprefix=X}
-N 420 1270 420 1250 {lab=core_ok}
-C {devices/lab_pin.sym} 420 1250 3 1 {name=l26_c0 sig_type=std_logic lab=core_ok}
-N 420 1330 420 1350 {lab=VSS}
-C {devices/lab_pin.sym} 420 1350 1 1 {name=l26_c1 sig_type=std_logic lab=VSS}

@@ -215,7 +215,7 @@ N 440 520 460 520 {lab=VSS}
 C {devices/lab_pin.sym} 460 520 0 1 {name=l11_b sig_type=std_logic lab=VSS}
 T {2/9.4: sink 4/3 I_P} 480 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 520 0 0 {name=MT
-l=4.666666666666667u
+l=4.67u
 w=1u
 ng=1
 m=1
@@ -361,18 +361,3 @@ N 20 1070 20 1090 {lab=VSS}
 C {devices/lab_pin.sym} 20 1090 1 1 {name=l20_s sig_type=std_logic lab=VSS}
 N 20 1040 40 1040 {lab=VSS}
 C {devices/lab_pin.sym} 40 1040 0 1 {name=l20_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 420 1040 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-N 420 1010 420 990 {lab=vref}
-C {devices/lab_pin.sym} 420 990 3 1 {name=l21_c0 sig_type=std_logic lab=vref}
-N 420 1070 420 1090 {lab=VSS}
-C {devices/lab_pin.sym} 420 1090 1 1 {name=l21_c1 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 840 1040 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-N 840 1010 840 990 {lab=vg}
-C {devices/lab_pin.sym} 840 990 3 1 {name=l22_c0 sig_type=std_logic lab=vg}
-N 840 1070 840 1090 {lab=VSS}
-C {devices/lab_pin.sym} 840 1090 1 1 {name=l22_c1 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1260 1040 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-N 1260 1010 1260 990 {lab=q2}
-C {devices/lab_pin.sym} 1260 990 3 1 {name=l23_c0 sig_type=std_logic lab=q2}
-N 1260 1070 1260 1090 {lab=VSS}
-C {devices/lab_pin.sym} 1260 1090 1 1 {name=l23_c1 sig_type=std_logic lab=VSS}
