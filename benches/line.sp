@@ -14,8 +14,8 @@ xdp en ein vddh vddh sg13_hv_pmos w=4u l=0.5u
 xdn en ein 0    0    sg13_hv_nmos w=2u l=0.6u
 
 * ---- device under test -----------------------------------------------------
-xen  en core_ok vddl vddh 0 en_h pd_h run_h en_ctrl
-xdut vddh 0 en_h pd_h vref ib core_ok refcore
+xen  en core_ok pg vddl vddh 0 en_h pd_h run_h en_ctrl
+xdut vddh 0 en_h pd_h vref ib core_ok pg refcore
 xcv  vref 0 cap_cmim w=18.26e-6 l=18.26e-6
 vm   ib bd 0
 xbd  bd bd 0 0 sg13_hv_nmos w=2u l=20u

@@ -28,12 +28,12 @@ xdp3 en3 ein3 vddh3 vddh3 sg13_hv_pmos w=4u l=0.5u
 xdn3 en3 ein3 0     0     sg13_hv_nmos w=2u l=0.6u
 
 * ---- devices under test ----------------------------------------------------
-xen1 en1 ok1 vddl vddh1 0 enh1 pdh1 run1 en_ctrl
-xen2 en2 ok2 vddl vddh2 0 enh2 pdh2 run2 en_ctrl
-xen3 en3 ok3 vddl vddh3 0 enh3 pdh3 run3 en_ctrl
-xdut1 vddh1 0 enh1 pdh1 vref1 ib1 ok1 refcore
-xdut2 vddh2 0 enh2 pdh2 vref2 ib2 ok2 refcore
-xdut3 vddh3 0 enh3 pdh3 vref3 ib3 ok3 refcore
+xen1 en1 ok1 pg1 vddl vddh1 0 enh1 pdh1 run1 en_ctrl
+xen2 en2 ok2 pg2 vddl vddh2 0 enh2 pdh2 run2 en_ctrl
+xen3 en3 ok3 pg3 vddl vddh3 0 enh3 pdh3 run3 en_ctrl
+xdut1 vddh1 0 enh1 pdh1 vref1 ib1 ok1 pg1 refcore
+xdut2 vddh2 0 enh2 pdh2 vref2 ib2 ok2 pg2 refcore
+xdut3 vddh3 0 enh3 pdh3 vref3 ib3 ok3 pg3 refcore
 
 * ---- loads -----------------------------------------------------------------
 * The hv diode on ibias stands in for the oscillator bias diode.

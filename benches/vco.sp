@@ -18,8 +18,8 @@ xmen_p  en en_b VDDH VDDH sg13_hv_pmos w=4u l=0.5u ng=1 m=1
 xmen_n  en en_b VSS  VSS  sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 
 * ---- core, run path, oscillator and its load ---------------------------------
-xen_ctrl  en core_ok VDDL VDDH VSS en_h pd_h run_h  en_ctrl
-xrefcore  VDDH VSS en_h pd_h vref ibias core_ok     refcore
+xen_ctrl  en core_ok pg VDDL VDDH VSS en_h pd_h run_h  en_ctrl
+xrefcore  VDDH VSS en_h pd_h vref ibias core_ok pg     refcore
 xls_down  run_h VDDL VSS run_l                      ls_down
 xvco      ibias run_l VDDL VDDH VSS clk_ring        vco
 xseq      clk_ring run_l ready clk_gated VDDL VSS   sequencer

@@ -5,11 +5,11 @@
 .subckt trickle_refclock VDDH VDDL VSS en vref clk ready
 
 * ---- enable and run ----------------------------------------------------------
-xen_ctrl   en core_ok VDDL VDDH VSS en_h pd_h run_h en_ctrl
+xen_ctrl   en core_ok pg VDDL VDDH VSS en_h pd_h run_h en_ctrl
 xls_down   run_h VDDL VSS run_l ls_down
 
 * ---- reference core ----------------------------------------------------------
-xrefcore   VDDH VSS en_h pd_h vref ibias core_ok refcore
+xrefcore   VDDH VSS en_h pd_h vref ibias core_ok pg refcore
 
 * ---- oscillator and sequencer --------------------------------------------------
 xvco       ibias run_l VDDL VDDH VSS clk_ring vco

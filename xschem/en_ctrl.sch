@@ -9,6 +9,7 @@ en_ctrl.sch         Enable Schmitt buffer, VDDL flag and run gate
 ------------------------------------------------------------} -400 -400 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -400 -100 0 0 {name=p1 lab=en}
 C {devices/ipin.sym} -400 -60 0 0 {name=p2 lab=core_ok}
+C {devices/ipin.sym} -400 -40 0 0 {name=p9 lab=pg}
 C {devices/iopin.sym} -400 -20 0 0 {name=p3 lab=VDDL}
 C {devices/iopin.sym} -400 20 0 0 {name=p4 lab=VDDH}
 C {devices/iopin.sym} -400 60 0 0 {name=p5 lab=VSS}
