@@ -38,9 +38,9 @@ $(SEQUENCE)/count: FORCE
 	@mkdir -p $(@D)
 	@echo $(COUNT) | cmp -s - $@ || echo $(COUNT) > $@
 
-$(SEQUENCE)/sequencer.v: rtl/sequencer.sv scripts/synth.ys $(SEQUENCE)/count
-	yosys -q -l $(SEQUENCE)/synth.log -w 'Latch inferred for signal .*gate_open' \
-	  -p 'read_verilog -sv -defer $<; chparam -set COUNT $(COUNT) sequencer; script scripts/synth.ys'
+$(SEQUENCE)/sequencer.v: rtl/sequencer.sv scripts/synth.tcl $(SEQUENCE)/count
+	PDK_ROOT=$(PDK_ROOT) yosys -q -l $(SEQUENCE)/synth.log -w 'Latch inferred for signal .*gate_open' \
+	  -p 'read_verilog -sv -defer $<; chparam -set COUNT $(COUNT) sequencer; tcl scripts/synth.tcl'
 
 $(SEQUENCE)/sequencer.spice: $(SEQUENCE)/sequencer.v scripts/gates_to_spice.py
 	python3 scripts/gates_to_spice.py $< $(STDCELLS) $@ --top sequencer --source rtl/sequencer.sv
