@@ -6,10 +6,12 @@
 .include $ROOT/spice/refcore.spice
 
 * ---- supplies and enable ---------------------------------------------------
-* The core starts at 1.6 V, then VDDH rises slowly enough to be quasi-static.
-vh vddh 0 pwl(0 1.6 300u 1.6 2.3m 3.3 2.4m 3.3)
-vl vddl 0 {vddl}
-ve ein  0 pwl(0 1.6 5u 1.6 5.02u 0)
+* Every source starts at zero, so the operating point is the unpowered state
+* and no latch or clamp is left to the solver. en stays low while the rails
+* come up, the core starts at 1.6 V, then VDDH rises quasi-statically.
+vh vddh 0 pwl(0 0 1u 1.6 300u 1.6 2.3m 3.3 2.4m 3.3)
+vl vddl 0 pwl(0 0 1u {vddl})
+ve ein  0 pwl(0 0 1u 1.6 5u 1.6 5.02u 0)
 xdp en ein vddh vddh sg13_hv_pmos w=4u l=0.5u
 xdn en ein 0    0    sg13_hv_nmos w=2u l=0.6u
 
