@@ -7,15 +7,15 @@ E {}
 T {------------------------------------------------------------
 ptat_core.sch       PTAT loop with triode MOS resistor and clamps
 ------------------------------------------------------------} -400 -400 0 0 0.4 0.4 {}
-C {devices/iopin.sym} -400 -100 0 0 {name=p1 lab=VDDH}
-C {devices/iopin.sym} -400 -60 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -400 -20 0 0 {name=p3 lab=en_h}
-C {devices/ipin.sym} -400 20 0 0 {name=p4 lab=pd_h}
-C {devices/ipin.sym} -400 60 0 0 {name=p5 lab=vg}
-C {devices/iopin.sym} -400 100 0 0 {name=p6 lab=pg}
-C {devices/opin.sym} -400 140 0 0 {name=p7 lab=nb}
-C {devices/opin.sym} -400 180 0 0 {name=p8 lab=ibias}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP2A
+C {devices/iopin.sym} -40 -260 0 1 {name=p1 lab=VDDH}
+C {devices/iopin.sym} -40 420 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} -40 240 0 0 {name=p3 lab=en_h}
+C {devices/ipin.sym} -40 300 0 0 {name=p4 lab=pd_h}
+C {devices/ipin.sym} -40 360 0 0 {name=p5 lab=vg}
+C {devices/iopin.sym} -40 -110 0 1 {name=p6 lab=pg}
+C {devices/opin.sym} 2400 20 0 0 {name=p7 lab=nb}
+C {devices/opin.sym} 2400 -40 0 0 {name=p8 lab=ibias}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 -180 0 0 {name=MP1
 l=20u
 w=4u
 ng=1
@@ -23,81 +23,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 20 30 20 50 {lab=pg}
-C {devices/lab_pin.sym} 20 50 1 1 {name=l0_d sig_type=std_logic lab=pg}
-N -20 0 -40 0 {lab=pg}
-C {devices/lab_pin.sym} -40 0 0 0 {name=l0_g sig_type=std_logic lab=pg}
-N 20 -30 20 -50 {lab=VDDH}
-C {devices/lab_pin.sym} 20 -50 3 1 {name=l0_s sig_type=std_logic lab=VDDH}
-N 20 0 40 0 {lab=VDDH}
-C {devices/lab_pin.sym} 40 0 0 1 {name=l0_b sig_type=std_logic lab=VDDH}
-T {4/20: mirror unit I_P, long L for line} 60 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 0 0 0 {name=MP2B
-l=20u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-N 440 30 440 50 {lab=pg}
-C {devices/lab_pin.sym} 440 50 1 1 {name=l1_d sig_type=std_logic lab=pg}
-N 400 0 380 0 {lab=pg}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l1_g sig_type=std_logic lab=pg}
-N 440 -30 440 -50 {lab=VDDH}
-C {devices/lab_pin.sym} 440 -50 3 1 {name=l1_s sig_type=std_logic lab=VDDH}
-N 440 0 460 0 {lab=VDDH}
-C {devices/lab_pin.sym} 460 0 0 1 {name=l1_b sig_type=std_logic lab=VDDH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=MP1
-l=20u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-N 860 30 860 50 {lab=nb}
-C {devices/lab_pin.sym} 860 50 1 1 {name=l2_d sig_type=std_logic lab=nb}
-N 820 0 800 0 {lab=pg}
-C {devices/lab_pin.sym} 800 0 0 0 {name=l2_g sig_type=std_logic lab=pg}
-N 860 -30 860 -50 {lab=VDDH}
-C {devices/lab_pin.sym} 860 -50 3 1 {name=l2_s sig_type=std_logic lab=VDDH}
-N 860 0 880 0 {lab=VDDH}
-C {devices/lab_pin.sym} 880 0 0 1 {name=l2_b sig_type=std_logic lab=VDDH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 0 0 0 {name=MP3
-l=20u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-N 1280 30 1280 50 {lab=c}
-C {devices/lab_pin.sym} 1280 50 1 1 {name=l3_d sig_type=std_logic lab=c}
-N 1240 0 1220 0 {lab=pg}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l3_g sig_type=std_logic lab=pg}
-N 1280 -30 1280 -50 {lab=VDDH}
-C {devices/lab_pin.sym} 1280 -50 3 1 {name=l3_s sig_type=std_logic lab=VDDH}
-N 1280 0 1300 0 {lab=VDDH}
-C {devices/lab_pin.sym} 1300 0 0 1 {name=l3_b sig_type=std_logic lab=VDDH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=MPB
-l=20u
-w=3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-N 1700 30 1700 50 {lab=ibias}
-C {devices/lab_pin.sym} 1700 50 1 1 {name=l4_d sig_type=std_logic lab=ibias}
-N 1660 0 1640 0 {lab=pg}
-C {devices/lab_pin.sym} 1640 0 0 0 {name=l4_g sig_type=std_logic lab=pg}
-N 1700 -30 1700 -50 {lab=VDDH}
-C {devices/lab_pin.sym} 1700 -50 3 1 {name=l4_s sig_type=std_logic lab=VDDH}
-N 1700 0 1720 0 {lab=VDDH}
-C {devices/lab_pin.sym} 1720 0 0 1 {name=l4_b sig_type=std_logic lab=VDDH}
-T {3/20: I_S = 0.75 I_P into the vco diode} 1740 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=M1
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 100 0 0 {name=M1
 l=25u
 w=4u
 ng=1
@@ -105,16 +31,18 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 20 230 20 210 {lab=nb}
-C {devices/lab_pin.sym} 20 210 3 1 {name=l5_d sig_type=std_logic lab=nb}
-N -20 260 -40 260 {lab=nb}
-C {devices/lab_pin.sym} -40 260 0 0 {name=l5_g sig_type=std_logic lab=nb}
-N 20 290 20 310 {lab=VSS}
-C {devices/lab_pin.sym} 20 310 1 1 {name=l5_s sig_type=std_logic lab=VSS}
-N 20 260 40 260 {lab=VSS}
-C {devices/lab_pin.sym} 40 260 0 1 {name=l5_b sig_type=std_logic lab=VSS}
-T {4/25: loop device 100 um2 (R10)} 60 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 260 0 0 {name=M2
+C {devices/lab_wire.sym} 380 -60 3 0 {name=l1 sig_type=std_logic lab=nb}
+T {4/25: loop device 100 um2 (R10)} 400 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 160 100 0 0 {name=MNC1
+l=0.6u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 110 100 0 0 {name=l2 sig_type=std_logic lab=pd_h}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=M2
 l=5u
 w=19u
 ng=1
@@ -122,16 +50,43 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 440 230 440 210 {lab=pg}
-C {devices/lab_pin.sym} 440 210 3 1 {name=l6_d sig_type=std_logic lab=pg}
-N 400 260 380 260 {lab=nb}
-C {devices/lab_pin.sym} 380 260 0 0 {name=l6_g sig_type=std_logic lab=nb}
-N 440 290 440 310 {lab=x}
-C {devices/lab_pin.sym} 440 310 1 1 {name=l6_s sig_type=std_logic lab=x}
-N 440 260 460 260 {lab=VSS}
-C {devices/lab_pin.sym} 460 260 0 1 {name=l6_b sig_type=std_logic lab=VSS}
-T {19/5: 24x density step, VDS(MR) = VT ln 24} 480 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 260 0 0 {name=M3
+T {19/5: 24x density step,
+VDS(MR) = VT ln 24} 640 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -180 0 0 {name=MP2A
+l=20u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -180 0 0 {name=MP2B
+l=20u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {4/20: mirror unit I_P,
+long L for line} 840 -95 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1220 100 0 1 {name=M4
+l=5u
+w=19u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -180 0 0 {name=MP3
+l=20u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 100 0 0 {name=M3
 l=25u
 w=4u
 ng=1
@@ -139,32 +94,19 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 860 230 860 210 {lab=c}
-C {devices/lab_pin.sym} 860 210 3 1 {name=l7_d sig_type=std_logic lab=c}
-N 820 260 800 260 {lab=c}
-C {devices/lab_pin.sym} 800 260 0 0 {name=l7_g sig_type=std_logic lab=c}
-N 860 290 860 310 {lab=VSS}
-C {devices/lab_pin.sym} 860 310 1 1 {name=l7_s sig_type=std_logic lab=VSS}
-N 860 260 880 260 {lab=VSS}
-C {devices/lab_pin.sym} 880 260 0 1 {name=l7_b sig_type=std_logic lab=VSS}
-T {second pair, same sizes (R10)} 900 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 260 0 0 {name=M4
-l=5u
-w=19u
+C {devices/lab_wire.sym} 1460 -60 3 0 {name=l3 sig_type=std_logic lab=c}
+T {second pair, same sizes (R10)} 1480 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1640 100 0 0 {name=MNC2
+l=0.6u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 1280 230 1280 210 {lab=pg}
-C {devices/lab_pin.sym} 1280 210 3 1 {name=l8_d sig_type=std_logic lab=pg}
-N 1240 260 1220 260 {lab=c}
-C {devices/lab_pin.sym} 1220 260 0 0 {name=l8_g sig_type=std_logic lab=c}
-N 1280 290 1280 310 {lab=x}
-C {devices/lab_pin.sym} 1280 310 1 1 {name=l8_s sig_type=std_logic lab=x}
-N 1280 260 1300 260 {lab=VSS}
-C {devices/lab_pin.sym} 1300 260 0 1 {name=l8_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 260 0 0 {name=MR
+C {devices/lab_pin.sym} 1590 100 0 0 {name=l4 sig_type=std_logic lab=pd_h}
+C {devices/lab_wire.sym} 760 200 0 0 {name=l5 sig_type=std_logic lab=x}
+C {sg13g2_pr/sg13_hv_nmos.sym} 890 280 0 0 {name=MR
 l=60u
 w=0.5u
 ng=1
@@ -172,16 +114,38 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 1700 230 1700 210 {lab=x}
-C {devices/lab_pin.sym} 1700 210 3 1 {name=l9_d sig_type=std_logic lab=x}
-N 1660 260 1640 260 {lab=vg}
-C {devices/lab_pin.sym} 1640 260 0 0 {name=l9_g sig_type=std_logic lab=vg}
-N 1700 290 1700 310 {lab=VSS}
-C {devices/lab_pin.sym} 1700 310 1 1 {name=l9_s sig_type=std_logic lab=VSS}
-N 1700 260 1720 260 {lab=VSS}
-C {devices/lab_pin.sym} 1720 260 0 1 {name=l9_b sig_type=std_logic lab=VSS}
-T {0.5/60: triode MOS resistor, overdrive > 0.3 V} 1740 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MPC
+C {devices/lab_pin.sym} 840 280 0 0 {name=l6 sig_type=std_logic lab=vg}
+T {0.5/60: triode MOS resistor,
+overdrive > 0.3 V} 930 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 280 0 0 {name=MNC3
+l=0.6u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1030 280 0 0 {name=l7 sig_type=std_logic lab=pd_h}
+T {power-down clamps} 1120 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1840 -180 0 0 {name=MPB
+l=20u
+w=3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {3/20: I_S = 0.75 I_P into the vco diode} 1880 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2040 -180 0 0 {name=CPG
+model=cap_cmim
+w=10e-6
+l=10e-6
+m=1
+spiceprefix=X
+}
+T {pg follows fast VDDH ramps,
+so no false sense charge} 2060 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2280 -180 0 0 {name=MPC
 l=0.5u
 w=1u
 ng=1
@@ -189,73 +153,107 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 20 550 20 570 {lab=pg}
-C {devices/lab_pin.sym} 20 570 1 1 {name=l10_d sig_type=std_logic lab=pg}
-N -20 520 -40 520 {lab=en_h}
-C {devices/lab_pin.sym} -40 520 0 0 {name=l10_g sig_type=std_logic lab=en_h}
-N 20 490 20 470 {lab=VDDH}
-C {devices/lab_pin.sym} 20 470 3 1 {name=l10_s sig_type=std_logic lab=VDDH}
-N 20 520 40 520 {lab=VDDH}
-C {devices/lab_pin.sym} 40 520 0 1 {name=l10_b sig_type=std_logic lab=VDDH}
-T {power-down clamps} 60 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 520 0 0 {name=MNC1
-l=0.6u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-N 440 490 440 470 {lab=nb}
-C {devices/lab_pin.sym} 440 470 3 1 {name=l11_d sig_type=std_logic lab=nb}
-N 400 520 380 520 {lab=pd_h}
-C {devices/lab_pin.sym} 380 520 0 0 {name=l11_g sig_type=std_logic lab=pd_h}
-N 440 550 440 570 {lab=VSS}
-C {devices/lab_pin.sym} 440 570 1 1 {name=l11_s sig_type=std_logic lab=VSS}
-N 440 520 460 520 {lab=VSS}
-C {devices/lab_pin.sym} 460 520 0 1 {name=l11_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 520 0 0 {name=MNC2
-l=0.6u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-N 860 490 860 470 {lab=c}
-C {devices/lab_pin.sym} 860 470 3 1 {name=l12_d sig_type=std_logic lab=c}
-N 820 520 800 520 {lab=pd_h}
-C {devices/lab_pin.sym} 800 520 0 0 {name=l12_g sig_type=std_logic lab=pd_h}
-N 860 550 860 570 {lab=VSS}
-C {devices/lab_pin.sym} 860 570 1 1 {name=l12_s sig_type=std_logic lab=VSS}
-N 860 520 880 520 {lab=VSS}
-C {devices/lab_pin.sym} 880 520 0 1 {name=l12_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 520 0 0 {name=MNC3
-l=0.6u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-N 1280 490 1280 470 {lab=x}
-C {devices/lab_pin.sym} 1280 470 3 1 {name=l13_d sig_type=std_logic lab=x}
-N 1240 520 1220 520 {lab=pd_h}
-C {devices/lab_pin.sym} 1220 520 0 0 {name=l13_g sig_type=std_logic lab=pd_h}
-N 1280 550 1280 570 {lab=VSS}
-C {devices/lab_pin.sym} 1280 570 1 1 {name=l13_s sig_type=std_logic lab=VSS}
-N 1280 520 1300 520 {lab=VSS}
-C {devices/lab_pin.sym} 1300 520 0 1 {name=l13_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1680 520 0 0 {name=CPG
-model=cap_cmim
-w=10e-6
-l=10e-6
-m=1
-spiceprefix=X
-}
-N 1680 490 1680 470 {lab=VDDH}
-C {devices/lab_pin.sym} 1680 470 3 1 {name=l14_c0 sig_type=std_logic lab=VDDH}
-N 1680 550 1680 570 {lab=pg}
-C {devices/lab_pin.sym} 1680 570 1 1 {name=l14_c1 sig_type=std_logic lab=pg}
-T {pg follows fast VDDH ramps, so no false sense charge} 1740 565 0 0 0.2 0.2 {}
-T {mirror gate line} 60 825 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2220 -180 0 0 {name=l8 sig_type=std_logic lab=en_h}
+T {mirror gate line} 0 -135 0 0 0.2 0.2 {}
+N 380 -210 380 -180 {}
+N 380 -260 380 -210 {}
+N 340 -180 340 -110 {}
+N 380 100 380 130 {}
+N 380 130 380 420 {}
+N 380 -150 380 20 {}
+N 380 20 380 70 {}
+N 320 100 340 100 {}
+N 320 20 320 100 {}
+N 320 20 380 20 {}
+N 180 100 180 130 {}
+N 180 130 180 420 {}
+N 180 20 180 70 {}
+N 180 20 320 20 {}
+N 110 100 140 100 {}
+N 380 20 540 20 {}
+N 540 20 540 100 {}
+N 540 100 580 100 {}
+N 620 -110 620 70 {}
+N 820 -210 820 -180 {}
+N 820 -260 820 -210 {}
+N 780 -180 780 -110 {}
+N 820 -150 820 -110 {}
+N 1020 -210 1020 -180 {}
+N 1020 -260 1020 -210 {}
+N 980 -180 980 -110 {}
+N 1020 -150 1020 -110 {}
+N 1200 -110 1200 70 {}
+N 1460 -210 1460 -180 {}
+N 1460 -260 1460 -210 {}
+N 1420 -180 1420 -110 {}
+N 1460 100 1460 130 {}
+N 1460 130 1460 420 {}
+N 1460 -150 1460 20 {}
+N 1460 20 1460 70 {}
+N 1240 100 1400 100 {}
+N 1400 100 1420 100 {}
+N 1400 20 1400 100 {}
+N 1400 20 1460 20 {}
+N 1660 100 1660 130 {}
+N 1660 130 1660 420 {}
+N 1460 20 1660 20 {}
+N 1660 20 1660 70 {}
+N 1590 100 1620 100 {}
+N 620 130 620 200 {}
+N 620 200 910 200 {}
+N 910 200 1100 200 {}
+N 1100 200 1200 200 {}
+N 1200 130 1200 200 {}
+N 620 100 628 100 {}
+N 628 100 628 160 {}
+N 628 160 700 160 {}
+N 700 160 1192 160 {}
+N 1192 100 1192 160 {}
+N 1192 100 1200 100 {}
+N 700 160 700 420 {}
+N 910 280 910 310 {}
+N 910 310 910 420 {}
+N 910 200 910 250 {}
+N 840 280 870 280 {}
+N 1100 280 1100 310 {}
+N 1100 310 1100 420 {}
+N 1100 200 1100 250 {}
+N 1030 280 1060 280 {}
+N 1860 -210 1860 -180 {}
+N 1860 -260 1860 -210 {}
+N 1820 -180 1820 -110 {}
+N 1860 -150 1860 -40 {}
+N 1860 -40 2400 -40 {}
+N 2040 -260 2040 -210 {}
+N 2040 -150 2040 -110 {}
+N 2300 -210 2300 -180 {}
+N 2300 -260 2300 -210 {}
+N 2300 -150 2300 -110 {}
+N 2220 -180 2260 -180 {}
+N -40 -110 340 -110 {}
+N 340 -110 620 -110 {}
+N 620 -110 780 -110 {}
+N 780 -110 820 -110 {}
+N 820 -110 980 -110 {}
+N 980 -110 1020 -110 {}
+N 1020 -110 1200 -110 {}
+N 1200 -110 1420 -110 {}
+N 1420 -110 1820 -110 {}
+N 1820 -110 2040 -110 {}
+N 2040 -110 2300 -110 {}
+N -40 -260 380 -260 {}
+N 380 -260 820 -260 {}
+N 820 -260 1020 -260 {}
+N 1020 -260 1460 -260 {}
+N 1460 -260 1860 -260 {}
+N 1860 -260 2040 -260 {}
+N 2040 -260 2300 -260 {}
+N 2300 -260 2320 -260 {}
+N -40 420 180 420 {}
+N 180 420 380 420 {}
+N 380 420 700 420 {}
+N 700 420 910 420 {}
+N 910 420 1100 420 {}
+N 1100 420 1460 420 {}
+N 1460 420 1660 420 {}
+N 1660 420 1680 420 {}
