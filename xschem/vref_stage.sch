@@ -7,14 +7,14 @@ E {}
 T {------------------------------------------------------------
 vref_stage.sch      Subthreshold diode stack for vref and MR gate
 ------------------------------------------------------------} -400 -400 0 0 0.4 0.4 {}
-C {devices/iopin.sym} -400 -100 0 0 {name=p1 lab=VDDH}
-C {devices/iopin.sym} -400 -60 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -400 -20 0 0 {name=p3 lab=pd_h}
-C {devices/ipin.sym} -400 20 0 0 {name=p4 lab=pg}
-C {devices/ipin.sym} -400 60 0 0 {name=p5 lab=nb}
-C {devices/opin.sym} -400 100 0 0 {name=p6 lab=vref}
-C {devices/opin.sym} -400 140 0 0 {name=p7 lab=vg}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPA1
+C {devices/iopin.sym} -40 -260 0 1 {name=p1 lab=VDDH}
+C {devices/iopin.sym} -40 700 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} -40 400 0 0 {name=p3 lab=pd_h}
+C {devices/ipin.sym} -40 -110 0 0 {name=p4 lab=pg}
+C {devices/ipin.sym} -40 640 0 0 {name=p5 lab=nb}
+C {devices/opin.sym} 2460 60 0 0 {name=p6 lab=vref}
+C {devices/opin.sym} 2460 -20 0 0 {name=p7 lab=vg}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -180 0 0 {name=MPA1
 l=30u
 w=2u
 ng=1
@@ -22,65 +22,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 20 30 20 50 {lab=g1}
-C {devices/lab_pin.sym} 20 50 1 1 {name=l0_d sig_type=std_logic lab=g1}
-N -20 0 -40 0 {lab=pg}
-C {devices/lab_pin.sym} -40 0 0 0 {name=l0_g sig_type=std_logic lab=pg}
-N 20 -30 20 -50 {lab=VDDH}
-C {devices/lab_pin.sym} 20 -50 3 1 {name=l0_s sig_type=std_logic lab=VDDH}
-N 20 0 40 0 {lab=VDDH}
-C {devices/lab_pin.sym} 40 0 0 1 {name=l0_b sig_type=std_logic lab=VDDH}
-T {2/30: I_P/3 feeds} 60 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 0 0 0 {name=MPA2
-l=30u
-w=2u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-N 440 30 440 50 {lab=g2}
-C {devices/lab_pin.sym} 440 50 1 1 {name=l1_d sig_type=std_logic lab=g2}
-N 400 0 380 0 {lab=pg}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l1_g sig_type=std_logic lab=pg}
-N 440 -30 440 -50 {lab=VDDH}
-C {devices/lab_pin.sym} 440 -50 3 1 {name=l1_s sig_type=std_logic lab=VDDH}
-N 440 0 460 0 {lab=VDDH}
-C {devices/lab_pin.sym} 460 0 0 1 {name=l1_b sig_type=std_logic lab=VDDH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=MPT
-l=20u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-N 860 30 860 50 {lab=vref}
-C {devices/lab_pin.sym} 860 50 1 1 {name=l2_d sig_type=std_logic lab=vref}
-N 820 0 800 0 {lab=pg}
-C {devices/lab_pin.sym} 800 0 0 0 {name=l2_g sig_type=std_logic lab=pg}
-N 860 -30 860 -50 {lab=VDDH}
-C {devices/lab_pin.sym} 860 -50 3 1 {name=l2_s sig_type=std_logic lab=VDDH}
-N 860 0 880 0 {lab=VDDH}
-C {devices/lab_pin.sym} 880 0 0 1 {name=l2_b sig_type=std_logic lab=VDDH}
-T {4/20: full I_P charges the 0.5 pF load} 900 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 0 0 0 {name=MPG
-l=30u
-w=2u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-N 1280 30 1280 50 {lab=vg}
-C {devices/lab_pin.sym} 1280 50 1 1 {name=l3_d sig_type=std_logic lab=vg}
-N 1240 0 1220 0 {lab=pg}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l3_g sig_type=std_logic lab=pg}
-N 1280 -30 1280 -50 {lab=VDDH}
-C {devices/lab_pin.sym} 1280 -50 3 1 {name=l3_s sig_type=std_logic lab=VDDH}
-N 1280 0 1300 0 {lab=VDDH}
-C {devices/lab_pin.sym} 1300 0 0 1 {name=l3_b sig_type=std_logic lab=VDDH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 0 0 0 {name=MA1
+T {2/30: I_P/3 feeds} 340 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 240 0 0 {name=MA1
 l=30u
 w=1u
 ng=1
@@ -88,16 +31,19 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 1700 -30 1700 -50 {lab=g1}
-C {devices/lab_pin.sym} 1700 -50 3 1 {name=l4_d sig_type=std_logic lab=g1}
-N 1660 0 1640 0 {lab=g1}
-C {devices/lab_pin.sym} 1640 0 0 0 {name=l4_g sig_type=std_logic lab=g1}
-N 1700 30 1700 50 {lab=VSS}
-C {devices/lab_pin.sym} 1700 50 1 1 {name=l4_s sig_type=std_logic lab=VSS}
-N 1700 0 1720 0 {lab=VSS}
-C {devices/lab_pin.sym} 1720 0 0 1 {name=l4_b sig_type=std_logic lab=VSS}
-T {1/30: dense diode, 150x density step} 1740 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=MB1
+C {devices/lab_wire.sym} 320 -40 3 0 {name=l1 sig_type=std_logic lab=g1}
+T {1/30: dense diode,
+150x density step} 340 285 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 240 0 0 {name=MNC3
+l=0.6u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 50 240 0 0 {name=l2 sig_type=std_logic lab=pd_h}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 60 0 0 {name=MB1
 l=2.8u
 w=14u
 ng=1
@@ -105,16 +51,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 20 230 20 210 {lab=VDDH}
-C {devices/lab_pin.sym} 20 210 3 1 {name=l5_d sig_type=std_logic lab=VDDH}
-N -20 260 -40 260 {lab=g1}
-C {devices/lab_pin.sym} -40 260 0 0 {name=l5_g sig_type=std_logic lab=g1}
-N 20 290 20 310 {lab=q1}
-C {devices/lab_pin.sym} 20 310 1 1 {name=l5_s sig_type=std_logic lab=q1}
-N 20 260 40 260 {lab=VSS}
-C {devices/lab_pin.sym} 40 260 0 1 {name=l5_b sig_type=std_logic lab=VSS}
-T {14/2.8: sparse follower, L against DIBL} 60 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 260 0 0 {name=MS1
+C {devices/lab_pin.sym} 608 110 0 1 {name=l3 sig_type=std_logic lab=VSS}
+T {14/2.8: sparse follower,
+L against DIBL} 650 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 560 0 0 {name=MS1
 l=9.4u
 w=1u
 ng=1
@@ -122,16 +62,27 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 440 230 440 210 {lab=q1}
-C {devices/lab_pin.sym} 440 210 3 1 {name=l6_d sig_type=std_logic lab=q1}
-N 400 260 380 260 {lab=nb}
-C {devices/lab_pin.sym} 380 260 0 0 {name=l6_g sig_type=std_logic lab=nb}
-N 440 290 440 310 {lab=VSS}
-C {devices/lab_pin.sym} 440 310 1 1 {name=l6_s sig_type=std_logic lab=VSS}
-N 440 260 460 260 {lab=VSS}
-C {devices/lab_pin.sym} 460 260 0 1 {name=l6_b sig_type=std_logic lab=VSS}
-T {1/9.4: sink 2/3 I_P, small to keep nb light} 480 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 260 0 0 {name=MA2
+C {devices/lab_wire.sym} 580 270 3 0 {name=l4 sig_type=std_logic lab=q1}
+T {1/9.4: sink 2/3 I_P,
+small, keeps nb light} 635 535 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 440 0 0 {name=MNC5
+l=0.6u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 440 0 0 {name=l5 sig_type=std_logic lab=pd_h}
+C {sg13g2_pr/sg13_hv_pmos.sym} 820 -180 0 0 {name=MPA2
+l=30u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 240 0 0 {name=MA2
 l=30u
 w=1u
 ng=1
@@ -139,15 +90,19 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 860 230 860 210 {lab=g2}
-C {devices/lab_pin.sym} 860 210 3 1 {name=l7_d sig_type=std_logic lab=g2}
-N 820 260 800 260 {lab=g2}
-C {devices/lab_pin.sym} 800 260 0 0 {name=l7_g sig_type=std_logic lab=g2}
-N 860 290 860 310 {lab=q1}
-C {devices/lab_pin.sym} 860 310 1 1 {name=l7_s sig_type=std_logic lab=q1}
-N 860 260 880 260 {lab=VSS}
-C {devices/lab_pin.sym} 880 260 0 1 {name=l7_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 260 0 0 {name=MB2
+C {devices/lab_wire.sym} 840 -80 3 0 {name=l6 sig_type=std_logic lab=g2}
+T {second pair adds
+another VT ln 150} 895 215 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 140 0 0 {name=MNC4
+l=0.6u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 140 0 0 {name=l7 sig_type=std_logic lab=pd_h}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 60 0 0 {name=MB2
 l=2.8u
 w=14u
 ng=1
@@ -155,16 +110,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 1280 230 1280 210 {lab=VDDH}
-C {devices/lab_pin.sym} 1280 210 3 1 {name=l8_d sig_type=std_logic lab=VDDH}
-N 1240 260 1220 260 {lab=g2}
-C {devices/lab_pin.sym} 1220 260 0 0 {name=l8_g sig_type=std_logic lab=g2}
-N 1280 290 1280 310 {lab=q2}
-C {devices/lab_pin.sym} 1280 310 1 1 {name=l8_s sig_type=std_logic lab=q2}
-N 1280 260 1300 260 {lab=VSS}
-C {devices/lab_pin.sym} 1300 260 0 1 {name=l8_b sig_type=std_logic lab=VSS}
-T {second pair adds another VT ln 150} 1320 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 260 0 0 {name=MS2
+C {devices/lab_pin.sym} 1208 110 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 560 0 0 {name=MS2
 l=9.4u
 w=1u
 ng=1
@@ -172,66 +119,25 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 1700 230 1700 210 {lab=q2}
-C {devices/lab_pin.sym} 1700 210 3 1 {name=l9_d sig_type=std_logic lab=q2}
-N 1660 260 1640 260 {lab=nb}
-C {devices/lab_pin.sym} 1640 260 0 0 {name=l9_g sig_type=std_logic lab=nb}
-N 1700 290 1700 310 {lab=VSS}
-C {devices/lab_pin.sym} 1700 310 1 1 {name=l9_s sig_type=std_logic lab=VSS}
-N 1700 260 1720 260 {lab=VSS}
-C {devices/lab_pin.sym} 1720 260 0 1 {name=l9_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MB3
-l=2.8u
-w=14u
+C {devices/lab_wire.sym} 1180 270 3 0 {name=l9 sig_type=std_logic lab=q2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 440 0 0 {name=MNC6
+l=0.6u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 20 490 20 470 {lab=VDDH}
-C {devices/lab_pin.sym} 20 470 3 1 {name=l10_d sig_type=std_logic lab=VDDH}
-N -20 520 -40 520 {lab=g2}
-C {devices/lab_pin.sym} -40 520 0 0 {name=l10_g sig_type=std_logic lab=g2}
-N 20 550 20 570 {lab=q3}
-C {devices/lab_pin.sym} 20 570 1 1 {name=l10_s sig_type=std_logic lab=q3}
-N 20 520 40 520 {lab=VSS}
-C {devices/lab_pin.sym} 40 520 0 1 {name=l10_b sig_type=std_logic lab=VSS}
-T {own follower, vref charging leaves q2 alone} 60 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 520 0 0 {name=MS3
-l=9.4u
+C {devices/lab_pin.sym} 1240 440 0 0 {name=l10 sig_type=std_logic lab=pd_h}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1420 -180 0 0 {name=MPG
+l=30u
 w=2u
 ng=1
 m=1
-model=sg13_hv_nmos
+model=sg13_hv_pmos
 spiceprefix=X
 }
-N 440 490 440 470 {lab=q3}
-C {devices/lab_pin.sym} 440 470 3 1 {name=l11_d sig_type=std_logic lab=q3}
-N 400 520 380 520 {lab=nb}
-C {devices/lab_pin.sym} 380 520 0 0 {name=l11_g sig_type=std_logic lab=nb}
-N 440 550 440 570 {lab=VSS}
-C {devices/lab_pin.sym} 440 570 1 1 {name=l11_s sig_type=std_logic lab=VSS}
-N 440 520 460 520 {lab=VSS}
-C {devices/lab_pin.sym} 460 520 0 1 {name=l11_b sig_type=std_logic lab=VSS}
-T {2/9.4: sink 4/3 I_P} 480 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 520 0 0 {name=MT
-l=4.67u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-N 860 490 860 470 {lab=vref}
-C {devices/lab_pin.sym} 860 470 3 1 {name=l12_d sig_type=std_logic lab=vref}
-N 820 520 800 520 {lab=vref}
-C {devices/lab_pin.sym} 800 520 0 0 {name=l12_g sig_type=std_logic lab=vref}
-N 860 550 860 570 {lab=q3}
-C {devices/lab_pin.sym} 860 570 1 1 {name=l12_s sig_type=std_logic lab=q3}
-N 860 520 880 520 {lab=VSS}
-C {devices/lab_pin.sym} 880 520 0 1 {name=l12_b sig_type=std_logic lab=VSS}
-T {1/4.67: output diode, density trims tempco} 900 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 520 0 0 {name=MTG
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 240 0 0 {name=MTG
 l=36u
 w=0.5u
 ng=1
@@ -239,16 +145,9 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 1280 490 1280 470 {lab=vg}
-C {devices/lab_pin.sym} 1280 470 3 1 {name=l13_d sig_type=std_logic lab=vg}
-N 1240 520 1220 520 {lab=vg}
-C {devices/lab_pin.sym} 1220 520 0 0 {name=l13_g sig_type=std_logic lab=vg}
-N 1280 550 1280 570 {lab=q2}
-C {devices/lab_pin.sym} 1280 570 1 1 {name=l13_s sig_type=std_logic lab=q2}
-N 1280 520 1300 520 {lab=VSS}
-C {devices/lab_pin.sym} 1300 520 0 1 {name=l13_b sig_type=std_logic lab=VSS}
-T {0.5/36: MR gate diode, off the 0.5 pF load} 1320 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 520 0 0 {name=MNC1
+T {0.5/36: MR gate diode,
+off the 0.5 pF load} 1495 215 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 60 0 0 {name=MNC2
 l=0.6u
 w=0.5u
 ng=1
@@ -256,16 +155,30 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 1700 490 1700 470 {lab=vref}
-C {devices/lab_pin.sym} 1700 470 3 1 {name=l14_d sig_type=std_logic lab=vref}
-N 1660 520 1640 520 {lab=pd_h}
-C {devices/lab_pin.sym} 1640 520 0 0 {name=l14_g sig_type=std_logic lab=pd_h}
-N 1700 550 1700 570 {lab=VSS}
-C {devices/lab_pin.sym} 1700 570 1 1 {name=l14_s sig_type=std_logic lab=VSS}
-N 1700 520 1720 520 {lab=VSS}
-C {devices/lab_pin.sym} 1720 520 0 1 {name=l14_b sig_type=std_logic lab=VSS}
-T {power-down clamps} 1740 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=MNC2
+C {devices/lab_pin.sym} 1580 60 0 0 {name=l11 sig_type=std_logic lab=pd_h}
+C {devices/lab_wire.sym} 1540 -20 0 0 {name=l12 sig_type=std_logic lab=vg}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 60 0 0 {name=MB3
+l=2.8u
+w=14u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1908 110 0 1 {name=l13 sig_type=std_logic lab=VSS}
+T {own follower, vref
+charging leaves q2 alone} 1950 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 560 0 0 {name=MS3
+l=9.4u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_wire.sym} 1880 270 3 0 {name=l14 sig_type=std_logic lab=q3}
+T {2/9.4: sink 4/3 I_P} 1935 535 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 440 0 0 {name=MNC7
 l=0.6u
 w=0.5u
 ng=1
@@ -273,15 +186,29 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 20 750 20 730 {lab=vg}
-C {devices/lab_pin.sym} 20 730 3 1 {name=l15_d sig_type=std_logic lab=vg}
-N -20 780 -40 780 {lab=pd_h}
-C {devices/lab_pin.sym} -40 780 0 0 {name=l15_g sig_type=std_logic lab=pd_h}
-N 20 810 20 830 {lab=VSS}
-C {devices/lab_pin.sym} 20 830 1 1 {name=l15_s sig_type=std_logic lab=VSS}
-N 20 780 40 780 {lab=VSS}
-C {devices/lab_pin.sym} 40 780 0 1 {name=l15_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 780 0 0 {name=MNC3
+C {devices/lab_pin.sym} 2000 440 0 0 {name=l15 sig_type=std_logic lab=pd_h}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2120 -180 0 0 {name=MPT
+l=20u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {4/20: full I_P charges
+the 0.5 pF load} 2160 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2120 240 0 0 {name=MT
+l=4.67u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_wire.sym} 2400 60 0 0 {name=l16 sig_type=std_logic lab=vref}
+T {1/4.67: output diode,
+density trims tempco} 2180 285 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2320 240 0 0 {name=MNC1
 l=0.6u
 w=0.5u
 ng=1
@@ -289,75 +216,151 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 440 750 440 730 {lab=g1}
-C {devices/lab_pin.sym} 440 730 3 1 {name=l16_d sig_type=std_logic lab=g1}
-N 400 780 380 780 {lab=pd_h}
-C {devices/lab_pin.sym} 380 780 0 0 {name=l16_g sig_type=std_logic lab=pd_h}
-N 440 810 440 830 {lab=VSS}
-C {devices/lab_pin.sym} 440 830 1 1 {name=l16_s sig_type=std_logic lab=VSS}
-N 440 780 460 780 {lab=VSS}
-C {devices/lab_pin.sym} 460 780 0 1 {name=l16_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 780 0 0 {name=MNC4
-l=0.6u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-N 860 750 860 730 {lab=g2}
-C {devices/lab_pin.sym} 860 730 3 1 {name=l17_d sig_type=std_logic lab=g2}
-N 820 780 800 780 {lab=pd_h}
-C {devices/lab_pin.sym} 800 780 0 0 {name=l17_g sig_type=std_logic lab=pd_h}
-N 860 810 860 830 {lab=VSS}
-C {devices/lab_pin.sym} 860 830 1 1 {name=l17_s sig_type=std_logic lab=VSS}
-N 860 780 880 780 {lab=VSS}
-C {devices/lab_pin.sym} 880 780 0 1 {name=l17_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 780 0 0 {name=MNC5
-l=0.6u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-N 1280 750 1280 730 {lab=q1}
-C {devices/lab_pin.sym} 1280 730 3 1 {name=l18_d sig_type=std_logic lab=q1}
-N 1240 780 1220 780 {lab=pd_h}
-C {devices/lab_pin.sym} 1220 780 0 0 {name=l18_g sig_type=std_logic lab=pd_h}
-N 1280 810 1280 830 {lab=VSS}
-C {devices/lab_pin.sym} 1280 830 1 1 {name=l18_s sig_type=std_logic lab=VSS}
-N 1280 780 1300 780 {lab=VSS}
-C {devices/lab_pin.sym} 1300 780 0 1 {name=l18_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 780 0 0 {name=MNC6
-l=0.6u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-N 1700 750 1700 730 {lab=q2}
-C {devices/lab_pin.sym} 1700 730 3 1 {name=l19_d sig_type=std_logic lab=q2}
-N 1660 780 1640 780 {lab=pd_h}
-C {devices/lab_pin.sym} 1640 780 0 0 {name=l19_g sig_type=std_logic lab=pd_h}
-N 1700 810 1700 830 {lab=VSS}
-C {devices/lab_pin.sym} 1700 830 1 1 {name=l19_s sig_type=std_logic lab=VSS}
-N 1700 780 1720 780 {lab=VSS}
-C {devices/lab_pin.sym} 1720 780 0 1 {name=l19_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=MNC7
-l=0.6u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-N 20 1010 20 990 {lab=q3}
-C {devices/lab_pin.sym} 20 990 3 1 {name=l20_d sig_type=std_logic lab=q3}
-N -20 1040 -40 1040 {lab=pd_h}
-C {devices/lab_pin.sym} -40 1040 0 0 {name=l20_g sig_type=std_logic lab=pd_h}
-N 20 1070 20 1090 {lab=VSS}
-C {devices/lab_pin.sym} 20 1090 1 1 {name=l20_s sig_type=std_logic lab=VSS}
-N 20 1040 40 1040 {lab=VSS}
-C {devices/lab_pin.sym} 40 1040 0 1 {name=l20_b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2280 240 0 0 {name=l17 sig_type=std_logic lab=pd_h}
+T {power-down clamps} 2360 285 0 0 0.2 0.2 {}
+N 320 -210 320 -180 {}
+N 320 -260 320 -210 {}
+N 280 -180 280 -110 {}
+N 320 240 320 270 {}
+N 320 270 320 700 {}
+N 320 -150 320 60 {}
+N 320 60 320 160 {}
+N 320 160 320 210 {}
+N 260 240 280 240 {}
+N 260 160 260 240 {}
+N 260 160 320 160 {}
+N 120 240 120 270 {}
+N 120 270 120 700 {}
+N 120 160 120 210 {}
+N 50 240 80 240 {}
+N 120 160 260 160 {}
+N 580 -260 580 30 {}
+N 580 60 608 60 {}
+N 608 60 608 110 {}
+N 320 60 540 60 {}
+N 580 560 580 590 {}
+N 580 590 580 700 {}
+N 580 90 580 330 {}
+N 580 330 580 530 {}
+N 800 440 800 470 {}
+N 800 470 800 700 {}
+N 800 330 800 410 {}
+N 740 440 760 440 {}
+N 840 -210 840 -180 {}
+N 840 -260 840 -210 {}
+N 800 -180 800 -110 {}
+N 840 -150 840 -40 {}
+N 840 -40 840 60 {}
+N 840 60 840 160 {}
+N 840 160 840 210 {}
+N 780 240 800 240 {}
+N 780 160 780 240 {}
+N 780 160 840 160 {}
+N 840 240 868 240 {}
+N 868 240 868 700 {}
+N 840 270 840 330 {}
+N 800 330 840 330 {}
+N 580 330 800 330 {}
+N 1020 140 1020 170 {}
+N 1020 170 1020 700 {}
+N 1020 60 1020 110 {}
+N 960 140 980 140 {}
+N 1180 -260 1180 30 {}
+N 1180 60 1208 60 {}
+N 1208 60 1208 110 {}
+N 840 60 1020 60 {}
+N 1020 60 1140 60 {}
+N 1180 560 1180 590 {}
+N 1180 590 1180 700 {}
+N 1180 90 1180 330 {}
+N 1180 330 1180 530 {}
+N 1300 440 1300 470 {}
+N 1300 470 1300 700 {}
+N 1300 330 1300 410 {}
+N 1240 440 1260 440 {}
+N 1440 -210 1440 -180 {}
+N 1440 -260 1440 -210 {}
+N 1400 -180 1400 -110 {}
+N 1440 -150 1440 -20 {}
+N 1440 -20 1440 160 {}
+N 1440 160 1440 210 {}
+N 1380 240 1400 240 {}
+N 1380 160 1380 240 {}
+N 1380 160 1440 160 {}
+N 1440 240 1468 240 {}
+N 1468 240 1468 700 {}
+N 1440 270 1440 330 {}
+N 1300 330 1440 330 {}
+N 1180 330 1300 330 {}
+N 1640 60 1640 90 {}
+N 1640 90 1640 700 {}
+N 1640 -20 1640 30 {}
+N 1580 60 1600 60 {}
+N 1440 -20 1640 -20 {}
+N 1880 -260 1880 30 {}
+N 1880 60 1908 60 {}
+N 1908 60 1908 110 {}
+N 840 -40 1820 -40 {}
+N 1820 -40 1820 60 {}
+N 1820 60 1840 60 {}
+N 1880 560 1880 590 {}
+N 1880 590 1880 700 {}
+N 1880 90 1880 330 {}
+N 1880 330 1880 530 {}
+N 2060 440 2060 470 {}
+N 2060 470 2060 700 {}
+N 2060 330 2060 410 {}
+N 2000 440 2020 440 {}
+N 2140 -210 2140 -180 {}
+N 2140 -260 2140 -210 {}
+N 2100 -180 2100 -110 {}
+N 2140 -150 2140 60 {}
+N 2140 60 2140 160 {}
+N 2140 160 2140 210 {}
+N 2080 240 2100 240 {}
+N 2080 160 2080 240 {}
+N 2080 160 2140 160 {}
+N 2140 240 2168 240 {}
+N 2168 240 2168 700 {}
+N 2140 270 2140 330 {}
+N 2060 330 2140 330 {}
+N 1880 330 2060 330 {}
+N 2140 60 2340 60 {}
+N 2340 60 2460 60 {}
+N 2340 240 2340 270 {}
+N 2340 270 2340 700 {}
+N 2340 60 2340 210 {}
+N 2280 240 2300 240 {}
+N -40 640 540 640 {}
+N 540 640 1140 640 {}
+N 1140 640 1840 640 {}
+N 540 560 540 640 {}
+N 1140 560 1140 640 {}
+N 1840 560 1840 640 {}
+N -40 -110 280 -110 {}
+N 280 -110 800 -110 {}
+N 800 -110 1400 -110 {}
+N 1400 -110 2100 -110 {}
+N -40 -260 320 -260 {}
+N 320 -260 580 -260 {}
+N 580 -260 840 -260 {}
+N 840 -260 1180 -260 {}
+N 1180 -260 1440 -260 {}
+N 1440 -260 1880 -260 {}
+N 1880 -260 2140 -260 {}
+N 2140 -260 2160 -260 {}
+N -40 700 120 700 {}
+N 120 700 320 700 {}
+N 320 700 580 700 {}
+N 580 700 800 700 {}
+N 800 700 868 700 {}
+N 868 700 1020 700 {}
+N 1020 700 1180 700 {}
+N 1180 700 1300 700 {}
+N 1300 700 1468 700 {}
+N 1468 700 1640 700 {}
+N 1640 700 1880 700 {}
+N 1880 700 2060 700 {}
+N 2060 700 2168 700 {}
+N 2168 700 2340 700 {}
+N 2340 700 2360 700 {}
