@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists sequencer test signoff clean
 
-all: netlists sequencer
+all: netlists sequencer layout
 
 # ---- leaf netlists -----------------------------------------------------------
 
@@ -46,6 +46,31 @@ $(SEQUENCE)/sequencer.spice: $(SEQUENCE)/sequencer.v scripts/gates_to_spice.py
 	python3 scripts/gates_to_spice.py $< $(STDCELLS) $@ --top sequencer --source rtl/sequencer.sv
 
 FORCE:
+
+# ---- reference core layout ---------------------------------------------------
+
+MAGICRC    := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-plot
+
+layout: build/layout/refcore.gds build/netlist/refcore.spice
+
+build/layout/refcore.gds: layout/refcore.tcl
+	@mkdir -p $(@D) && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/refcore.log 2>&1 \
+	  || { tail -20 $(@D)/refcore.log; exit 1; }
+	@test -s $@
+
+# The schematic that LVS compares against
+build/netlist/refcore.spice: build/netlist/startup.spice build/netlist/ptat_core.spice \
+                             build/netlist/vref_stage.spice spice/refcore.spice
+	cat $^ > $@
+
+layout-plot: doc/refcore_layout.png
+
+doc/refcore_layout.png: build/layout/refcore.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@
 
 # ---- tests -------------------------------------------------------------------
 

@@ -49,16 +49,22 @@ xbd3 bd3 bd3 0 0 sg13_hv_nmos w=2u l=20u
 
 .control
 save i(vm1) i(vm2) i(vm3) v(vref1) v(vref2) v(vref3) v(ok1) v(ok2) v(ok3) v(vddh1) v(vddh2)
-save @n.xdut1.xstartup.xmkk.nsg13_hv_nmos[ids] @n.xdut1.xstartup.xmps.nsg13_hv_pmos[ids] @n.xdut1.xstartup.xmpt.nsg13_hv_pmos[ids]
-save @n.xdut2.xstartup.xmkk.nsg13_hv_nmos[ids] @n.xdut2.xstartup.xmps.nsg13_hv_pmos[ids] @n.xdut2.xstartup.xmpt.nsg13_hv_pmos[ids]
-save @n.xdut3.xstartup.xmkk.nsg13_hv_nmos[ids] @n.xdut3.xstartup.xmps.nsg13_hv_pmos[ids] @n.xdut3.xstartup.xmpt.nsg13_hv_pmos[ids]
+save v(vddh3) v(xdut1.xstartup.st) v(xdut1.xstartup.tm) v(xdut1.xstartup.kn)
+save v(xdut2.xstartup.st) v(xdut2.xstartup.tm) v(xdut2.xstartup.kn)
+save v(xdut3.xstartup.st) v(xdut3.xstartup.tm) v(xdut3.xstartup.kn)
 tran 1u 1.4m
 
-* ---- start-up branch currents ----------------------------------------------
-* Kick device and both sense mirrors, read by instance path in startup.sch.
-let ksu1 = abs(@n.xdut1.xstartup.xmkk.nsg13_hv_nmos[ids]) + abs(@n.xdut1.xstartup.xmps.nsg13_hv_pmos[ids]) + abs(@n.xdut1.xstartup.xmpt.nsg13_hv_pmos[ids])
-let ksu2 = abs(@n.xdut2.xstartup.xmkk.nsg13_hv_nmos[ids]) + abs(@n.xdut2.xstartup.xmps.nsg13_hv_pmos[ids]) + abs(@n.xdut2.xstartup.xmpt.nsg13_hv_pmos[ids])
-let ksu3 = abs(@n.xdut3.xstartup.xmkk.nsg13_hv_nmos[ids]) + abs(@n.xdut3.xstartup.xmps.nsg13_hv_pmos[ids]) + abs(@n.xdut3.xstartup.xmpt.nsg13_hv_pmos[ids])
+* ---- start-up branch -------------------------------------------------------
+* Read from nets, because device names do not survive extraction. MPS and MPT
+* are subthreshold copies of I_P and I_P/4, so their current is that share
+* times 1 - exp(-Vds/Vt), with Vt taken at 0 C to stay on the safe side.
+let vt = 8.617e-5 * 273.15
+let ksu1 = 1 - exp(-(v(vddh1) - v(xdut1.xstartup.st)) / vt) + 0.25 * (1 - exp(-(v(vddh1) - v(xdut1.xstartup.tm)) / vt))
+let ksu2 = 1 - exp(-(v(vddh2) - v(xdut2.xstartup.st)) / vt) + 0.25 * (1 - exp(-(v(vddh2) - v(xdut2.xstartup.tm)) / vt))
+let ksu3 = 1 - exp(-(v(vddh3) - v(xdut3.xstartup.st)) / vt) + 0.25 * (1 - exp(-(v(vddh3) - v(xdut3.xstartup.tm)) / vt))
+let kn1 = v(xdut1.xstartup.kn)
+let kn2 = v(xdut2.xstartup.kn)
+let kn3 = v(xdut3.xstartup.kn)
 let is1 = i(vm1)
 let is2 = i(vm2)
 let is3 = i(vm3)
@@ -76,6 +82,9 @@ let v_end3 = 0
 let k_end1 = 1
 let k_end2 = 1
 let k_end3 = 1
+let g_end1 = 1
+let g_end2 = 1
+let g_end3 = 1
 meas tran i_end1 avg is1 from=1.35m to=1.4m
 meas tran i_end2 avg is2 from=1.35m to=1.4m
 meas tran i_end3 avg is3 from=1.35m to=1.4m
@@ -85,6 +94,9 @@ meas tran v_end3 avg v(vref3) from=1.35m to=1.4m
 meas tran k_end1 max ksu1 from=1.35m to=1.4m
 meas tran k_end2 max ksu2 from=1.35m to=1.4m
 meas tran k_end3 max ksu3 from=1.35m to=1.4m
+meas tran g_end1 max kn1 from=1.35m to=1.4m
+meas tran g_end2 max kn2 from=1.35m to=1.4m
+meas tran g_end3 max kn3 from=1.35m to=1.4m
 
 * ---- core_ok timing --------------------------------------------------------
 * Every waveform below is forced across its threshold in the last microsecond,
@@ -118,15 +130,17 @@ meas tran t_v3 when dv3=0.01 cross=last
 meas tran t_i3 when di3=0.01 cross=last
 
 * ---- checks ----------------------------------------------------------------
+* A kick gate under 50 mV leaves the kick chain far below threshold.
 let conducting = i_end3 gt 2n
 let same1 = (abs(v_end1 - v_end3) lt 0.01 * v_end3) * (abs(i_end1 - i_end3) lt 0.01 * i_end3)
 let same2 = (abs(v_end2 - v_end3) lt 0.01 * v_end3) * (abs(i_end2 - i_end3) lt 0.01 * i_end3)
 let rise1 = (abs(i_ok1 - i_end1) lt 0.1 * i_end1) * (ok_min1 gt 0.5)
 let rise2 = (abs(i_ok2 - i_end2) lt 0.1 * i_end2) * (ok_min2 gt 0.5)
 let rise3 = (abs(i_ok3 - i_end3) lt 0.1 * i_end3) * (ok_min3 gt 0.5)
-let quiet = (k_end1 lt 0.01 * i_end1) * (k_end2 lt 0.01 * i_end2) * (k_end3 lt 0.01 * i_end3)
+let quiet = (k_end1 lt 0.01) * (k_end2 lt 0.01) * (k_end3 lt 0.01)
+let kick_off = (g_end1 lt 0.05) * (g_end2 lt 0.05) * (g_end3 lt 0.05)
 let settled = (t_v3 lt 1.3m) * (t_i3 lt 1.3m)
-let startup_ok = conducting * same1 * same2 * rise1 * rise2 * rise3 * quiet * settled
+let startup_ok = conducting * same1 * same2 * rise1 * rise2 * rise3 * quiet * kick_off * settled
 
 * ---- figures ---------------------------------------------------------------
 let t_core_ok_ramp_1us_us = (t_ok1 - 10u) * 1e6
@@ -136,11 +150,14 @@ let t_vref_settled_en_us = (t_v3 - 10u) * 1e6
 let t_current_settled_en_us = (t_i3 - 10u) * 1e6
 let i_ratio_at_core_ok_en = i_ok3 / (i_end3 + 1f)
 let i_ratio_at_core_ok_ramp_1ms = i_ok2 / (i_end2 + 1f)
-let i_startup_branch_na = k_end3 * 1e9
+let k_12 = k_end1 * (k_end1 ge k_end2) + k_end2 * (k_end1 lt k_end2)
+let g_12 = g_end1 * (g_end1 ge g_end2) + g_end2 * (g_end1 lt g_end2)
+let startup_branch_pct = (k_12 * (k_12 ge k_end3) + k_end3 * (k_12 lt k_end3)) * 100
+let kick_gate_mv = (g_12 * (g_12 ge g_end3) + g_end3 * (g_12 lt g_end3)) * 1000
 let i_s_na = i_end3 * 1e9
 print startup_ok
 print t_core_ok_ramp_1us_us t_core_ok_ramp_1ms_us t_core_ok_en_us
 print t_vref_settled_en_us t_current_settled_en_us
-print i_ratio_at_core_ok_en i_ratio_at_core_ok_ramp_1ms i_startup_branch_na i_s_na
+print i_ratio_at_core_ok_en i_ratio_at_core_ok_ramp_1ms startup_branch_pct kick_gate_mv i_s_na
 .endc
 .end
