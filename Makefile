@@ -72,6 +72,13 @@ layout-plot: doc/refcore_layout.png
 doc/refcore_layout.png: build/layout/refcore.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@
 
+# ---- layout rules ---------------------------------------------------------------
+
+.PHONY: layout-rules
+
+layout-rules: build/layout/refcore.gds
+	@$(PYTHON_EXE) scripts/layout_rules.py $< refcore
+
 # ---- tests -------------------------------------------------------------------
 
 test:

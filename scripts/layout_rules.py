@@ -1,0 +1,184 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# layout_rules.py     Latch-up tie distance and wide-line spacing
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+
+import klayout.db as db
+
+# ---- layers ------------------------------------------------------------------
+
+# GDS numbers as the kit's KLayout layer properties give them (Activ.drawing 1/0)
+ACTIV = (1, 0)
+NSD_BLOCK = (7, 21)
+PSD = (14, 0)
+NWELL = (31, 0)
+PWELL_BLOCK = (46, 21)
+DIGISUB = (60, 0)
+
+METALS = {
+    "metal1": (8, 0),
+    "metal2": (10, 0),
+    "metal3": (30, 0),
+    "metal4": (50, 0),
+    "metal5": (67, 0),
+    "topmetal2": (134, 0),
+}
+
+REQUIRED = {"Activ": ACTIV, "Metal1": METALS["metal1"]}
+
+# ---- rules -------------------------------------------------------------------
+
+LU_B_REACH_UM = 20.0
+
+# name, layer, wider than (um), parallel run above (um), minimum space (um)
+WIDE_RULES = [
+    ("m1_e", "metal1", 0.30, 1.0, 0.22),
+    ("m1_f", "metal1", 10.0, 10.0, 0.60),
+]
+for number in range(2, 6):
+    WIDE_RULES += [
+        (f"m{number}_e", f"metal{number}", 0.39, 1.0, 0.24),
+        (f"m{number}_f", f"metal{number}", 10.0, 10.0, 0.60),
+    ]
+WIDE_RULES.append(("tm2_br", "topmetal2", 5.0, 50.0, 5.0))
+
+# The disc that sets the tie's reach is an inscribed polygon with vertices on
+# the axes, so a reach along x or y is exact and a diagonal one is short by at
+# most 0.12 %. The error can only add violations.
+DISC_VERTICES = 64
+
+
+class InputError(Exception):
+    pass
+
+
+# ---- input -------------------------------------------------------------------
+
+def load(path, top_name):
+    if not os.path.isfile(path):
+        raise InputError(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise InputError(f"{path}: unreadable ({error})") from None
+    if not layout.has_cell(top_name):
+        raise InputError(f"{path}: no cell named {top_name}")
+    return layout, layout.cell(top_name)
+
+
+def region(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+# ---- LU.b --------------------------------------------------------------------
+
+def disc(radius):
+    points = []
+    for k in range(DISC_VERTICES):
+        angle = 2 * math.pi * k / DISC_VERTICES
+        points.append(db.Point(round(radius * math.cos(angle)), round(radius * math.sin(angle))))
+    return db.Polygon(points)
+
+
+def latch_up(layout, cell):
+    """N+ area outside a well farther than the reach from every substrate tie.
+
+    The derivations are those of the kit's KLayout DRC deck (section General
+    Derivations, used by rule LU.b of its latch-up table 7.2): pwell is the
+    cell's extent outside NWell, PWell:block and the DigiSub boundary, N+ is
+    Activ not covered by pSD or nSD:block, and a substrate tie is Activ under
+    pSD in pwell.
+    """
+    dbu = layout.dbu
+    activ = region(layout, cell, ACTIV)
+    psd = region(layout, cell, PSD)
+    extent = db.Region(cell.bbox())
+    digisub = region(layout, cell, DIGISUB)
+    digisub_gap = digisub - digisub.sized(-1)
+    pwell = extent - region(layout, cell, NWELL) - region(layout, cell, PWELL_BLOCK) - digisub_gap
+
+    nplus = (activ - (psd + region(layout, cell, NSD_BLOCK))) & pwell
+    ties = (activ & psd) & pwell
+
+    reach = ties.minkowski_sum(disc(LU_B_REACH_UM / dbu)).merged() if not ties.is_empty() else db.Region()
+    far = (nplus - reach).merged()
+    return {"nplus": nplus.count(), "ties": ties.count(), "violations": far}
+
+
+# ---- wide-line spacing -------------------------------------------------------
+
+def wide_space(metal, wider_than, run_above, space, dbu):
+    half = round(wider_than / dbu / 2)
+    wide = metal.sized(-half).sized(half)
+    if wide.is_empty():
+        return db.Region()
+
+    # Shielding stays off: with it, the edge that a wide line shares with its
+    # own metal hides a second wide line from the check.
+    pairs = metal.separation_check(
+        wide, round(space / dbu), False, db.Metrics.Euclidian, None,
+        round(run_above / dbu) + 1, None, False)
+    return pairs.polygons().merged()
+
+
+# ---- report ------------------------------------------------------------------
+
+def report_places(name, markers, dbu, limit=5):
+    for polygon in list(markers.each())[:limit]:
+        box = polygon.bbox()
+        print(f"{name}: violation at ({box.left * dbu:.3f}, {box.bottom * dbu:.3f})"
+              f" to ({box.right * dbu:.3f}, {box.top * dbu:.3f}) um", file=sys.stderr)
+
+
+def measure(path, top_name):
+    layout, cell = load(path, top_name)
+    missing = [name for name, layer in REQUIRED.items() if region(layout, cell, layer).is_empty()]
+    if missing:
+        raise InputError(f"{path}: cell {top_name} has no {' or '.join(missing)}, so the rules can't be judged")
+
+    figures = {}
+    lu_b = latch_up(layout, cell)
+    figures["lu_b_nplus_areas"] = lu_b["nplus"]
+    figures["lu_b_substrate_ties"] = lu_b["ties"]
+    figures["lu_b_violations"] = lu_b["violations"].count()
+    report_places("LU.b", lu_b["violations"], layout.dbu)
+
+    total = 0
+    for name, metal_name, wider_than, run_above, space in WIDE_RULES:
+        metal = region(layout, cell, METALS[metal_name])
+        markers = wide_space(metal, wider_than, run_above, space, layout.dbu)
+        figures[f"{name}_violations"] = markers.count()
+        report_places(name, markers, layout.dbu)
+        total += markers.count()
+    figures["wide_space_violations"] = total
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Measure LU.b and the wide-line spacing rules on a GDS.")
+    parser.add_argument("gds")
+    parser.add_argument("top")
+    args = parser.parse_args()
+
+    try:
+        figures = measure(args.gds, args.top)
+    except InputError as error:
+        print(f"layout_rules: {error}", file=sys.stderr)
+        return 2
+
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
