@@ -54,19 +54,14 @@ lappend rows [list {MKK3 n 0.5 50 kk2 kn kk3} {MKK4 n 0.5 50 kk3 kn kk4} {MH0 n 
 lappend rows [list {MKK1 n 0.5 50 km kn kk1} {MKK2 n 0.5 50 kk1 kn kk2} {MH1 n 0.5 20 hr hr hm}]
 lappend rows [list \
     [dn 1 2] {MS1 n 1 9.4 q1 nb VSS} {MS3 n 2 9.4 q3 nb VSS} {MS2 n 1 9.4 q2 nb VSS} [dn 1 2] \
-    {MT n 1 4.67 vref vref q3} {MTG n 0.5 36 vg vg q2} \
+    {MT n 1 4.67 vref vref q3} \
     {MNC1 n 0.5 0.6 nb pd_h VSS} {MNC2 n 0.5 0.6 c pd_h VSS} {MNC3 n 0.5 0.6 x pd_h VSS} \
     {MNCV1 n 0.5 0.6 vref pd_h VSS} {MNCV2 n 0.5 0.6 vg pd_h VSS} {MNCV3 n 0.5 0.6 g1 pd_h VSS} \
     {MNCV4 n 0.5 0.6 g2 pd_h VSS} {MNCV5 n 0.5 0.6 q1 pd_h VSS} {MNCV6 n 0.5 0.6 q2 pd_h VSS} \
     {MNCV7 n 0.5 0.6 q3 pd_h VSS}]
 
-# Stack pairs, each MB split in four units in common centroid
-set stack [list [dn 1 2] {MA1 n 1 30 g1 g1 VSS} {MA2 n 1 30 g2 g2 q1} [dn 1 2] [dn 3.5 2]]
-foreach unit {1 2 3 3 2 1 1 2 3 3 2 1} {
-    lappend stack [list MB$unit n 3.5 2.8 VDDH g[expr {$unit == 1 ? 1 : 2}] q$unit]
-}
-lappend stack [dn 3.5 2]
-lappend rows $stack
+lappend rows [list [dn 1 2] {MA1 n 1 30 g1 g1 VSS} {MA2 n 1 30 g2 g2 q1} [dn 1 2] \
+    {MTG n 0.5 36 vg vg q2}]
 
 # Loop pairs M2 and M4 in four units each, MR with dummy ends
 set loop [list [dn 4.75 2]]
@@ -76,7 +71,13 @@ foreach unit {2 4 4 2 2 4 4 2} {
 lappend loop [dn 4.75 2] [dn 0.5 2] {MR n 0.5 60 x vg VSS} [dn 0.5 2]
 lappend rows $loop
 
-lappend rows [list [dn 4 2] {M1 n 4 25 nb nb VSS} {M3 n 4 25 c c VSS} [dn 4 2]]
+# M1 and M3, then each MB in four units in common centroid
+set pairs [list [dn 4 2] {M1 n 4 25 nb nb VSS} {M3 n 4 25 c c VSS} [dn 4 2] [dn 3.5 2]]
+foreach unit {1 2 3 3 2 1 1 2 3 3 2 1} {
+    lappend pairs [list MB$unit n 3.5 2.8 VDDH g[expr {$unit == 1 ? 1 : 2}] q$unit]
+}
+lappend pairs [dn 3.5 2]
+lappend rows $pairs
 
 # PMOS on pg, one array in three rows with dummy ends
 lappend rows [list [dp 2 2] {MPA1 p 2 30 g1 pg VDDH} {MPG p 2 30 vg pg VDDH} \
@@ -144,8 +145,8 @@ set height $y
 # ---- spines ----------------------------------------------------------------------
 # A net on more than one row, a port or a probed net gets a Metal4 spine near
 # the middle of its pins, and rows reach it on Metal3 tracks. Capacitor nets
-# have theirs under the capacitors, right of the rows. Spines keep 0.9 um
-# apart to limit coupling between the high-impedance nodes.
+# have theirs under the capacitors, which sit over the right end of the rows.
+# Spines keep 0.9 um apart to limit coupling between high-impedance nodes.
 
 set ports {VDDH VSS en_h pd_h vref ibias core_ok pg}
 set probes {st tm kn}
@@ -161,17 +162,28 @@ set caps {{CS st VSS 16} {CT tm VSS 14} {CPG VDDH pg 10}}
 set capnets {st VSS tm VDDH pg}
 set spacing 0.9
 set spinex [dict create]
-set sx [expr {$right + 1.0}]
+set sx [expr {$right - 12.0}]
 foreach net $capnets {
     dict set spinex $net $sx
     set sx [expr {$sx + $spacing}]
 }
-set width [expr {$sx + 0.5 * $spacing}]
+set width [expr {$right + 0.5}]
 
-proc free {x} {
-    global spinex spacing
-    dict for {net used} $spinex {
-        if {abs($x - $used) < $spacing} {return 0}
+# core_ok swings rail to rail as the core settles. Beside pg's spine and under
+# the plate of CPG it coupled 4.6 fF to pg and put a 13 % step on the core
+# current at its edge, so it keeps three spacings from every other spine and
+# stays clear of the capacitor column.
+set logic {core_ok}
+set column [expr {$right - 12.0 + ([llength $capnets] - 1) * $spacing / 2.0}]
+set columnlo [expr {$column - 9.0}]
+set columnhi [expr {$column + 9.0}]
+
+proc free {x net} {
+    global spinex spacing logic columnlo columnhi
+    if {$net in $logic && $x > $columnlo && $x < $columnhi} {return 0}
+    dict for {other used} $spinex {
+        set keep [expr {($net in $logic || $other in $logic) ? 3 * $spacing : $spacing}]
+        if {abs($x - $used) < $keep} {return 0}
     }
     return 1
 }
@@ -188,11 +200,14 @@ foreach net [lsort $spined] {
     set middle [grid [lindex $xs [expr {[llength $xs] / 2}]]]
     for {set step 0} {$step < 4000} {incr step} {
         set x [expr {$middle + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.05}]
-        if {[free $x]} break
+        if {[free $x $net]} break
     }
     dict set spinex $net [grid $x]
 }
 set spans [dict create]
+dict for {net x} $spinex {
+    if {$x + 0.5 > $width} {set width [expr {$x + 0.5}]}
+}
 
 proc reach {net y} {
     global spans
@@ -263,7 +278,7 @@ foreach cap $caps {
     select cell $name
     lassign [box values] x1 y1 x2 y2
     set side [expr {$x2 - $x1}]
-    set middle [expr {$right + 1.0 + ([llength $capnets] - 1) * $spacing / 2.0}]
+    set middle [expr {$right - 12.0 + ([llength $capnets] - 1) * $spacing / 2.0}]
     move to [grid [expr {$middle - $side / 2.0}]] [grid $cy]
     lassign [box values] x1 y1 x2 y2
 

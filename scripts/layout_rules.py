@@ -72,6 +72,31 @@ def load(path, top_name):
     return layout, layout.cell(top_name)
 
 
+def subckt_ports(path, top_name):
+    """Ports of the netlist's subcircuit TOP, continuation lines joined."""
+    if not os.path.isfile(path):
+        raise InputError(f"{path}: no such file")
+    with open(path, encoding="utf-8", errors="replace") as handle:
+        lines = handle.read().splitlines()
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == top_name:
+            for more in lines[number + 1:]:
+                if not more.startswith("+"):
+                    break
+                words += more[1:].split()
+            return [word for word in words[2:] if "=" not in word]
+    raise InputError(f"{path}: no subcircuit named {top_name}")
+
+
+def labels(layout, cell):
+    names = set()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each(db.Shapes.STexts):
+            names.add(shape.text_string)
+    return names
+
+
 def region(layout, cell, layer):
     index = layout.find_layer(*layer)
     if index is None:
@@ -139,8 +164,13 @@ def report_places(name, markers, dbu, limit=5):
               f" to ({box.right * dbu:.3f}, {box.top * dbu:.3f}) um", file=sys.stderr)
 
 
-def measure(path, top_name):
+def measure(path, top_name, netlist=None):
     layout, cell = load(path, top_name)
+    if netlist is not None:
+        unlabelled = [port for port in subckt_ports(netlist, top_name) if port not in labels(layout, cell)]
+        if unlabelled:
+            raise InputError(f"{path}: ports {' '.join(unlabelled)} of {netlist} have no label in {top_name}, "
+                             "so this GDS is not that circuit's")
     missing = [name for name, layer in REQUIRED.items() if region(layout, cell, layer).is_empty()]
     if missing:
         raise InputError(f"{path}: cell {top_name} has no {' or '.join(missing)}, so the rules can't be judged")
@@ -167,10 +197,11 @@ def main():
     parser = argparse.ArgumentParser(description="Measure LU.b and the wide-line spacing rules on a GDS.")
     parser.add_argument("gds")
     parser.add_argument("top")
+    parser.add_argument("--netlist", help="netlist whose subcircuit TOP must have every port labelled in the GDS")
     args = parser.parse_args()
 
     try:
-        figures = measure(args.gds, args.top)
+        figures = measure(args.gds, args.top, args.netlist)
     except InputError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
         return 2

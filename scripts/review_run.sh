@@ -2,11 +2,14 @@
 # ----------------------------------------------------------------------------
 # review_run.sh       One review deck at one process, supply and temperature
 # ----------------------------------------------------------------------------
-# usage: scripts/review_run.sh DECK NAME PROCESS VDD VDDL TEMP [CAP]
+# usage: scripts/review_run.sh DECK NAME PROCESS VDD VDDL TEMP [CAP [RES]]
 # Runs outside signoff for the crossings that the lock's corners leave out.
+# With REFCORE=extracted, refcore comes from build/extracted/refcore.spice
+# (signoff extract) in place of its three schematic leaves.
 set -euo pipefail
 
-deck=$1 name=$2 process=$3 vdd=$4 vddl=$5 temp=$6 cap=${7:-}
+deck=$1 name=$2 process=$3 vdd=$4 vddl=$5 temp=$6 cap=${7:-} res=${8:-}
+refcore=${REFCORE:-schematic}
 root=$(pwd)
 models=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/models
 stdcells=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -20,23 +23,34 @@ case $process in
   *) echo "unknown process $process" >&2; exit 2 ;;
 esac
 cap=${cap:-$side}
+res=${res:-$side}
+
+case $refcore in
+  schematic) cells="spice/refcore.spice $(ls build/netlist/*.spice | grep -v '/refcore\.spice$')" ;;
+  extracted) cells="build/extracted/refcore.spice $(ls build/netlist/*.spice | grep -vE '/(refcore|startup|ptat_core|vref_stage)\.spice$')" ;;
+  *) echo "REFCORE must be schematic or extracted" >&2; exit 2 ;;
+esac
+for cell in $cells; do
+  test -s "$cell" || { echo "missing netlist $cell" >&2; exit 1; }
+done
 
 # ---- header ------------------------------------------------------------------
 {
-  echo "* review run $name: $process, VDDH $vdd V, VDDL $vddl V, $temp C, cap $cap"
+  echo "* review run $name: $process, VDDH $vdd V, VDDL $vddl V, $temp C, cap $cap, res $res, $refcore refcore"
   echo ".lib $models/cornerMOSlv.lib mos_$process"
   echo ".lib $models/cornerMOShv.lib mos_$process"
-  echo ".lib $models/cornerRES.lib res_$side"
+  echo ".lib $models/cornerRES.lib res_$res"
   echo ".lib $models/cornerCAP.lib cap_$cap"
   echo ".option seed=1"
   echo ".option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 vntol=1e-9"
   echo ".temp $temp"
   echo ".param vdd=$vdd vddl=$vddl"
   echo ".include $stdcells"
-  for cell in build/netlist/*.spice build/sequencer/sequencer.spice; do
+  for cell in $cells build/sequencer/sequencer.spice; do
     echo ".include $root/$cell"
   done
-  sed -e '1d' -e "s|\$ROOT|$root|g" "$deck"
+  # The deck's own copy of refcore is dropped, as signoff does.
+  sed -e '1d' -e "s|\$ROOT|$root|g" -e '/^\.include .*\/spice\/refcore\.spice/d' "$deck"
 } > "$dir/run.sp"
 
 # ---- run ---------------------------------------------------------------------

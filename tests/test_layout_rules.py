@@ -53,8 +53,8 @@ def text(value):
     return data + b"\0" if len(data) % 2 else data
 
 
-def draw(path, shapes, cell="top"):
-    """Write boxes given in um as a GDS with a 1 nm grid."""
+def draw(path, shapes, cell="top", labels=()):
+    """Write boxes given in um, and labels (name, layer, x, y), as a GDS with a 1 nm grid."""
     stamp = struct.pack(">12h", 2026, 1, 1, 0, 0, 0, 2026, 1, 1, 0, 0, 0)
     data = record(0x00, 0x02, struct.pack(">h", 600))
     data += record(0x01, 0x02, stamp) + record(0x02, 0x06, text("cases"))
@@ -66,6 +66,11 @@ def draw(path, shapes, cell="top"):
         data += record(0x08, 0x00)
         data += record(0x0D, 0x02, struct.pack(">h", layer)) + record(0x0E, 0x02, struct.pack(">h", datatype))
         data += record(0x10, 0x03, struct.pack(">10i", *points)) + record(0x11, 0x00)
+    for name, (layer, texttype), x, y in labels:
+        data += record(0x0C, 0x00)
+        data += record(0x0D, 0x02, struct.pack(">h", layer)) + record(0x16, 0x02, struct.pack(">h", texttype))
+        data += record(0x10, 0x03, struct.pack(">2i", round(x * 1000), round(y * 1000)))
+        data += record(0x19, 0x06, text(name)) + record(0x11, 0x00)
     data += record(0x07, 0x00) + record(0x04, 0x00)
     path.write_bytes(data)
     return path
@@ -84,8 +89,9 @@ def python_exe():
     return exe
 
 
-def run(python_exe, gds, cell="top"):
-    return subprocess.run([python_exe, str(SCRIPT), str(gds), cell],
+def run(python_exe, gds, cell="top", netlist=None):
+    extra = [] if netlist is None else ["--netlist", str(netlist)]
+    return subprocess.run([python_exe, str(SCRIPT), str(gds), cell] + extra,
                           capture_output=True, text=True, check=False, timeout=120)
 
 
@@ -255,3 +261,46 @@ def test_layout_without_a_needed_layer_fails(python_exe, tmp_path, drop):
     result = run(python_exe, draw(tmp_path / "case.gds", shapes))
     assert result.returncode != 0
     assert "can't be judged" in result.stderr
+
+
+# ---- netlist ports -----------------------------------------------------------
+
+PORT_LABELS = [("VDD", (8, 25), -199.5, -199.5), ("VSS", (8, 25), -199.5, -199.9)]
+
+
+def netlist(tmp_path, text_lines):
+    path = tmp_path / "top.spice"
+    path.write_text("\n".join(text_lines) + "\n")
+    return path
+
+
+def test_ports_of_the_netlist_labelled(python_exe, tmp_path):
+    gds = draw(tmp_path / "case.gds", BASE, labels=PORT_LABELS)
+    spice = netlist(tmp_path, ["* case", ".subckt top VDD", "+ VSS", "M1 VDD VSS VSS VSS nmos w=1u l=1u", ".ends"])
+    result = run(python_exe, gds, netlist=spice)
+    assert result.returncode == 0, result.stderr
+    assert "lu_b_violations = 0" in result.stdout
+
+
+def test_unlabelled_port_fails(python_exe, tmp_path):
+    gds = draw(tmp_path / "case.gds", BASE, labels=PORT_LABELS[:1])
+    spice = netlist(tmp_path, [".subckt top VDD VSS", ".ends"])
+    result = run(python_exe, gds, netlist=spice)
+    assert result.returncode != 0
+    assert "ports VSS" in result.stderr
+    assert "violations" not in result.stdout
+
+
+def test_netlist_of_another_cell_fails(python_exe, tmp_path):
+    gds = draw(tmp_path / "case.gds", BASE, labels=PORT_LABELS)
+    spice = netlist(tmp_path, [".subckt other VDD VSS", ".ends"])
+    result = run(python_exe, gds, netlist=spice)
+    assert result.returncode != 0
+    assert "no subcircuit named top" in result.stderr
+
+
+def test_missing_netlist_fails(python_exe, tmp_path):
+    gds = draw(tmp_path / "case.gds", BASE, labels=PORT_LABELS)
+    result = run(python_exe, gds, netlist=tmp_path / "absent.spice")
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
