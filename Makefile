@@ -11,9 +11,15 @@ CONFIG   := signoff/trickle_refclock.toml
 LEAVES   := en_ctrl startup ptat_core vref_stage vco ls_down ls_up
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists sequencer test signoff clean
+.PHONY: all setup netlists sequencer test signoff clean
 
 all: netlists sequencer layout
+
+# ---- set-up ------------------------------------------------------------------
+# The Python packages of the scripts, the tests and the main job's plot
+
+setup:
+	python3 -m pip install -q -r requirements.txt
 
 # ---- leaf netlists -----------------------------------------------------------
 
@@ -88,10 +94,10 @@ test:
 
 WAKEUP_RUN := build/signoff/trickle_refclock.sim.wakeup/spec/wakeup/tt
 
-wakeup: all
+wakeup: setup all
 	signoff sim $(CONFIG) wakeup --corner tt
 	python3 scripts/plot_wakeup.py $(WAKEUP_RUN)/wakeup.dat doc/wakeup_tt.png \
-	  "wakeup bench at tt, schematic netlists"
+	  "make wakeup at tt, extracted refcore, other blocks schematic"
 
 # ---- review runs -------------------------------------------------------------
 
@@ -127,3 +133,13 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# ---- crossings ---------------------------------------------------------------
+# Outside CI: every block run at the crossings of the specification's ranges,
+# on the extracted refcore, recorded in doc/design_review.rst.
+
+.PHONY: crossings
+
+crossings: all
+	signoff extract signoff/refcore.toml refcore
+	scripts/crossings.sh $(or $(JOBS),8)

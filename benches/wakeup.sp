@@ -93,7 +93,25 @@ else
   end
 end
 
+* ---- reference settling, last entry into the 1 % band -----------------------------------
+let t_vset = -1
+let vref_error_pct = abs(v(vref) - vref_final)/vref_final*100
+meas tran t_vset when vref_error_pct=1 cross=last
+let t_vref_settled_us = 1e9
+let ready_margin_pct = -100
+if t_en gt 0
+  if t_vset gt t_en
+    let t_vref_settled_us = (t_vset - t_en)*1e6
+  end
+end
+if t_vref_settled_us lt 1e9
+  if t_rdy gt 0
+    let ready_margin_pct = (t_ready_us - t_vref_settled_us)/t_vref_settled_us*100
+  end
+end
+
 print function_ok t_ready_us vref_error_at_ready_pct t_first_edge_us f_clk_khz vref_final
+print t_vref_settled_us ready_margin_pct
 
 * ---- waveforms for the datasheet plot, kept in the run folder ------------------------
 set wr_singlescale
