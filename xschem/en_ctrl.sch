@@ -6,17 +6,18 @@ S {}
 E {}
 T {------------------------------------------------------------
 en_ctrl.sch         Enable Schmitt buffer, VDDL flag and run gate
-------------------------------------------------------------} -400 -400 0 0 0.4 0.4 {}
-C {devices/ipin.sym} -400 -100 0 0 {name=p1 lab=en}
-C {devices/ipin.sym} -400 -60 0 0 {name=p2 lab=core_ok}
-C {devices/ipin.sym} -400 -40 0 0 {name=p9 lab=pg}
-C {devices/iopin.sym} -400 -20 0 0 {name=p3 lab=VDDL}
-C {devices/iopin.sym} -400 20 0 0 {name=p4 lab=VDDH}
-C {devices/iopin.sym} -400 60 0 0 {name=p5 lab=VSS}
-C {devices/opin.sym} -400 100 0 0 {name=p6 lab=en_h}
-C {devices/opin.sym} -400 140 0 0 {name=p7 lab=pd_h}
-C {devices/opin.sym} -400 180 0 0 {name=p8 lab=run_h}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP1
+------------------------------------------------------------} -400 -700 0 0 0.4 0.4 {}
+T {Written by scripts/draw_en_ctrl.py} -400 -560 0 0 0.3 0.3 {}
+C {devices/ipin.sym} 0 160 0 0 {name=p1 lab=en}
+C {devices/ipin.sym} 0 -380 0 0 {name=p2 lab=core_ok}
+C {devices/ipin.sym} 0 -340 0 0 {name=p9 lab=pg}
+C {devices/iopin.sym} 0 -300 0 1 {name=p3 lab=VDDL}
+C {devices/iopin.sym} 0 -260 0 1 {name=p4 lab=VDDH}
+C {devices/iopin.sym} 0 600 0 1 {name=p5 lab=VSS}
+C {devices/opin.sym} 2520 700 0 0 {name=p6 lab=en_h}
+C {devices/opin.sym} 2520 660 0 0 {name=p7 lab=pd_h}
+C {devices/opin.sym} 2520 100 0 0 {name=p8 lab=run_h}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -180 0 0 {name=MP1
 l=0.5u
 w=1u
 ng=1
@@ -24,16 +25,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 20 30 20 50 {lab=sp}
-C {devices/lab_pin.sym} 20 50 1 1 {name=l0_d sig_type=std_logic lab=sp}
-N -20 0 -40 0 {lab=en}
-C {devices/lab_pin.sym} -40 0 0 0 {name=l0_g sig_type=std_logic lab=en}
-N 20 -30 20 -50 {lab=VDDH}
-C {devices/lab_pin.sym} 20 -50 3 1 {name=l0_s sig_type=std_logic lab=VDDH}
-N 20 0 40 0 {lab=VDDH}
-C {devices/lab_pin.sym} 40 0 0 1 {name=l0_b sig_type=std_logic lab=VDDH}
-T {1/0.5: Schmitt stack, min L for VDDH gate (m1)} 60 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 0 0 0 {name=MP2
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -60 0 0 {name=MP2
 l=0.5u
 w=1u
 ng=1
@@ -41,15 +33,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 440 30 440 50 {lab=sn}
-C {devices/lab_pin.sym} 440 50 1 1 {name=l1_d sig_type=std_logic lab=sn}
-N 400 0 380 0 {lab=en}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l1_g sig_type=std_logic lab=en}
-N 440 -30 440 -50 {lab=sp}
-C {devices/lab_pin.sym} 440 -50 3 1 {name=l1_s sig_type=std_logic lab=sp}
-N 440 0 460 0 {lab=VDDH}
-C {devices/lab_pin.sym} 460 0 0 1 {name=l1_b sig_type=std_logic lab=VDDH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=MN2
+T {1/0.5: shortest L
+rated for VDDH
+on the gate} 20 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 0 {name=MN2
 l=0.6u
 w=0.5u
 ng=1
@@ -57,16 +44,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 860 -30 860 -50 {lab=sn}
-C {devices/lab_pin.sym} 860 -50 3 1 {name=l2_d sig_type=std_logic lab=sn}
-N 820 0 800 0 {lab=en}
-C {devices/lab_pin.sym} 800 0 0 0 {name=l2_g sig_type=std_logic lab=en}
-N 860 30 860 50 {lab=nm}
-C {devices/lab_pin.sym} 860 50 1 1 {name=l2_s sig_type=std_logic lab=nm}
-N 860 0 880 0 {lab=VSS}
-C {devices/lab_pin.sym} 880 0 0 1 {name=l2_b sig_type=std_logic lab=VSS}
-T {0.5/0.6: min L for VDDH gate (m1)} 900 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 0 0 0 {name=MN1
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 260 0 0 {name=MN1
 l=0.6u
 w=0.5u
 ng=1
@@ -74,15 +52,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 1280 -30 1280 -50 {lab=nm}
-C {devices/lab_pin.sym} 1280 -50 3 1 {name=l3_d sig_type=std_logic lab=nm}
-N 1240 0 1220 0 {lab=en}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l3_g sig_type=std_logic lab=en}
-N 1280 30 1280 50 {lab=VSS}
-C {devices/lab_pin.sym} 1280 50 1 1 {name=l3_s sig_type=std_logic lab=VSS}
-N 1280 0 1300 0 {lab=VSS}
-C {devices/lab_pin.sym} 1300 0 0 1 {name=l3_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 0 0 0 {name=MN3
+T {0.5/0.6: shortest L
+rated for VDDH
+on the gate} 20 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 150 0 0 {name=MN3
 l=0.6u
 w=0.5u
 ng=1
@@ -90,16 +63,9 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 1700 -30 1700 -50 {lab=VDDH}
-C {devices/lab_pin.sym} 1700 -50 3 1 {name=l4_d sig_type=std_logic lab=VDDH}
-N 1660 0 1640 0 {lab=sn}
-C {devices/lab_pin.sym} 1640 0 0 0 {name=l4_g sig_type=std_logic lab=sn}
-N 1700 30 1700 50 {lab=nm}
-C {devices/lab_pin.sym} 1700 50 1 1 {name=l4_s sig_type=std_logic lab=nm}
-N 1700 0 1720 0 {lab=VSS}
-C {devices/lab_pin.sym} 1720 0 0 1 {name=l4_b sig_type=std_logic lab=VSS}
-T {raises the rising threshold} 1740 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=MP3
+T {0.5/0.6: raises
+the rising threshold} 392 215 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 -40 0 0 {name=MP3
 l=0.5u
 w=0.5u
 ng=1
@@ -107,16 +73,22 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 20 290 20 310 {lab=VSS}
-C {devices/lab_pin.sym} 20 310 1 1 {name=l5_d sig_type=std_logic lab=VSS}
-N -20 260 -40 260 {lab=sn}
-C {devices/lab_pin.sym} -40 260 0 0 {name=l5_g sig_type=std_logic lab=sn}
-N 20 230 20 210 {lab=sp}
-C {devices/lab_pin.sym} 20 210 3 1 {name=l5_s sig_type=std_logic lab=sp}
-N 20 260 40 260 {lab=VDDH}
-C {devices/lab_pin.sym} 40 260 0 1 {name=l5_b sig_type=std_logic lab=VDDH}
-T {lowers the falling threshold} 60 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 260 0 0 {name=MP4
+T {0.5/0.5: lowers
+the falling threshold} 400 -10 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 300 -120 0 0 {name=l1 sig_type=std_logic lab=sp}
+C {devices/lab_wire.sym} 280 20 0 0 {name=l2 sig_type=std_logic lab=sn}
+C {devices/lab_wire.sym} 300 180 0 0 {name=l3 sig_type=std_logic lab=nm}
+C {sg13g2_pr/cap_cpara.sym} 100 230 0 0 {name=C0
+model=cparasitic C=10f
+spiceprefix=X
+}
+T {input
+wire} 108 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 80 0 0 {name=C4
+model=cparasitic C=5f
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 -180 0 0 {name=MP4
 l=0.5u
 w=1u
 ng=1
@@ -124,15 +96,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 440 290 440 310 {lab=en_h}
-C {devices/lab_pin.sym} 440 310 1 1 {name=l6_d sig_type=std_logic lab=en_h}
-N 400 260 380 260 {lab=sn}
-C {devices/lab_pin.sym} 380 260 0 0 {name=l6_g sig_type=std_logic lab=sn}
-N 440 230 440 210 {lab=VDDH}
-C {devices/lab_pin.sym} 440 210 3 1 {name=l6_s sig_type=std_logic lab=VDDH}
-N 440 260 460 260 {lab=VDDH}
-C {devices/lab_pin.sym} 460 260 0 1 {name=l6_b sig_type=std_logic lab=VDDH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 260 0 0 {name=MN4
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 400 0 0 {name=MN4
 l=0.6u
 w=0.5u
 ng=1
@@ -140,15 +104,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 860 230 860 210 {lab=en_h}
-C {devices/lab_pin.sym} 860 210 3 1 {name=l7_d sig_type=std_logic lab=en_h}
-N 820 260 800 260 {lab=sn}
-C {devices/lab_pin.sym} 800 260 0 0 {name=l7_g sig_type=std_logic lab=sn}
-N 860 290 860 310 {lab=VSS}
-C {devices/lab_pin.sym} 860 310 1 1 {name=l7_s sig_type=std_logic lab=VSS}
-N 860 260 880 260 {lab=VSS}
-C {devices/lab_pin.sym} 880 260 0 1 {name=l7_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 260 0 0 {name=MP5
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 -180 0 0 {name=MP5
 l=0.5u
 w=1u
 ng=1
@@ -156,15 +112,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 1280 290 1280 310 {lab=pd_h}
-C {devices/lab_pin.sym} 1280 310 1 1 {name=l8_d sig_type=std_logic lab=pd_h}
-N 1240 260 1220 260 {lab=en_h}
-C {devices/lab_pin.sym} 1220 260 0 0 {name=l8_g sig_type=std_logic lab=en_h}
-N 1280 230 1280 210 {lab=VDDH}
-C {devices/lab_pin.sym} 1280 210 3 1 {name=l8_s sig_type=std_logic lab=VDDH}
-N 1280 260 1300 260 {lab=VDDH}
-C {devices/lab_pin.sym} 1300 260 0 1 {name=l8_b sig_type=std_logic lab=VDDH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 260 0 0 {name=MN5
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 400 0 0 {name=MN5
 l=0.6u
 w=0.5u
 ng=1
@@ -172,49 +120,50 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 1700 230 1700 210 {lab=pd_h}
-C {devices/lab_pin.sym} 1700 210 3 1 {name=l9_d sig_type=std_logic lab=pd_h}
-N 1660 260 1640 260 {lab=en_h}
-C {devices/lab_pin.sym} 1640 260 0 0 {name=l9_g sig_type=std_logic lab=en_h}
-N 1700 290 1700 310 {lab=VSS}
-C {devices/lab_pin.sym} 1700 310 1 1 {name=l9_s sig_type=std_logic lab=VSS}
-N 1700 260 1720 260 {lab=VSS}
-C {devices/lab_pin.sym} 1720 260 0 1 {name=l9_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MPF1
-l=100u
+T {1/0.5} 720 -150 0 0 0.2 0.2 {}
+T {0.5/0.6} 720 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 780 480 0 0 {name=C1
+model=cparasitic C=8f
+spiceprefix=X
+}
+T {en_h wire} 790 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 480 0 0 {name=C2
+model=cparasitic C=8f
+spiceprefix=X
+}
+T {pd_h wire} 1050 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -180 0 0 {name=MPF1
+l=20u
 w=0.5u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 20 550 20 570 {lab=fl}
-C {devices/lab_pin.sym} 20 570 1 1 {name=l10_d sig_type=std_logic lab=fl}
-N -20 520 -40 520 {lab=VDDL}
-C {devices/lab_pin.sym} -40 520 0 0 {name=l10_g sig_type=std_logic lab=VDDL}
-N 20 490 20 470 {lab=VDDH}
-C {devices/lab_pin.sym} 20 470 3 1 {name=l10_s sig_type=std_logic lab=VDDH}
-N 20 520 40 520 {lab=VDDH}
-C {devices/lab_pin.sym} 40 520 0 1 {name=l10_b sig_type=std_logic lab=VDDH}
-T {0.5/100: nA load, nearly off once VDDL is up} 60 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 520 0 0 {name=MNF
-l=1u
-w=2u
+T {0.5/20: copy of the 4/20 core mirror,
+about 2 nA at any VDDH} 1240 -85 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 -180 0 0 {name=MPFC
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {0.5/0.5:
+fl high in
+power-down} 1360 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=MNF
+l=10u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 440 490 440 470 {lab=fl}
-C {devices/lab_pin.sym} 440 470 3 1 {name=l11_d sig_type=std_logic lab=fl}
-N 400 520 380 520 {lab=VDDL}
-C {devices/lab_pin.sym} 380 520 0 0 {name=l11_g sig_type=std_logic lab=VDDL}
-N 440 550 440 570 {lab=fm}
-C {devices/lab_pin.sym} 440 570 1 1 {name=l11_s sig_type=std_logic lab=fm}
-N 440 520 460 520 {lab=VSS}
-C {devices/lab_pin.sym} 460 520 0 1 {name=l11_b sig_type=std_logic lab=VSS}
-T {2/1: beats the load from VDDL 1.08 V, VDDH 3.3 V} 480 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 520 0 0 {name=MNFE
+T {0.5/10: trips near VDDL 0.5 V
+against the copy, at any VDDH} 1240 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 260 0 0 {name=MNFE
 l=2u
 w=0.5u
 ng=1
@@ -222,214 +171,308 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 860 490 860 470 {lab=fm}
-C {devices/lab_pin.sym} 860 470 3 1 {name=l12_d sig_type=std_logic lab=fm}
-N 820 520 800 520 {lab=en_h}
-C {devices/lab_pin.sym} 800 520 0 0 {name=l12_g sig_type=std_logic lab=en_h}
-N 860 550 860 570 {lab=VSS}
-C {devices/lab_pin.sym} 860 570 1 1 {name=l12_s sig_type=std_logic lab=VSS}
-N 860 520 880 520 {lab=VSS}
-C {devices/lab_pin.sym} 880 520 0 1 {name=l12_b sig_type=std_logic lab=VSS}
-T {flag path open in power-down} 900 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 520 0 0 {name=MP6
-l=0.5u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-N 1280 550 1280 570 {lab=vddl_ok}
-C {devices/lab_pin.sym} 1280 570 1 1 {name=l13_d sig_type=std_logic lab=vddl_ok}
-N 1240 520 1220 520 {lab=fl}
-C {devices/lab_pin.sym} 1220 520 0 0 {name=l13_g sig_type=std_logic lab=fl}
-N 1280 490 1280 470 {lab=VDDH}
-C {devices/lab_pin.sym} 1280 470 3 1 {name=l13_s sig_type=std_logic lab=VDDH}
-N 1280 520 1300 520 {lab=VDDH}
-C {devices/lab_pin.sym} 1300 520 0 1 {name=l13_b sig_type=std_logic lab=VDDH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 520 0 0 {name=MN6
-l=0.6u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-N 1700 490 1700 470 {lab=vddl_ok}
-C {devices/lab_pin.sym} 1700 470 3 1 {name=l14_d sig_type=std_logic lab=vddl_ok}
-N 1660 520 1640 520 {lab=fl}
-C {devices/lab_pin.sym} 1640 520 0 0 {name=l14_g sig_type=std_logic lab=fl}
-N 1700 550 1700 570 {lab=VSS}
-C {devices/lab_pin.sym} 1700 570 1 1 {name=l14_s sig_type=std_logic lab=VSS}
-N 1700 520 1720 520 {lab=VSS}
-C {devices/lab_pin.sym} 1720 520 0 1 {name=l14_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=MP7
-l=0.5u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-N 20 810 20 830 {lab=rn}
-C {devices/lab_pin.sym} 20 830 1 1 {name=l15_d sig_type=std_logic lab=rn}
-N -20 780 -40 780 {lab=en_h}
-C {devices/lab_pin.sym} -40 780 0 0 {name=l15_g sig_type=std_logic lab=en_h}
-N 20 750 20 730 {lab=VDDH}
-C {devices/lab_pin.sym} 20 730 3 1 {name=l15_s sig_type=std_logic lab=VDDH}
-N 20 780 40 780 {lab=VDDH}
-C {devices/lab_pin.sym} 40 780 0 1 {name=l15_b sig_type=std_logic lab=VDDH}
-T {run NAND} 60 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 780 0 0 {name=MP8
-l=0.5u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-N 440 810 440 830 {lab=rn}
-C {devices/lab_pin.sym} 440 830 1 1 {name=l16_d sig_type=std_logic lab=rn}
-N 400 780 380 780 {lab=core_ok}
-C {devices/lab_pin.sym} 380 780 0 0 {name=l16_g sig_type=std_logic lab=core_ok}
-N 440 750 440 730 {lab=VDDH}
-C {devices/lab_pin.sym} 440 730 3 1 {name=l16_s sig_type=std_logic lab=VDDH}
-N 440 780 460 780 {lab=VDDH}
-C {devices/lab_pin.sym} 460 780 0 1 {name=l16_b sig_type=std_logic lab=VDDH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 780 0 0 {name=MP9
-l=0.5u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-N 860 810 860 830 {lab=rn}
-C {devices/lab_pin.sym} 860 830 1 1 {name=l17_d sig_type=std_logic lab=rn}
-N 820 780 800 780 {lab=vddl_ok}
-C {devices/lab_pin.sym} 800 780 0 0 {name=l17_g sig_type=std_logic lab=vddl_ok}
-N 860 750 860 730 {lab=VDDH}
-C {devices/lab_pin.sym} 860 730 3 1 {name=l17_s sig_type=std_logic lab=VDDH}
-N 860 780 880 780 {lab=VDDH}
-C {devices/lab_pin.sym} 880 780 0 1 {name=l17_b sig_type=std_logic lab=VDDH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 780 0 0 {name=MN7
-l=0.6u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-N 1280 750 1280 730 {lab=rn}
-C {devices/lab_pin.sym} 1280 730 3 1 {name=l18_d sig_type=std_logic lab=rn}
-N 1240 780 1220 780 {lab=en_h}
-C {devices/lab_pin.sym} 1220 780 0 0 {name=l18_g sig_type=std_logic lab=en_h}
-N 1280 810 1280 830 {lab=r1}
-C {devices/lab_pin.sym} 1280 830 1 1 {name=l18_s sig_type=std_logic lab=r1}
-N 1280 780 1300 780 {lab=VSS}
-C {devices/lab_pin.sym} 1300 780 0 1 {name=l18_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 780 0 0 {name=MN8
-l=0.6u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-N 1700 750 1700 730 {lab=r1}
-C {devices/lab_pin.sym} 1700 730 3 1 {name=l19_d sig_type=std_logic lab=r1}
-N 1660 780 1640 780 {lab=core_ok}
-C {devices/lab_pin.sym} 1640 780 0 0 {name=l19_g sig_type=std_logic lab=core_ok}
-N 1700 810 1700 830 {lab=r2}
-C {devices/lab_pin.sym} 1700 830 1 1 {name=l19_s sig_type=std_logic lab=r2}
-N 1700 780 1720 780 {lab=VSS}
-C {devices/lab_pin.sym} 1720 780 0 1 {name=l19_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=MN9
-l=0.6u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-N 20 1010 20 990 {lab=r2}
-C {devices/lab_pin.sym} 20 990 3 1 {name=l20_d sig_type=std_logic lab=r2}
-N -20 1040 -40 1040 {lab=vddl_ok}
-C {devices/lab_pin.sym} -40 1040 0 0 {name=l20_g sig_type=std_logic lab=vddl_ok}
-N 20 1070 20 1090 {lab=VSS}
-C {devices/lab_pin.sym} 20 1090 1 1 {name=l20_s sig_type=std_logic lab=VSS}
-N 20 1040 40 1040 {lab=VSS}
-C {devices/lab_pin.sym} 40 1040 0 1 {name=l20_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1040 0 0 {name=MP10
-l=0.5u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-N 440 1070 440 1090 {lab=run_h}
-C {devices/lab_pin.sym} 440 1090 1 1 {name=l21_d sig_type=std_logic lab=run_h}
-N 400 1040 380 1040 {lab=rn}
-C {devices/lab_pin.sym} 380 1040 0 0 {name=l21_g sig_type=std_logic lab=rn}
-N 440 1010 440 990 {lab=VDDH}
-C {devices/lab_pin.sym} 440 990 3 1 {name=l21_s sig_type=std_logic lab=VDDH}
-N 440 1040 460 1040 {lab=VDDH}
-C {devices/lab_pin.sym} 460 1040 0 1 {name=l21_b sig_type=std_logic lab=VDDH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1040 0 0 {name=MN10
-l=0.6u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-N 860 1010 860 990 {lab=run_h}
-C {devices/lab_pin.sym} 860 990 3 1 {name=l22_d sig_type=std_logic lab=run_h}
-N 820 1040 800 1040 {lab=rn}
-C {devices/lab_pin.sym} 800 1040 0 0 {name=l22_g sig_type=std_logic lab=rn}
-N 860 1070 860 1090 {lab=VSS}
-C {devices/lab_pin.sym} 860 1090 1 1 {name=l22_s sig_type=std_logic lab=VSS}
-N 860 1040 880 1040 {lab=VSS}
-C {devices/lab_pin.sym} 880 1040 0 1 {name=l22_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1260 1040 0 0 {name=C0 model=cparasitic C=10f spiceprefix=X}
-N 1260 1010 1260 990 {lab=en}
-C {devices/lab_pin.sym} 1260 990 3 1 {name=l23_c0 sig_type=std_logic lab=en}
-N 1260 1070 1260 1090 {lab=VSS}
-C {devices/lab_pin.sym} 1260 1090 1 1 {name=l23_c1 sig_type=std_logic lab=VSS}
-T {input wire} 1320 1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 1040 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-N 1680 1010 1680 990 {lab=sn}
-C {devices/lab_pin.sym} 1680 990 3 1 {name=l24_c0 sig_type=std_logic lab=sn}
-N 1680 1070 1680 1090 {lab=VSS}
-C {devices/lab_pin.sym} 1680 1090 1 1 {name=l24_c1 sig_type=std_logic lab=VSS}
-T {Schmitt node} 1740 1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=C5
+T {0.5/2: flag path open
+in power-down} 1240 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1460 -150 0 0 {name=C5
 model=cap_cmim
 w=5e-6
 l=5e-6
 m=1
 spiceprefix=X
 }
-N 0 1270 0 1250 {lab=fl}
-C {devices/lab_pin.sym} 0 1250 3 1 {name=l25_c0 sig_type=std_logic lab=fl}
-N 0 1330 0 1350 {lab=VSS}
-C {devices/lab_pin.sym} 0 1350 1 1 {name=l25_c1 sig_type=std_logic lab=VSS}
-T {slows the flag edge, the 100 um load stalls gear steps} 60 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 1300 0 0 {name=C1 model=cparasitic C=8f spiceprefix=X}
-N 420 1270 420 1250 {lab=en_h}
-C {devices/lab_pin.sym} 420 1250 3 1 {name=l26_c0 sig_type=std_logic lab=en_h}
-N 420 1330 420 1350 {lab=VSS}
-C {devices/lab_pin.sym} 420 1350 1 1 {name=l26_c1 sig_type=std_logic lab=VSS}
-T {clamp net} 480 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1300 0 0 {name=C2 model=cparasitic C=8f spiceprefix=X}
-N 840 1270 840 1250 {lab=pd_h}
-C {devices/lab_pin.sym} 840 1250 3 1 {name=l27_c0 sig_type=std_logic lab=pd_h}
-N 840 1330 840 1350 {lab=VSS}
-C {devices/lab_pin.sym} 840 1350 1 1 {name=l27_c1 sig_type=std_logic lab=VSS}
-T {clamp net} 900 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 1300 0 0 {name=C3 model=cparasitic C=4f spiceprefix=X}
-N 1260 1270 1260 1250 {lab=run_h}
-C {devices/lab_pin.sym} 1260 1250 3 1 {name=l28_c0 sig_type=std_logic lab=run_h}
-N 1260 1330 1260 1350 {lab=VSS}
-C {devices/lab_pin.sym} 1260 1350 1 1 {name=l28_c1 sig_type=std_logic lab=VSS}
+T {5x5 to VDDH,
+fl follows the
+ramp until the
+core conducts} 1475 -210 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1280 -180 0 0 {name=l4 sig_type=std_logic lab=en_h}
+C {devices/lab_pin.sym} 1160 260 0 0 {name=l5 sig_type=std_logic lab=en_h}
+C {devices/lab_wire.sym} 1260 -100 0 0 {name=l6 sig_type=std_logic lab=fl}
+C {devices/lab_wire.sym} 1220 180 3 0 {name=l7 sig_type=std_logic lab=fm}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1620 -180 0 0 {name=MP6
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 400 0 0 {name=MN6
+l=0.6u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -180 0 0 {name=MP7
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2040 -180 0 0 {name=MP8
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -180 0 0 {name=MP9
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 100 0 0 {name=MN7
+l=0.6u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 240 0 0 {name=MN8
+l=0.6u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 380 0 0 {name=MN9
+l=0.6u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {1/0.6: NAND stack} 1940 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -180 0 0 {name=MP10
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 400 0 0 {name=MN10
+l=0.6u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1860 -180 0 0 {name=l8 sig_type=std_logic lab=en_h}
+C {devices/lab_pin.sym} 2160 -180 0 0 {name=l9 sig_type=std_logic lab=vddl_ok}
+C {devices/lab_wire.sym} 1660 300 0 0 {name=l10 sig_type=std_logic lab=vddl_ok}
+C {devices/lab_wire.sym} 2140 -100 0 0 {name=l11 sig_type=std_logic lab=rn}
+C {devices/lab_wire.sym} 1920 180 3 0 {name=l12 sig_type=std_logic lab=r1}
+C {devices/lab_wire.sym} 1920 320 3 0 {name=l13 sig_type=std_logic lab=r2}
+C {sg13g2_pr/cap_cpara.sym} 2400 180 0 0 {name=C3
+model=cparasitic C=4f
+spiceprefix=X
+}
+T {run_h wire} 2410 230 0 0 0.2 0.2 {}
+N 0 160 100 160 {}
+N 100 160 160 160 {}
+N 160 -180 180 -180 {}
+N 160 -180 160 -60 {}
+N 160 -60 160 100 {}
+N 160 100 160 160 {}
+N 160 160 160 260 {}
+N 160 260 180 260 {}
+N 160 -60 180 -60 {}
+N 160 100 180 100 {}
+N 100 160 100 200 {}
+N 220 -260 220 -230 {}
+N 220 -230 220 -210 {}
+N 220 -210 220 -180 {}
+N 220 -60 228 -60 {}
+N 228 -230 228 -60 {}
+N 220 -230 228 -230 {}
+N 380 -40 388 -40 {}
+N 388 -260 388 -40 {}
+N 540 -260 540 120 {}
+N 700 -260 700 -210 {}
+N 700 -210 700 -180 {}
+N 960 -260 960 -210 {}
+N 960 -210 960 -180 {}
+N 1220 -260 1220 -210 {}
+N 1220 -210 1220 -180 {}
+N 1340 -260 1340 -210 {}
+N 1340 -210 1340 -180 {}
+N 1460 -260 1460 -180 {}
+N 1640 -260 1640 -210 {}
+N 1640 -210 1640 -180 {}
+N 1920 -260 1920 -210 {}
+N 1920 -210 1920 -180 {}
+N 2060 -260 2060 -210 {}
+N 2060 -210 2060 -180 {}
+N 2220 -260 2220 -210 {}
+N 2220 -210 2220 -180 {}
+N 2320 -260 2320 -210 {}
+N 2320 -210 2320 -180 {}
+N 0 -260 220 -260 {}
+N 220 -260 388 -260 {}
+N 388 -260 540 -260 {}
+N 540 -260 700 -260 {}
+N 700 -260 960 -260 {}
+N 960 -260 1220 -260 {}
+N 1220 -260 1340 -260 {}
+N 1340 -260 1460 -260 {}
+N 1460 -260 1640 -260 {}
+N 1640 -260 1920 -260 {}
+N 1920 -260 2060 -260 {}
+N 2060 -260 2220 -260 {}
+N 2220 -260 2320 -260 {}
+N 220 -150 220 -120 {}
+N 220 -120 220 -90 {}
+N 220 -120 380 -120 {}
+N 380 -120 380 -70 {}
+N 220 -30 220 20 {}
+N 220 20 220 70 {}
+N 220 20 320 20 {}
+N 320 20 480 20 {}
+N 480 20 600 20 {}
+N 600 20 640 20 {}
+N 640 20 660 20 {}
+N 320 -40 320 20 {}
+N 320 -40 340 -40 {}
+N 480 20 480 150 {}
+N 480 150 500 150 {}
+N 600 20 600 50 {}
+N 640 -180 660 -180 {}
+N 640 -180 640 20 {}
+N 640 20 640 400 {}
+N 640 400 660 400 {}
+N 220 130 220 180 {}
+N 220 180 220 230 {}
+N 220 180 540 180 {}
+N 220 260 220 290 {}
+N 220 290 220 330 {}
+N 220 330 220 600 {}
+N 220 100 228 100 {}
+N 228 100 228 330 {}
+N 220 330 228 330 {}
+N 380 -10 380 600 {}
+N 540 150 548 150 {}
+N 548 150 548 600 {}
+N 100 260 100 600 {}
+N 600 110 600 600 {}
+N 700 400 700 430 {}
+N 700 430 700 600 {}
+N 960 400 960 430 {}
+N 960 430 960 600 {}
+N 780 510 780 600 {}
+N 1040 510 1040 600 {}
+N 1220 260 1220 290 {}
+N 1220 290 1220 330 {}
+N 1220 330 1220 600 {}
+N 1220 100 1228 100 {}
+N 1228 100 1228 330 {}
+N 1220 330 1228 330 {}
+N 1640 400 1640 430 {}
+N 1640 430 1640 600 {}
+N 1920 380 1920 410 {}
+N 1920 410 1920 450 {}
+N 1920 450 1920 600 {}
+N 1920 100 1928 100 {}
+N 1928 100 1928 240 {}
+N 1928 240 1928 450 {}
+N 1920 450 1928 450 {}
+N 1920 240 1928 240 {}
+N 2320 400 2320 430 {}
+N 2320 430 2320 600 {}
+N 2400 210 2400 600 {}
+N 0 600 100 600 {}
+N 100 600 220 600 {}
+N 220 600 380 600 {}
+N 380 600 548 600 {}
+N 548 600 600 600 {}
+N 600 600 700 600 {}
+N 700 600 780 600 {}
+N 780 600 960 600 {}
+N 960 600 1040 600 {}
+N 1040 600 1220 600 {}
+N 1220 600 1640 600 {}
+N 1640 600 1920 600 {}
+N 1920 600 2320 600 {}
+N 2320 600 2400 600 {}
+N 700 -150 700 300 {}
+N 700 300 700 370 {}
+N 900 -180 920 -180 {}
+N 900 -180 900 300 {}
+N 900 300 900 400 {}
+N 900 400 920 400 {}
+N 700 300 740 300 {}
+N 740 300 780 300 {}
+N 780 300 900 300 {}
+N 740 300 740 700 {}
+N 740 700 2520 700 {}
+N 780 300 780 450 {}
+N 1280 -180 1300 -180 {}
+N 1160 260 1180 260 {}
+N 1860 -180 1880 -180 {}
+N 1860 -180 1860 100 {}
+N 1860 100 1880 100 {}
+N 960 -150 960 300 {}
+N 960 300 960 370 {}
+N 960 300 1000 300 {}
+N 1000 300 1040 300 {}
+N 1000 300 1000 660 {}
+N 1000 660 2520 660 {}
+N 1040 300 1040 450 {}
+N 0 -340 1160 -340 {}
+N 1160 -340 1160 -180 {}
+N 1160 -180 1180 -180 {}
+N 0 -300 1140 -300 {}
+N 1140 -300 1140 100 {}
+N 1140 100 1180 100 {}
+N 1220 -150 1220 -100 {}
+N 1220 -100 1220 70 {}
+N 1220 -100 1340 -100 {}
+N 1340 -100 1460 -100 {}
+N 1460 -100 1580 -100 {}
+N 1340 -150 1340 -100 {}
+N 1460 -120 1460 -100 {}
+N 1580 -180 1600 -180 {}
+N 1580 -180 1580 -100 {}
+N 1580 -100 1580 400 {}
+N 1580 400 1600 400 {}
+N 1220 130 1220 230 {}
+N 1640 -150 1640 300 {}
+N 1640 300 1640 370 {}
+N 1640 300 1780 300 {}
+N 1780 300 1780 380 {}
+N 1780 380 1880 380 {}
+N 2160 -180 2180 -180 {}
+N 1920 -150 1920 -100 {}
+N 2060 -150 2060 -100 {}
+N 2220 -150 2220 -100 {}
+N 1920 -100 2060 -100 {}
+N 2060 -100 2220 -100 {}
+N 2220 -100 2260 -100 {}
+N 1920 -100 1920 70 {}
+N 2260 -180 2280 -180 {}
+N 2260 -180 2260 -100 {}
+N 2260 -100 2260 400 {}
+N 2260 400 2280 400 {}
+N 1920 130 1920 210 {}
+N 1920 270 1920 350 {}
+N 0 -380 1800 -380 {}
+N 1800 -380 2020 -380 {}
+N 2020 -380 2020 -180 {}
+N 1800 -380 1800 240 {}
+N 1800 240 1880 240 {}
+N 2320 -150 2320 100 {}
+N 2320 100 2320 370 {}
+N 2320 100 2400 100 {}
+N 2400 100 2520 100 {}
+N 2400 100 2400 150 {}
