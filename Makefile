@@ -33,7 +33,7 @@ build/netlist/%.spice: xschem/%.sch
 
 # ---- sequencer ---------------------------------------------------------------
 
-COUNT    ?= 6
+COUNT    ?= 5
 STDCELLS := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQUENCE := build/sequencer
 
@@ -104,9 +104,9 @@ wakeup: setup all
 # Crossings outside the lock's corners, run once and recorded in the review table.
 REVIEW_TT := tt 2.0 1.2 27
 
-.PHONY: review review-r1 review-r3 review-r5 review-r9 review-ls-up wakeup
+.PHONY: review review-r1 review-r3 review-r5 review-r9 review-r12 review-ls-up wakeup
 
-review: review-r1 review-r3 review-r5 review-r9 review-ls-up
+review: review-r1 review-r3 review-r5 review-r9 review-r12 review-ls-up
 
 review-r1: all
 	scripts/review_run.sh benches/review/r1_vddl_late.sp r1_vddl_late $(REVIEW_TT)
@@ -121,6 +121,13 @@ review-r5: all
 review-r9: all
 	scripts/review_run.sh benches/vco.sp vco_ff_70c_vddl_1v08 ff 3.3 1.08 70
 	scripts/review_run.sh benches/vco.sp vco_ss_0c_vddl_1v32 ss 1.6 1.32 0
+
+# Power-down order on the extracted refcore at the three corners
+review-r12: all
+	signoff extract signoff/refcore.toml refcore
+	REFCORE=extracted scripts/review_run.sh benches/review/r12_powerdown_order.sp r12_tt tt 2.0 1.2 27
+	REFCORE=extracted scripts/review_run.sh benches/review/r12_powerdown_order.sp r12_slow ss 1.6 1.08 0
+	REFCORE=extracted scripts/review_run.sh benches/review/r12_powerdown_order.sp r12_fast ff 3.3 1.32 70
 
 review-ls-up: all
 	scripts/review_run.sh benches/review/ls_up_r4.sp ls_up_r4_ss ss 3.3 1.08 0
@@ -142,4 +149,4 @@ clean:
 
 crossings: all
 	signoff extract signoff/refcore.toml refcore
-	scripts/crossings.sh $(or $(JOBS),8)
+	scripts/crossings.sh $(or $(JOBS),8) $(or $(RUNS),.)

@@ -2,13 +2,15 @@
 # ----------------------------------------------------------------------------
 # crossings.sh        Block runs at the crossings of the specified ranges
 # ----------------------------------------------------------------------------
-# usage: scripts/crossings.sh [JOBS]
+# usage: scripts/crossings.sh [JOBS [PATTERN]]
+# PATTERN, an extended regular expression, picks runs by name.
 # Each run takes one core and the extracted refcore. Runs at a lock corner go
 # through signoff sim, the rest (sf, fs, passives against transistors, the
 # long ramp and the slow enable fall) through review_run.sh.
 set -euo pipefail
 
 jobs=${1:-8}
+pattern=${2:-.}
 config=signoff/trickle_refclock.toml
 out=build/crossings
 mkdir -p "$out"
@@ -49,7 +51,8 @@ EOF
 # ---- run them, longest first -----------------------------------------------------
 # A failed run is kept and reported, never dropped.
 export REFCORE=extracted
-order=$( (echo "$runs" | grep -E '^r2_'; echo "$runs" | grep -E '_wakeup|^r3_'; echo "$runs" | grep -vE '^r2_|_wakeup|^r3_') )
+picked=$(echo "$runs" | grep -E "^[^ ]*($pattern)[^ ]* ")
+order=$( (echo "$picked" | grep -E '^r2_' || true; echo "$picked" | grep -E '_wakeup|^r3_' || true; echo "$picked" | grep -vE '^r2_|_wakeup|^r3_' || true) )
 run_one() {
   local name=$1
   shift
@@ -57,12 +60,13 @@ run_one() {
 }
 export -f run_one
 export out
-echo "$order" | xargs -P "$jobs" -L 1 bash -c 'run_one "$@"' run_one
+echo "$order" | grep -v "^$" | xargs -P "$jobs" -L 1 bash -c 'run_one "$@"' run_one
 
 # ---- summary ---------------------------------------------------------------------
 {
   echo "$runs" | while read -r name command; do
     [ -n "$name" ] || continue
+    [ -f "$out/$name.log" ] || continue
     echo "== $name"
     grep -aE '^(row |[a-z_]+ (slow|fast|tt)|[A-Za-z_][A-Za-z0-9_]* += )' "$out/$name.log" | cut -c1-600 || echo "no figures"
   done
