@@ -59,8 +59,9 @@ weakened and the inverter ahead of it made stronger.
 
 Gear integration stopped with a time step too small, reported on node en. The
 cause was a 400 um long flag PMOS and the high-impedance node between it and
-its switch. The flag PMOS is now 100 um long with 37 fF of cap_cmim on the flag
-node, and the enable switch moved to the NMOS side.
+its switch. The flag PMOS became 100 um long with 37 fF of cap_cmim on the flag
+node, and the enable switch moved to the NMOS side. Section 5.4 replaced that
+PMOS with a copy of the core mirror.
 
 1.8 Replica never tripped
 -------------------------
@@ -209,17 +210,110 @@ The sequencer's synthesised netlist was first given to signoff under the
 so a run stopped with no file at ``build/netlist/sequencer.spice``. It is now
 given under ``schematic``.
 
-5 Open points
+5 Drawn reference core and enable control
+=========================================
+
+The failures below were met once refcore was drawn in ``layout/refcore.tcl``
+and simulated from its extraction (``signoff run signoff/refcore.toml`` and
+``signoff sim`` of the macro's benches), or while en_ctrl was redesigned.
+
+5.1 core_ok stepped the core current
+------------------------------------
+
+On the first extraction refcore_startup failed at the typical corner: the core
+current read 11 % above final when core_ok rose (the limit is 10 %). The step
+lasted about 100 ns and came from core_ok's own edge. Its Metal4 spine ran
+0.9 um from pg's spine and under the pg plate of CPG, 4.6 fF in all, and a
+2 V edge moved pg by 3.5 mV. core_ok's spine now keeps three spine spacings
+from every other spine and stays out of the capacitor column. The coupling is
+0.54 fF, and the current at core_ok reads 3.7, 1.6 and 3.0 % above final at
+tt, slow and fast.
+
+5.2 Wake-up later on the extracted core
+---------------------------------------
+
+On the extracted core ready came 178.8 us after en at tt and 235.2 us at slow,
+against 153.9 and 202.3 us on the schematic. core_ok rises 87 us (tt) and
+123 us (slow) after en, because the timer capacitor CT gains wire load on tm
+and the headroom flag hs falls late. Two ways to move core_ok earlier were
+tried in refcore_startup on the extraction. CT of 12 or 11 um alone kept the
+enable edge within 5 %, but on the 1 ms ramp core_ok rose at 86 % (tt) and
+80 % (fast) of the final current. Holding the timer while hs is high, with CT
+of 12, 11 and 10 um, did not move the enable-edge core_ok below 71 to 87 us,
+and the fast 1 ms ramp read 93, 89 and 85 %. CT stays 14 um without the hold.
+ready_time keeps 6 % to its 250 us limit at the slow corner, less than the
+15 % that the plan aimed at.
+
+5.3 Unit devices raised the tempco
+----------------------------------
+
+M1 and M3 drawn as 2 um units took the tempco from 20 to 81 ppm/C, because the
+reference's drift depends on their narrow-width behaviour. They are drawn
+whole, while M2, M4 and MB are split into units in common centroid.
+
+5.4 VDDL flag current grew with VDDH
+------------------------------------
+
+en_ctrl's VDDL-present flag was pulled up by a 0.5/100 PMOS with its gate on
+VDDL, so it conducted once VDDH - VDDL passed its threshold and en_ctrl drew
+150 nA at 3.3 V. The pull-up is now a 0.5/20 copy of the core mirror on pg,
+about 2.7 nA at any VDDH. A PMOS on en_h holds the flag high in power-down,
+and the flag capacitor returns to VDDH so that the flag follows a ramp before
+the core conducts. MNF became 0.5/10, which puts the VDDL trip at 0.53 V (tt),
+0.60 V (ss, 0 C) and 0.45 V (ff, 70 C) at any VDDH.
+
+5.5 Power-down order
+--------------------
+
+When en fell on a running macro, pd_h rose one inverter after en_h, and the
+core clamps pulled vref out of its 1 % band while ready and clk still waited on
+run_h, the up-shifter and the output stage. The margins were -1.8 to -4.7 ns
+at tt, slow and fast. pd_h is now a NOR of en_h and run_h with a weak 0.5/20
+pull-up, so the clamps engage only after run_h has fallen, and slowly. The
+margins are +83.7, +172.3 and +29.6 ns.
+
+5.6 Slowest wake-up crossing
+----------------------------
+
+With COUNT at 6, ready came 247.0 us after en at ss, 0 C, VDDH 1.6 V and VDDL
+1.32 V on the extracted core, 1.2 % under the 250 us limit, because the ring
+runs slowest at the top of VDDL and core_ok comes late (5.2). vref is within
+1 % of final before core_ok at every corner (39, 97 and 42 us at tt, slow and
+fast), so the count only adds margin on that side. COUNT is now 5, which gave
+230.1 us at that crossing. The crossing is kept as the row
+ready_time_slow_vddl_1v32.
+
+5.7 Spread of the untrimmed core
+--------------------------------
+
+On the extracted core 30 mismatch samples at tt gave a VCO sigma over mean of
+0.057 against the limit of 0.05, and 10 tempco samples reached 302 ppm/C
+(365 ppm/C on the schematic) against 250 ppm/C. A sensitivity run, one
+threshold shift of one sigma on one device at a time at 0, 27 and 70 C, puts
+4.4 % of the core current and 54 ppm/C of tempco a sigma on the core. The
+three stack sinks MS1 to MS3 (1/9.4 and 2/9.4) carry most of it, 2.5 % of the
+current and 44 ppm/C each at most. Scaling their W and L by two cut the
+spread to 3.1 % and 7 ppm/C but moved vref by -5.9 % and the tempco slope to
++101 ppm/C. Two parallel strings of two series units of the present size cut
+it to 3.2 % and 28 ppm/C with vref within 0.3 % of its value. Both rows stay
+open until that change is built, and the mirror chain and ring, about 3.6 %
+of the VCO's spread, are sized again.
+
+5.8 vco bench time
+------------------
+
+The vco bench simulated the whole sequencer over 350 us at the tight
+tolerances, 187 to 229 s a run. It now loads clk_ring with the three kit cells
+that it drives and stops at the ninth ring rise after core_ok, 37 to 47 s a
+run, within 0.15 % of the old figures. A version that moved the enable edge
+with ``alter`` during a paused run saw the sequencer reset about 6 ns before
+the edge began, so the power-down review deck places its edge by a second run
+after ``reset``.
+
+6 Open points
 =============
 
-The line bench reports that its operating point converged only through
-ngspice's transient fallback. Its figures agree across the corners (0.44 to
-0.49 %/V), but the operating point of that deck is to be made to converge
-directly.
-
-
-Three devices are very long: the start-up kick NMOS (400 um), the en_ctrl
-flag PMOS (100 um) and MR (60 um). They simulate, but their length has not
-been checked against the range over which the kit's hv models were fitted,
-and they are awkward to draw. Each will be checked and, where needed, split
-into a series stack before refcore is drawn.
+MR is drawn as one 0.5/60 device. Its length has not been checked against the
+range over which the kit's hv models were fitted. The kick limiter, once
+0.5/400, is now eight 0.5/50 devices in series, and the en_ctrl flag PMOS is
+20 um long.

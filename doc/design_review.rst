@@ -147,11 +147,88 @@ finding is not covered yet, the table says so.
        schematic. 20 % more wiring capacitance on refcore's nanoampere nodes
        can move settling after ready at ff, 70 C, VDDL 1.08 V.
      - Serious
-     - Not built yet. refcore is to be drawn in Magic with a configuration
-       of kind analog (DRC, LVS, extraction), and tempco, line, startup and
-       the whole-macro wakeup are to run on the extracted refcore, which
-       then judges those four rows.
-     - Listed in signoff/pending (refcore_layout, refcore_extracted_rows).
+     - refcore is drawn in Magic Tcl and judged in ``signoff/refcore.toml``
+       (DRC, LVS, extraction, its own start-up bench). Every bench of the
+       macro now simulates the extracted refcore, so those four rows and
+       startup are judged on it.
+     - ``signoff run`` of both configurations in CI, and the crossings of
+       section 3.
+   * - R11
+     - VDDH 3.3 V with VDDL present: the flag PMOS with VDDL on its gate
+       conducts once VDDH - VDDL passes its threshold, so en_ctrl draws
+       150 nA and the macro's active current nearly doubles.
+     - Serious
+     - The flag's pull-up is a 0.5/20 copy of the core mirror on pg (about
+       2.7 nA at any VDDH), a PMOS on en_h holds the flag high in
+       power-down, and the flag capacitor returns to VDDH so that the flag
+       follows a ramp before the core conducts.
+     - Stretch rows active_current_3v3_tt and active_current_3v3_fast.
+       en_ctrl alone draws 2.66 nA at 2.0 V and 2.74 nA at 3.3 V (tt, DC).
+       ``make review-r1``: both runs passed again.
+   * - R12
+     - en falls on a running macro: vref leaves its band 2.8 ns after en
+       and ready falls 1.6 ns later.
+     - Serious
+     - pd_h is a NOR of en_h and run_h. MP5 is in series with a 0.5/20
+       pull-up gated by run_h, and a 0.5/0.6 NMOS on run_h is in parallel
+       with MN5, so the clamps engage only after run_h has fallen.
+     - ``make review-r12`` on the extracted refcore, section 2. Before the
+       fix the margins were -2.6, -3.7 and -1.8 ns (tt, slow, fast), after
+       it +83.7, +172.3 and +29.6 ns.
+   * - R13
+     - The startup bench probed device currents, whose names die in
+       extraction, so its runs would be voided on the extracted refcore.
+     - Serious
+     - The start-up branch is judged from nets (st, tm, kn) labelled in the
+       layout's top cell.
+     - startup and refcore_startup on the extracted refcore.
+   * - R14
+     - startup_kick_open patched only the schematic, so it changed nothing
+       simulated once refcore ran from its layout.
+     - Serious
+     - The patch also moves the kick drain in ``layout/refcore.tcl``, and its
+       build remakes netlists and layout.
+     - The faults check of ``signoff/trickle_refclock.toml`` in CI.
+   * - R15
+     - A ring fault moves the model and the transistors together, so it
+       cannot fail model_vco_agreement.
+     - Serious
+     - The next step aims that fault at vco_frequency.
+     - Not built yet: the model and its fault are pending.
+   * - R16
+     - CI near 49 minutes once the layout, mismatch and faults are added,
+       16 of its 22 minutes in vco runs of 230 s.
+     - Serious
+     - The vco bench loads the ring with the three kit cells that clk_ring
+       drives and counts seven cycles once core_ok has risen, which takes 37
+       to 47 s a run against 187 to 229 s, with f_khz within 0.15 %.
+     - Measured CI time in the README.
+   * - R17
+     - Crossings run on the schematic would miss the extraction.
+     - Serious
+     - Crossings run after the layout on the extracted refcore (``make
+       crossings``).
+     - Section 3.
+   * - R18
+     - A miss of an extraction-bound row could slip into pending with CI
+       green.
+     - Serious
+     - ready_time, vref_settled_at_ready, tempco and line_sensitivity are
+       not in pending and are met on the extracted refcore.
+     - CI.
+   * - R19
+     - The leaf schematics were grids of devices joined by net labels.
+     - Minor
+     - startup, ptat_core, vref_stage and en_ctrl are drawn and wired. vco,
+       ls_down and ls_up follow with the model.
+     - Reading the schematics.
+   * - R20
+     - ``make wakeup`` failed on a clean machine for want of matplotlib.
+     - Serious
+     - ``requirements.txt`` is installed by ``make setup``, on which both
+       ``make wakeup`` and ``.ci/run`` depend, and CI draws the wake-up plot
+       from its own run.
+     - ``.ci/run``.
 
 2 Review runs
 =============

@@ -19,12 +19,12 @@ test -s build/extracted/refcore.spice || { echo "run signoff extract signoff/ref
 # ---- runs ----------------------------------------------------------------------
 # name, then the command that makes it
 runs=$(cat <<EOF
-slow_70c_startup  signoff sim $config startup --corner slow --at temp=70 -j 1 --out $out/slow_70c_startup
-slow_70c_line     signoff sim $config line    --corner slow --at temp=70 -j 1 --out $out/slow_70c_line
+slow_70c_startup  signoff sim $config startup --corner slow --at temp=70 --samples 0 -j 1 --out $out/slow_70c_startup
+slow_70c_line     signoff sim $config line    --corner slow --at temp=70 --samples 0 -j 1 --out $out/slow_70c_line
 slow_70c_vco      signoff sim $config vco     --corner slow --at temp=70 --samples 0 -j 1 --out $out/slow_70c_vco
 slow_70c_wakeup   signoff sim $config wakeup  --corner slow --at temp=70 -j 1 --out $out/slow_70c_wakeup
-fast_0c_startup   signoff sim $config startup --corner fast --at temp=0 --at vdd=1.6 -j 1 --out $out/fast_0c_startup
-fast_0c_line      signoff sim $config line    --corner fast --at temp=0 -j 1 --out $out/fast_0c_line
+fast_0c_startup   signoff sim $config startup --corner fast --at temp=0 --at vdd=1.6 --samples 0 -j 1 --out $out/fast_0c_startup
+fast_0c_line      signoff sim $config line    --corner fast --at temp=0 --samples 0 -j 1 --out $out/fast_0c_line
 fast_0c_vco       signoff sim $config vco     --corner fast --at temp=0 --at vdd=1.6 --samples 0 -j 1 --out $out/fast_0c_vco
 fast_0c_wakeup    signoff sim $config wakeup  --corner fast --at temp=0 --at vdd=1.6 -j 1 --out $out/fast_0c_wakeup
 slow_vddl_vco     signoff sim $config vco     --corner slow --at vddl=1.32 --samples 0 -j 1 --out $out/slow_vddl_vco
