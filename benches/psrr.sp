@@ -21,7 +21,7 @@ xbd  bd bd 0 0 sg13_hv_nmos w=2u l=20u
 * ---- conducting state ------------------------------------------------------
 * The operating point is steered away from the zero-current state of the
 * core, and the bench checks the core current it landed on.
-.nodeset v(xdut.pg)={vdd-0.68} v(xdut.vg)=1.06 v(xdut.nb)=0.55 v(xdut.xcore.c)=0.55
+.nodeset v(pg)={vdd-0.68} v(xdut.vg)=1.06 v(xdut.nb)=0.55 v(xdut.xcore.c)=0.55
 .nodeset v(xdut.xcore.x)=0.09 v(xdut.xstack.g1)=0.58 v(xdut.xstack.g2)=0.79
 .nodeset v(xdut.xstack.q1)=0.16 v(xdut.xstack.q2)=0.32 v(xdut.xstack.q3)=0.33 v(vref)=0.98
 .nodeset v(xdut.xstartup.st)={vdd} v(xdut.xstartup.tm)={vdd} v(xdut.xstartup.hr)=0.86

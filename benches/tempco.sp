@@ -6,9 +6,11 @@
 .include $ROOT/spice/refcore.spice
 
 * ---- supplies and enable ---------------------------------------------------
-vh vddh 0 {vdd}
-vl vddl 0 {vddl}
-ve ein  0 pwl(0 {vdd} 5u {vdd} 5.02u 0)
+* Every source starts at zero, so the operating point is the unpowered state
+* and no latch or clamp is left to the solver.
+vh vddh 0 pwl(0 0 1u {vdd})
+vl vddl 0 pwl(0 0 1u {vddl})
+ve ein  0 pwl(0 0 1u {vdd} 5u {vdd} 5.02u 0)
 xdp en ein vddh vddh sg13_hv_pmos w=4u l=0.5u
 xdn en ein 0    0    sg13_hv_nmos w=2u l=0.6u
 

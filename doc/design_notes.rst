@@ -287,8 +287,10 @@ ready_time_slow_vddl_1v32.
 --------------------------------
 
 On the extracted core 30 mismatch samples at tt gave a VCO sigma over mean of
-0.057 against the limit of 0.05, and 10 tempco samples reached 302 ppm/C
-(365 ppm/C on the schematic) against 250 ppm/C. A sensitivity run, one
+0.057, and 0.050 once en_ctrl had changed and the draw moved, against the
+limit of 0.05. Of 30 tempco samples 28 lay between 14 and 79 ppm/C, and two
+reached 236 and 302 ppm/C against 250 ppm/C (10 samples on the schematic core
+reached 365 ppm/C). A sensitivity run, one
 threshold shift of one sigma on one device at a time at 0, 27 and 70 C, puts
 4.4 % of the core current and 54 ppm/C of tempco a sigma on the core. The
 three stack sinks MS1 to MS3 (1/9.4 and 2/9.4) carry most of it, 2.5 % of the
@@ -299,7 +301,18 @@ it to 3.2 % and 28 ppm/C with vref within 0.3 % of its value. Both rows stay
 open until that change is built, and the mirror chain and ring, about 3.6 %
 of the VCO's spread, are sized again.
 
-5.8 vco bench time
+5.8 Benches that stopped on the extracted core
+----------------------------------------------
+
+Two benches gave no figure in the first CI run on the extracted core. The psrr
+bench set a nodeset on v(xdut.pg), but pg is now a port of refcore, so the
+node has another name in the flat extracted netlist and ngspice refused the
+line. The nodeset now names the top-level net. The tempco bench started from
+powered rails, reached its operating point only through ngspice's transient
+fallback, and in one mismatch sample of 30 failed with a time step too small.
+Its sources now start at zero as in the line bench, and all 30 samples run.
+
+5.9 vco bench time
 ------------------
 
 The vco bench simulated the whole sequencer over 350 us at the tight

@@ -10,10 +10,11 @@ trickle-refclock design review
 ==========
 
 The plan was reviewed by reading and hand calculation before any design work,
-and a second reading added S1. Each finding below gives the failing case, its
-severity, the fix built into the first cut (or the reason for none) and the
-test or run that covers it. Runs named ``make review-*`` are typical-corner
-whole-macro runs on the schematic netlists, recorded in section 2. Where a
+and a second reading added S1. A second round (R11 to R20) came from reading
+the first cut's netlists and runs. Each finding below gives the failing case,
+its severity, the fix (or the reason for none) and the test or run that covers
+it. Runs named ``make review-*`` are whole-macro runs recorded in section 2,
+and ``make crossings`` runs the blocks at the crossings of section 3. Where a
 finding is not covered yet, the table says so.
 
 .. list-table::
@@ -39,8 +40,8 @@ finding is not covered yet, the table says so.
      - Serious
      - core_ok from the start-up sense and a two-diode headroom replica holds
        the ring and the synchroniser.
-     - startup bench (1 ms ramp with en tied high, every corner). The 10 ms
-       whole-macro ramp is not run yet; it comes with the crossings.
+     - startup bench (1 ms ramp with en tied high, every corner) and the
+       10 ms whole-macro ramp of section 3 (r2_slow_ramp).
    * - R3
      - en droops to about 2 V for 100 ns at ff, 70 C, 3.3 V: the core clamps
        and the down-shifter see different thresholds, so vref collapses
@@ -48,8 +49,9 @@ finding is not covered yet, the table says so.
      - Serious
      - One Schmitt-buffered enable net (en_h, pd_h) drives every clamp and
        run_h.
-     - ``make review-r3`` (droop to VDDH/2 for 100 ns, tt): passed, en reached 1.0 V, en_h did not trip and ready stayed high on a settled vref. The
-       1 us falling edge and the ff, 70 C, 3.3 V case are not run yet.
+     - ``make review-r3`` (droop to VDDH/2 for 100 ns, tt): passed, en reached 1.0 V, en_h did not trip and ready stayed high on a settled vref.
+       The 1 us falling edge at ff, 70 C, 3.3 V passed (section 3,
+       r3_en_slow_fall).
    * - R4
      - ls_up at VDDH 3.3 V with VDDL 1.08 V, ss or sf, 0 C: the latch never
        flips and clk sticks.
@@ -78,8 +80,9 @@ finding is not covered yet, the table says so.
        vref settling.
      - Serious
      - The ring and the synchroniser are held until core_ok.
-     - startup (core current within 10 % of final when core_ok rises) and
-       vref_settled_at_ready at every corner.
+     - startup and refcore_startup (core current within 10 % of final when
+       core_ok rises) and vref_settled_at_ready at every corner, on the
+       extracted refcore.
    * - R8
      - A model built on a DC switching level reads 30 to 40 % high at ss,
        0 C.
@@ -94,16 +97,19 @@ finding is not covered yet, the table says so.
      - Oscillator centred near 82 kHz and COUNT set to 6. The ring's swing
        still follows VDDL (about -107 %/V at tt), so this fix is only partly
        built.
-     - vco at the three corners in CI. The vco bench at both VDDL crossings
-       gave 107.9 kHz (ff, 70 C, 1.08 V) and 61.4 kHz (ss, 0 C, 1.32 V).
-       wakeup at the crossings is not run yet.
+     - vco at the three corners in CI, and vco and wakeup at both VDDL
+       crossings on the extracted refcore (section 3). COUNT is now 5
+       (design notes, section 5.6), and the slow crossing is kept as the row
+       ready_time_slow_vddl_1v32.
    * - R10
      - Core mismatch with VDS(MR) of 50 mV and 50 um2 loop devices puts one
        seed set in three over 5 %.
      - Serious
      - VDS(MR) of 80 to 99 mV over the corners and loop devices near
        100 um2.
-     - vco_mismatch, 30 samples at the typical corner.
+     - vco_mismatch, 30 samples at the typical corner. On the extracted
+       core it reads 0.057 and stands in signoff/pending with its analysis
+       (design notes, section 5.7).
    * - m1
      - An hv device with VDDH on its gate and a short channel exceeds the
        kit's gate rating.
@@ -162,8 +168,9 @@ finding is not covered yet, the table says so.
        2.7 nA at any VDDH), a PMOS on en_h holds the flag high in
        power-down, and the flag capacitor returns to VDDH so that the flag
        follows a ramp before the core conducts.
-     - Stretch rows active_current_3v3_tt and active_current_3v3_fast.
-       en_ctrl alone draws 2.66 nA at 2.0 V and 2.74 nA at 3.3 V (tt, DC).
+     - Stretch rows active_current_3v3_tt and active_current_3v3_fast
+       (0.211 and 0.426 uA in CI, against 0.185 uA at 2.0 V). en_ctrl alone
+       draws 2.66 nA at 2.0 V and 2.74 nA at 3.3 V (tt, DC).
        ``make review-r1``: both runs passed again.
    * - R12
      - en falls on a running macro: vref leaves its band 2.8 ns after en
@@ -282,3 +289,96 @@ except where the last column says otherwise.
      - vco bench at the two VDDL crossings gives 107.9 kHz (ff, 3.3 V,
        70 C, VDDL 1.08 V) and 61.4 kHz (ss, 1.6 V, 0 C, VDDL 1.32 V).
      - R9
+   * - a_r1_late, a_r1_off
+     - review-r1
+     - Run again on the R11 en_ctrl (schematic refcore, COUNT 6, before the
+       R12 change). VDDL late: ready rises 130.5 us after VDDL, clk and
+       ready under 33 mV before that (r1_late_ok = 1). VDDL off: 3.7 pA from
+       VDDH in power-down, clk and ready under 53 nV (r1_off_ok = 1).
+     - R1, R11
+   * - b_r12_tt, b_r12_slow, b_r12_fast
+     - review-r12
+     - Before the fix, on the extracted refcore: vref leaves its 1 % band
+       3.6, 6.3 and 1.9 ns after en falls, and ready and clk are low at
+       6.2, 10.0 and 3.7 ns (margins -2.6, -3.7, -1.8 ns, r12_ok = 0). These
+       runs failed.
+     - R12
+   * - c_r12_tt, c_r12_slow, c_r12_fast
+     - review-r12
+     - After the fix, on the extracted refcore: ready and clk are low at 6.7,
+       10.8 and 4.0 ns, vref leaves its band at 90.4, 183.1 and 33.6 ns
+       (margins +83.7, +172.3, +29.6 ns, r12_ok = 1).
+     - R12
+   * - c_r5
+     - review-r5
+     - Run again after the R12 fix on the extracted refcore: en falls at
+       229.3 us inside a clock-high phase, clk and ready stay under 21 uV
+       until the second ready at 455.2 us (r5_ok = 1).
+     - R5, R12
+
+3 Crossings
+===========
+
+The crossings below were run once with ``make crossings`` on the extracted
+refcore and the schematics of the other blocks with their estimated wire
+loads, after the R11 and R12 changes and with COUNT at 5. Runs at a lock corner
+with one value moved use ``signoff sim`` with ``--at``, and the others
+(sf, fs and passives against transistors) use ``scripts/review_run.sh`` with
+REFCORE=extracted. Every run met its rows except where the table says
+otherwise. Times of the wake-up runs are from en rising.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 58
+
+   * - Crossing
+     - Benches
+     - Result
+   * - ss, 70 C, VDDH 1.6 V, VDDL 1.08 V
+     - startup, line, vco, wakeup
+     - startup_ok = 1 (core_ok 126.5 us after en, current at core_ok 99.7 %
+       of final). Line 0.474 %/V. vco 84.8 kHz. ready 202.6 us, vref
+       settled at 114.3 us, 0.022 % from final at ready. With VDDL 1.32 V
+       ready came at 222.8 us.
+   * - ff, 0 C, VDDH 1.6 V, VDDL 1.32 V
+     - startup, line, vco, wakeup
+     - startup_ok = 1 (core_ok 88.1 us, current 99.8 %). Line 0.500 %/V
+       (VDDH swept 1.6 to 3.3 V). vco 71.6 kHz. ready 176.8 us, vref
+       settled at 79.2 us, 0.003 % from final at ready.
+   * - ss, 0 C, VDDH 1.6 V, VDDL 1.32 V
+     - vco, wakeup
+     - vco 59.4 kHz. ready 230.2 us (8 % under 250 us), vref settled at
+       97.5 us, 0.005 % at ready. Kept as the row ready_time_slow_vddl_1v32.
+       With COUNT at 6 this crossing gave 247.0 us.
+   * - ff, 70 C, VDDH 3.3 V, VDDL 1.08 V
+     - vco, wakeup
+     - vco 105.7 kHz. ready 138.9 us, vref settled at 42.3 us, 0.012 % at
+       ready.
+   * - sf, VDDH 3.3 V, VDDL 1.08 V, 0 and 70 C
+     - ls_up, wakeup
+     - ls_up flips both ways, delays up and down 5.6 and 2.9 ns (0 C), 6.9
+       and 3.2 ns (70 C). ready 188.8 us (0 C) and 182.5 us (70 C), vref
+       settled at 51.9 and 49.4 us.
+   * - fs, VDDH 3.3 V, VDDL 1.08 V, 0 and 70 C
+     - ls_up, wakeup
+     - ls_up flips both ways, 5.2 and 2.5 ns (0 C), 6.2 and 2.8 ns (70 C).
+       ready 140.0 us (0 C) and 138.1 us (70 C), vref settled at 45.1 and
+       42.1 us.
+   * - ss with cap and res bcs, 0 C, VDDH 1.6 V, VDDL 1.08 V
+     - vco, wakeup
+     - vco 78.1 kHz. ready 201.0 us, vref settled at 109.7 us, 0.013 % at
+       ready.
+   * - ff with cap and res wcs, 70 C, VDDH 3.3 V, VDDL 1.32 V
+     - vco, wakeup
+     - vco 67.4 kHz. ready 189.9 us, vref settled at 47.9 us, 0.004 % at
+       ready.
+   * - 10 ms VDDH ramp to 1.6 V, en tied high, ss, 0 C (R2)
+     - r2_slow_ramp
+     - ready rises 9.558 ms into the ramp, at VDDH 1.53 V, with vref
+       0.020 % from its final value, and clk stays low before it
+       (r2_ok = 1).
+   * - en falling in 1 us, ff, 70 C, VDDH 3.3 V (R3)
+     - r3_en_slow_fall
+     - ready falls 0.60 us after en starts to fall. While ready was high,
+       vref stayed within 0.66 % of its final value, and clk and ready end
+       low (r3_slow_ok = 1).
