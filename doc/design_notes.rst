@@ -288,9 +288,9 @@ ready_time_slow_vddl_1v32.
 
 On the extracted core 30 mismatch samples at tt gave a VCO sigma over mean of
 0.057, and 0.050 once en_ctrl had changed and the draw moved, against the
-limit of 0.05. Of 30 tempco samples 28 lay between 14 and 79 ppm/C, and two
-reached 236 and 302 ppm/C against 250 ppm/C (10 samples on the schematic core
-reached 365 ppm/C). A sensitivity run, one
+limit of 0.05. Of 30 tempco samples 28 lay between 14 and 79 ppm/C, one read
+236 ppm/C and one 302 ppm/C against 250 ppm/C (10 samples on the schematic
+core reached 365 ppm/C). A sensitivity run, one
 threshold shift of one sigma on one device at a time at 0, 27 and 70 C, puts
 4.4 % of the core current and 54 ppm/C of tempco a sigma on the core. The
 three stack sinks MS1 to MS3 (1/9.4 and 2/9.4) carry most of it, 2.5 % of the

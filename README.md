@@ -67,7 +67,7 @@ kit's models leave out.
 | tempco_stretch | at most 120 ppm/C | 13.7 ppm/C | 15.6 ppm/C | 17.0 ppm/C | tempco |
 | vref_value (27 C, VDDH 2.0 V, not bound) | reported | 0.974 V | 1.017 V | 0.930 V | tempco |
 | line_sensitivity (VDDH 1.6 to 3.3 V) | at most 1 %/V | 0.49 %/V | 0.46 %/V | 0.52 %/V | line |
-| psrr_100hz (stretch) | at least 40 dB | @PSRR@ | | | psrr |
+| psrr_100hz (stretch) | at least 40 dB | 47.1 dB | 46.6 dB | 45.4 dB | psrr |
 | active_current (both rails, 2.0 V, 27 C) | at most 0.6 uA | 0.185 uA | | | current |
 | powerdown_current (VDDH, 70 C) | at most 20 nA | 0.027 nA | 0.010 nA | 0.185 nA | powerdown |
 | powerdown_vddl_leakage (VDDL, 70 C, not bound) | reported | 16.2 nA | 1.5 nA | 118.4 nA | powerdown |
@@ -84,9 +84,9 @@ the active current no longer grows steeply with VDDH (0.185 uA at 2.0 V).
 | active_current_3v3_tt (VDDH 3.3 V, tt, 27 C) | reported | 0.211 uA | current |
 | active_current_3v3_fast (VDDH 3.3 V, ff, 70 C) | reported | 0.426 uA | current |
 | ready_time_slow_vddl_1v32 (ss, 0 C, VDDH 1.6 V, VDDL 1.32 V) | at most 250 us | 230.2 us | wakeup |
-| tempco_mismatch (30 samples, tt) | at most 250 ppm/C each | @TCMM@ | tempco |
+| tempco_mismatch (30 samples, tt) | at most 250 ppm/C each | 13.9 to 236.1 ppm/C in 29 samples, 302.1 ppm/C in one, missed | tempco |
 | line_mismatch (30 samples, tt) | at most 1 %/V each | 0.38 to 0.52 %/V | line |
-| vref_spread (sigma/mean, 30 samples, tt) | reported | @VSPREAD@ | tempco |
+| vref_spread (sigma/mean, 30 samples, tt) | reported | 0.0142 | tempco |
 
 The reference core is judged on its own in `signoff/refcore.toml` (kind
 analog): zero DRC errors in the kit's deck, an LVS match, start-up of the
@@ -139,7 +139,7 @@ make test
 `.ci/run` builds everything from source, runs `make test`, runs `signoff run`
 on every configuration in `signoff/`, draws the wake-up plot from its own run
 and prints `signoff/pending`. On a clean clone with an empty HOME it took
-18 min 40 s on 8 cores. `make crossings` runs the blocks at the crossings of
+15 min 33 s on 8 cores. `make crossings` runs the blocks at the crossings of
 the specified ranges on the extracted core, and `make review` the review runs.
 Both are recorded in `doc/design_review.rst`.
 
