@@ -73,6 +73,10 @@ build/netlist/refcore.spice: build/netlist/startup.spice build/netlist/ptat_core
                              build/netlist/vref_stage.spice spice/refcore.spice
 	cat $^ > $@
 
+# The extracted netlist that the review runs and the crossings simulate
+build/extracted/refcore.spice: build/layout/refcore.gds build/netlist/refcore.spice signoff/refcore.toml
+	signoff extract signoff/refcore.toml refcore
+
 layout-plot: doc/refcore_layout.png
 
 doc/refcore_layout.png: build/layout/refcore.gds scripts/plot_layout.py
@@ -123,8 +127,7 @@ review-r9: all
 	scripts/review_run.sh benches/vco.sp vco_ss_0c_vddl_1v32 ss 1.6 1.32 0
 
 # Power-down order on the extracted refcore at the three corners
-review-r12: all
-	signoff extract signoff/refcore.toml refcore
+review-r12: all build/extracted/refcore.spice
 	REFCORE=extracted scripts/review_run.sh benches/review/r12_powerdown_order.sp r12_tt tt 2.0 1.2 27
 	REFCORE=extracted scripts/review_run.sh benches/review/r12_powerdown_order.sp r12_slow ss 1.6 1.08 0
 	REFCORE=extracted scripts/review_run.sh benches/review/r12_powerdown_order.sp r12_fast ff 3.3 1.32 70
@@ -147,6 +150,5 @@ clean:
 
 .PHONY: crossings
 
-crossings: all
-	signoff extract signoff/refcore.toml refcore
+crossings: all build/extracted/refcore.spice
 	scripts/crossings.sh $(or $(JOBS),8) $(or $(RUNS),.)

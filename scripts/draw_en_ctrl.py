@@ -58,6 +58,15 @@ def wire(net, *points):
 
 
 VH, VS = -260, 600
+
+
+def wire_load(name, net, x, y, tap, value, note=None, note_at=None):
+    """cparasitic from net to VSS, below the tap point on the net's wire."""
+    cap(CPARA, name, x, y, net, "VSS", f"model=cparasitic C={value}")
+    wire(net, (x, tap), (x, y - 30))
+    wire("VSS", (x, y + 30), (x, VS))
+    if note:
+        text(*note_at, note)
 XR = 2680
 
 # ---- pins ----------------------------------------------------------------------
@@ -107,13 +116,8 @@ label("lab_wire", "l1", 300, -120, "sp")
 label("lab_wire", "l2", 280, 20, "sn")
 label("lab_wire", "l3", 300, 180, "nm")
 
-cap(CPARA, "C0", 100, 230, "en", "VSS", "model=cparasitic C=10f")
-wire("en", (100, 160), (100, 200))
-wire("VSS", (100, 260), (100, VS))
-text(108, 240, "input\nwire")
-cap(CPARA, "C4", 600, 80, "sn", "VSS", "model=cparasitic C=5f")
-wire("sn", (600, 20), (600, 50))
-wire("VSS", (600, 110), (600, VS))
+wire_load("C0", "en", 100, 230, 160, "10f", "input\nwire", (108, 240))
+wire_load("C4", "sn", 600, 80, 20, "5f")
 
 # ---- enable buffers ---------------------------------------------------------------
 mos("p", "MP4", 680, -180, "1u", "0.5u", "en_h", "sn", "VDDH", "VDDH")
@@ -131,10 +135,7 @@ wire("sn", (660, -180), (640, -180), (640, 20), (640, 400), (660, 400))
 wire("en_h", (700, -150), (700, 300), (700, 370))
 wire("en_h", (700, 300), (740, 300), (780, 300), (900, 300))
 wire("en_h", (740, 300), (740, 700), (XR, 700))
-cap(CPARA, "C1", 780, 480, "en_h", "VSS", "model=cparasitic C=8f")
-wire("en_h", (780, 300), (780, 450))
-wire("VSS", (780, 510), (780, VS))
-text(790, 530, "en_h wire")
+wire_load("C1", "en_h", 780, 480, 300, "8f", "en_h wire", (790, 530))
 
 # ---- pd_h gate -------------------------------------------------------------------
 # pd_h is a NOR of en_h and run_h. It rises only after run_h has fallen, and
@@ -159,10 +160,7 @@ wire("VSS", (1160, 400), (1160, 430), (1160, VS))
 
 wire("pd_h", (960, 300), (1000, 300), (1040, 300), (1160, 300), (1160, 370))
 wire("pd_h", (1000, 300), (1000, 660), (XR, 660))
-cap(CPARA, "C2", 1040, 480, "pd_h", "VSS", "model=cparasitic C=8f")
-wire("pd_h", (1040, 300), (1040, 450))
-wire("VSS", (1040, 510), (1040, VS))
-text(1050, 530, "pd_h wire")
+wire_load("C2", "pd_h", 1040, 480, 300, "8f", "pd_h wire", (1050, 530))
 
 # ---- VDDL-present flag -----------------------------------------------------------
 mos("p", "MPF1", 1360, -180, "0.5u", "20u", "fl", "pg", "VDDH", "VDDH")
@@ -240,10 +238,7 @@ wire("rn", (2440, -180), (2420, -180), (2420, -100), (2420, 400), (2440, 400))
 wire("VSS", (2480, 400), (2480, 430), (2480, VS))
 wire("run_h", (2480, -150), (2480, 100), (2480, 370))
 wire("run_h", (2480, 100), (2560, 100), (XR, 100))
-cap(CPARA, "C3", 2560, 180, "run_h", "VSS", "model=cparasitic C=4f")
-wire("run_h", (2560, 100), (2560, 150))
-wire("VSS", (2560, 210), (2560, VS))
-text(2570, 230, "run_h wire")
+wire_load("C3", "run_h", 2560, 180, 100, "4f", "run_h wire", (2570, 230))
 
 # ---- rails ------------------------------------------------------------------------
 vh_taps = sorted({p[0] for net in ("VDDH",) for line in wires[net] for p in line if p[1] == VH} | {0})
