@@ -210,6 +210,25 @@ The sequencer's synthesised netlist was first given to signoff under the
 so a run stopped with no file at ``build/netlist/sequencer.spice``. It is now
 given under ``schematic``.
 
+4.6 Rule script refused as a command bench
+------------------------------------------
+
+signoff refused the figures of ``scripts/layout_rules.py`` as a command bench
+in ``signoff/refcore.toml``, because the command never read
+``$SIGNOFF_NETLIST`` and its figures could belong to another circuit. The script
+now takes the netlist with ``--netlist`` and fails unless every port of its
+refcore subcircuit is a label in the GDS's top cell, so the GDS measured is
+the one of the circuit judged.
+
+4.7 Crossing runs doubled by rows
+---------------------------------
+
+The first crossing runs through ``signoff sim`` also ran every other row of
+the same bench: the line run at slow and 70 C ran the 30 mismatch samples of
+line_mismatch, and each wakeup run added the VDDL 1.32 V run of
+ready_time_slow_vddl_1v32. ``scripts/crossings.sh`` now passes ``--samples 0``
+to startup, line and vco. The extra wakeup run is kept and recorded.
+
 5 Drawn reference core and enable control
 =========================================
 

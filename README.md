@@ -89,13 +89,14 @@ the active current no longer grows steeply with VDDH (0.185 uA at 2.0 V).
 | vref_spread (sigma/mean, 30 samples, tt) | reported | 0.0142 | tempco |
 
 The reference core is judged on its own in `signoff/refcore.toml` (kind
-analog): zero DRC errors in the kit's deck, an LVS match, start-up of the
-extracted core on a 1 us and a 1 ms VDDH ramp and on an enable edge at all
-three corners, and the project's own measure of LU.b and the wide-line spacing
-rules (`scripts/layout_rules.py`), 0 violations of each. Both configurations
-catch their planted fault (a start-up kick cut off in schematic and layout, a
-mirror source wired to the wrong net in the layout). The first ends SIGNOFF
-PASS and the second SIGNOFF OPEN. What stays open is listed in
+analog), whose `signoff run` in the same `.ci/run` gave these figures: zero
+DRC errors in the kit's deck, an LVS match, start-up of the extracted core on
+a 1 us and a 1 ms VDDH ramp and on an enable edge at all three corners, and
+0 violations of each of the project's own LU.b and wide-line spacing rows
+(`scripts/layout_rules.py`). That run ends SIGNOFF PASS and catches its planted
+fault (a mirror source wired to the wrong net in the layout). The run of
+`signoff/trickle_refclock.toml` catches its planted fault (a start-up kick cut
+off in schematic and layout) and ends SIGNOFF OPEN. What stays open is listed in
 `signoff/pending`, which CI prints: the two mismatch rows above, the model,
 the sequencer's Icarus bench and reset test, its OpenROAD flow, two more
 planted faults, the datasheet and the drawing of three leaf schematics.
@@ -104,7 +105,7 @@ planted faults, the datasheet and the drawing of three leaf schematics.
 
 The reference core is drawn by `layout/refcore.tcl` in Magic from the kit's
 device generators (`make layout`). Its area is 9821.7 um2 (142.8 um by
-68.8 um). The PMOS devices on the mirror gate pg form one array with dummy
+68.8 um), the figure refcore.area_um2 of the same `signoff run`. The PMOS devices on the mirror gate pg form one array with dummy
 ends, the loop devices M2 and M4 and the stack's MB are split into units in
 common centroid, and MR has dummy ends. The plot below is made by
 `make layout-plot` from the built GDS.
