@@ -8,7 +8,7 @@ KIT      := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 CONFIG   := signoff/trickle_refclock.toml
 
-LEAVES   := en_ctrl startup ptat_core vref_stage vco ls_down ls_up
+LEAVES   := en_ctrl startup ptat_core vref_stage vco_bias vco_stage vco_squarer ls_down ls_up
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all setup netlists sequencer test signoff clean
@@ -44,14 +44,24 @@ $(SEQUENCE)/count: FORCE
 	@mkdir -p $(@D)
 	@echo $(COUNT) | cmp -s - $@ || echo $(COUNT) > $@
 
-$(SEQUENCE)/sequencer.v: rtl/sequencer.sv scripts/synth.tcl $(SEQUENCE)/count
+# One synthesis writes the JSON that the decks are built from and the Verilog
+# that the flow and the gate-level reset test read.
+$(SEQUENCE)/sequencer.json $(SEQUENCE)/sequencer.v &: rtl/sequencer.sv scripts/synth.tcl $(SEQUENCE)/count
 	PDK_ROOT=$(PDK_ROOT) yosys -q -l $(SEQUENCE)/synth.log -w 'Latch inferred for signal .*gate_open' \
 	  -p 'read_verilog -sv -defer $<; chparam -set COUNT $(COUNT) sequencer; tcl scripts/synth.tcl'
 
-$(SEQUENCE)/sequencer.spice: $(SEQUENCE)/sequencer.v scripts/gates_to_spice.py
+$(SEQUENCE)/sequencer.spice: $(SEQUENCE)/sequencer.json scripts/gates_to_spice.py
 	python3 scripts/gates_to_spice.py $< $(STDCELLS) $@ --top sequencer --source rtl/sequencer.sv
 
 FORCE:
+
+# ---- OpenROAD flow -------------------------------------------------------------
+# Stock ORFS on the netlist above, slow and fast corners, work folder build/flow
+
+.PHONY: flow
+
+flow: $(SEQUENCE)/sequencer.v
+	scripts/flow.sh
 
 # ---- reference core layout ---------------------------------------------------
 
@@ -88,6 +98,18 @@ doc/refcore_layout.png: build/layout/refcore.gds scripts/plot_layout.py
 
 layout-rules: build/layout/refcore.gds
 	@$(PYTHON_EXE) scripts/layout_rules.py $< refcore
+
+# ---- model lint ------------------------------------------------------------------
+# COMBDLY is waived because the sequencer's latch assigns with <=, as latches
+# usually do.
+
+.PHONY: lint
+
+lint:
+	@mkdir -p build/model
+	verilator --lint-only -Wall --timing -Wno-COMBDLY --top-module trickle_refclock \
+	  model/trickle_refclock.sv rtl/sequencer.sv
+	iverilog -g2012 -o build/model/wakeup.vvp model/wakeup_tb.sv model/trickle_refclock.sv rtl/sequencer.sv
 
 # ---- tests -------------------------------------------------------------------
 
@@ -152,3 +174,44 @@ clean:
 
 crossings: all build/extracted/refcore.spice
 	scripts/crossings.sh $(or $(JOBS),8) $(or $(RUNS),.)
+
+# ---- model against transistors --------------------------------------------------
+# Outside CI: the model and wakeup benches at tt, slow and fast on three cores,
+# and the model's own wake-up from each corner's parameters, in one table.
+
+.PHONY: model-check
+
+model-check: all
+	python3 scripts/model_check.py $(CONFIG) build/model_check
+	@test -s build/model_check/summary.txt
+
+# ---- datasheet curves -------------------------------------------------------------
+# Outside CI: ring sweeps at tt over temperature and VDDL, then the curves from
+# these and from the last whole `signoff run` of the macro (CI's or `make signoff`).
+
+DATASHEET := build/datasheet
+RUN_SPEC  := build/signoff/trickle_refclock/spec
+
+.PHONY: datasheet-runs datasheet-plots
+
+datasheet-runs: all
+	signoff sim $(CONFIG) vco --corner tt --samples 0 --at temp=0,35,70 --out $(DATASHEET)/vco_temp -j 3
+	signoff sim $(CONFIG) vco --corner tt --samples 0 --at vddl=1.08,1.2,1.32 --out $(DATASHEET)/vco_vddl -j 3
+
+datasheet-plots:
+	python3 scripts/plot_datasheet.py $(RUN_SPEC) $(DATASHEET) doc \
+	  "extracted refcore, other blocks schematic"
+
+# ---- schematic plots ----------------------------------------------------------------
+# Outside CI: each leaf as a PNG for the datasheet. xschem writes SVG without an
+# X server, and rsvg-convert (librsvg2-bin) renders it with its wires.
+
+.PHONY: schematic-plots
+
+schematic-plots: $(LEAVES:%=doc/schematics/%.png)
+
+doc/schematics/%.png: xschem/%.sch
+	@mkdir -p $(@D) build/schematics $(HOME)/.xschem
+	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
+	  --svg --plotfile build/schematics/$*.svg $< > /dev/null
+	rsvg-convert -w 800 -b white build/schematics/$*.svg -o $@

@@ -11,6 +11,7 @@ ven    en_in 0 pwl(0 0 2u {vdd} 10u {vdd} 10.02u 0)
 
 * ---- macro and its loads ------------------------------------------------------------
 .include $ROOT/spice/refcore.spice
+.include $ROOT/spice/vco.spice
 .include $ROOT/spice/trickle_refclock.spice
 .include $ROOT/benches/macro_loads.inc
 

@@ -23,7 +23,7 @@ vm   ib bd 0
 xbd  bd bd 0 0 sg13_hv_nmos w=2u l=20u
 
 .control
-save v(vref) i(vm)
+save v(vref) v(vddh) i(vm)
 tran 2u 2.4m
 
 * ---- sentinels -------------------------------------------------------------
@@ -44,5 +44,9 @@ let vref_mean_v = v_avg
 let i_s_min_na = i_min * 1e9
 print sensitivity_pct_per_v
 print vref_mean_v i_s_min_na
+
+* ---- curve for the datasheet -----------------------------------------------
+set wr_vecnames
+wrdata line.dat v(vddh) v(vref)
 .endc
 .end

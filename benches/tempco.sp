@@ -68,5 +68,18 @@ let vref_v = $vref_room
 print tc_ppm_per_c
 print vref_v
 print i_s_min_na
+
+* ---- curve for the datasheet -----------------------------------------------
+setplot new
+compose temp_c values 0 10 20 27 30 40 50 60 70
+let vref_curve = temp_c * 0
+let k = 0
+foreach v $vlist
+  let vref_curve[k] = $v
+  let k = k + 1
+end
+setscale temp_c
+set wr_vecnames
+wrdata tempco.dat vref_curve
 .endc
 .end

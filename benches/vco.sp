@@ -4,6 +4,7 @@
 * ----------------------------------------------------------------------------
 
 .include $ROOT/spice/refcore.spice
+.include $ROOT/spice/vco.spice
 
 * ---- supplies ----------------------------------------------------------------
 * Both rails ramp up in 1 us from zero, so the operating point is the unpowered

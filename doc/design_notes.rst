@@ -316,9 +316,14 @@ three stack sinks MS1 to MS3 (1/9.4 and 2/9.4) carry most of it, 2.5 % of the
 current and 44 ppm/C each at most. Scaling their W and L by two cut the
 spread to 3.1 % and 7 ppm/C but moved vref by -5.9 % and the tempco slope to
 +101 ppm/C. Two parallel strings of two series units of the present size cut
-it to 3.2 % and 28 ppm/C with vref within 0.3 % of its value. Both rows stay
-open until that change is built, and the mirror chain and ring, about 3.6 %
-of the VCO's spread, are sized again.
+it to 3.2 % and 28 ppm/C with vref within 0.3 % of its value.
+
+The sinks are now built that way, in the schematic and in the layout, where
+the upper and the lower units lie in two rows mirrored about the middle. On
+the extracted core the same 30 samples give a VCO sigma over mean of 0.038 and
+tempco from 14.9 to 196.6 ppm/C, so both rows are met. The typical tempco moved
+from 13.7 to 18.9 ppm/C, and the core grew from 9821.7 to 11371 um2. The
+mirror chain and the ring were not resized.
 
 5.8 Benches that stopped on the extracted core
 ----------------------------------------------
@@ -342,7 +347,52 @@ with ``alter`` during a paused run saw the sequencer reset about 6 ns before
 the edge began, so the power-down review deck places its edge by a second run
 after ``reset``.
 
-6 Open points
+6 Oscillator split, logic benches and flow
+==========================================
+
+The failures below were met while the ring was split into its leaves and the
+sequencer's Icarus benches and OpenROAD flow were built.
+
+6.1 Stale netlists in the review runs
+-------------------------------------
+
+``scripts/review_run.sh`` read every file in ``build/netlist``, and ngspice
+keeps the first definition of a subcircuit, so the old ``vco.spice`` left in
+that folder would silently have replaced ``spice/vco.spice``. The script now
+reads one netlist for each schematic in ``xschem``.
+
+6.2 Hold buffers from clock uncertainty
+---------------------------------------
+
+With 1 ns of clock uncertainty on both setup and hold, the flow inserted 36
+hold delay cells. Ring jitter cannot shorten a hold check between two
+registers on the same edge, so the uncertainty now applies to setup only, and
+no hold cells are added.
+
+6.3 Core too small for the power grid
+-------------------------------------
+
+A core of 45 um stopped the flow's power grid step (PDN-0185), because the
+stock TopMetal1 straps need more width. The die is now 120 um square.
+
+6.4 Icarus and unknown values
+-----------------------------
+
+Icarus 13 returned 1 for ``$isunknown({a, b})`` on two known nets, so the reset
+test reported unknown outputs that were not there. Each output is now tested
+on its own. Icarus also stops on ``ifnone`` before an edge-sensitive path in
+the kit's cell models. The runner drops those lines in a work copy, which is
+safe because every such path has zero delay.
+
+6.5 First logic fault did not synthesise
+----------------------------------------
+
+The first planted logic fault removed the clk_ring condition of the clock-gate
+latch, but Yosys refuses an ``always_latch`` that infers no latch, so the
+build failed instead of the bench. The planted fault inverts the latch enable
+instead.
+
+7 Open points
 =============
 
 MR is drawn as one 0.5/60 device. Its length has not been checked against the

@@ -11,7 +11,8 @@ trickle-refclock design review
 
 The plan was reviewed by reading and hand calculation before any design work,
 and a second reading added S1. A second round (R11 to R20) came from reading
-the first cut's netlists and runs. Each finding below gives the failing case,
+the first cut's netlists and runs, and a third (R21 to R26) from building the
+model, the logic benches and the flow. Each finding below gives the failing case,
 its severity, the fix (or the reason for none) and the test or run that covers
 it. Runs named ``make review-*`` are whole-macro runs recorded in section 2,
 and ``make crossings`` runs the blocks at the crossings of section 3. Where a
@@ -65,8 +66,12 @@ finding is not covered yet, the table says so.
      - Serious
      - The ring clamp leaves the squarer low, the clock-gate latch is reset
        by run_l and its output is ANDed with the clock.
-     - ``make review-r5``: passed, clk and ready held low from 1 us after en fell until the next ready. The Icarus reset test with the clock
-       held high is not built yet (pending).
+     - ``make review-r5``: passed, clk and ready held low from 1 us after en
+       fell until the next ready. The Icarus reset test (sequencer_reset,
+       clock held high and run_l low from time zero, on the RTL and on the
+       gate netlist) reads 0 unknown outputs, and the sequencer bench clears
+       ready and clk within one ring period in a clock-high and a clock-low
+       phase.
    * - R6
      - Bias nodes of the ring charged by I_S alone at the slow corner push
        ready to 290 to 330 us.
@@ -87,9 +92,12 @@ finding is not covered yet, the table says so.
      - A model built on a DC switching level reads 30 to 40 % high at ss,
        0 C.
      - Serious
-     - The model will take t_r and t_f of one loaded stage from a transient
-       block run at each corner.
-     - Not built yet: the model and model_vco_agreement are pending.
+     - The model takes t_r and t_f of one stage driven by a stage of its own
+       kind and loaded by the next, from a transient block run at each
+       corner with the core's own I_S (``scripts/model_bench.py``).
+     - model_vco_agreement at every corner in CI, and the same bench once
+       at both VDDL crossings: 1.11 % at ss, 0 C, VDDL 1.32 V and 0.57 % at
+       ff, 70 C, VDDL 1.08 V.
    * - R9
      - A ring whose swing follows VDDL runs at 157 to 165 kHz at ff, 70 C,
        VDDL 1.08 V, so one count cannot fit every corner.
@@ -107,9 +115,9 @@ finding is not covered yet, the table says so.
      - Serious
      - VDS(MR) of 80 to 99 mV over the corners and loop devices near
        100 um2.
-     - vco_mismatch, 30 samples at the typical corner. On the extracted
-       core it reads 0.057 and stands in signoff/pending with its analysis
-       (design notes, section 5.7).
+     - vco_mismatch, 30 samples at the typical corner on the extracted
+       core. It read 0.057 and then 0.050. With the stack sinks built as two
+       strings of two units (design notes, section 5.7) it reads 0.038.
    * - m1
      - An hv device with VDDH on its gate and a short channel exceeds the
        kit's gate rating.
@@ -200,8 +208,12 @@ finding is not covered yet, the table says so.
      - A ring fault moves the model and the transistors together, so it
        cannot fail model_vco_agreement.
      - Serious
-     - The next step aims that fault at vco_frequency.
-     - Not built yet: the model and its fault are pending.
+     - The fault vco_stage_cap_large (stage capacitors 4.2 um square) is
+       aimed at vco_frequency, which it takes to 41.2 kHz at the slow
+       corner.
+     - The faults check in CI. On the patched copy the model bench at the
+       slow corner gave 42.41 kHz against 41.15 kHz for the ring (3.04 %),
+       so the model moved with the ring.
    * - R16
      - CI near 49 minutes once the layout, mismatch and faults are added,
        16 of its 22 minutes in vco runs of 230 s.
@@ -209,7 +221,9 @@ finding is not covered yet, the table says so.
      - The vco bench loads the ring with the three kit cells that clk_ring
        drives and counts seven cycles once core_ok has risen, which takes 37
        to 47 s a run against 187 to 229 s, with f_khz within 0.15 %.
-     - Measured CI time in the README.
+     - Measured CI time in the README. The model bench compares frequency
+       only, and its ready-time and vref comparison is ``make model-check``,
+       recorded in the datasheet.
    * - R17
      - Crossings run on the schematic would miss the extraction.
      - Serious
@@ -226,9 +240,12 @@ finding is not covered yet, the table says so.
    * - R19
      - The leaf schematics were grids of devices joined by net labels.
      - Minor
-     - startup, ptat_core, vref_stage and en_ctrl are drawn and wired. vco,
-       ls_down and ls_up follow with the model.
-     - Reading the schematics.
+     - Every leaf is drawn and wired. The vco is split into vco_bias,
+       vco_stage and vco_squarer under ``spice/vco.spice``. en_ctrl, the
+       three vco leaves, ls_up and ls_down are written by committed scripts
+       with placements chosen by hand.
+     - Reading the schematics, and the PNGs of ``make schematic-plots`` in
+       the datasheet. ls_up and ls_down net out device by device as before.
    * - R20
      - ``make wakeup`` failed on a clean machine for want of matplotlib.
      - Serious
@@ -236,6 +253,57 @@ finding is not covered yet, the table says so.
        ``make wakeup`` and ``.ci/run`` depend, and CI draws the wake-up plot
        from its own run.
      - ``.ci/run``.
+   * - R21
+     - The clock-gate latch made transparent while clk_ring is high: clk
+       rises in the same high phase that set ready, as a short pulse.
+     - Serious
+     - The latch follows ready only while clk_ring is low. The slip is
+       planted as the fault sequencer_gate_open_high.
+     - Sequencer bench (check gate_phase, 3 failures with the fault), and
+       the faults check in CI.
+   * - R22
+     - A clock-gate latch cleared only through its data while clk_ring is
+       held high in reset leaves clk_gated unknown.
+     - Serious
+     - The latch keeps its own reset on run_l (sg13g2_dllrq_1).
+     - sequencer_reset on the RTL and on the gate netlist. A copy without
+       the latch reset gave 400 unknown samples.
+   * - R23
+     - With the ring at the specification's floor of 50 kHz and the slow
+       corner's core timing, ready comes 249.94 us after en in the model,
+       next to the 250 us limit.
+     - Minor
+     - None. 50 kHz is a bound, not a corner figure. The transistor ring
+       runs at 65.5 kHz at the slow corner and ready_time is judged on
+       transistors, where it reads 221 us. vref is within 1 % at every
+       ready of the 50 kHz case.
+     - Sequencer bench (check vref_at_ready) and ready_time at every
+       corner.
+   * - R24
+     - Every ring stage now holds its output high while run_l is low, so the
+       ring is released from all nodes high and could start in a harmonic
+       mode.
+     - Minor
+     - None needed. The ring starts in its fundamental mode, within 1 % of
+       the earlier frequency at tt and slow and 1.1 % lower at fast.
+     - vco at every corner and wakeup at tt.
+   * - R25
+     - The review runs read every file in ``build/netlist``, and ngspice
+       keeps the first definition of a subcircuit, so a stale netlist could
+       silently replace a new one.
+     - Minor
+     - ``scripts/review_run.sh`` reads one netlist for each schematic in
+       ``xschem``.
+     - ``scripts/review_run.sh benches/vco.sp`` at tt.
+   * - R26
+     - The routed sequencer contains 17 cells that the clock tree added
+       (eight clock buffers, eight delay buffers, one dummy load) and that the
+       whole-macro decks do not simulate.
+     - Minor
+     - The flow starts from the netlist of ``scripts/synth.tcl``, so both
+       come from one synthesis, and no logic cell is resized or removed.
+       ``scripts/flow.sh`` prints the difference on every run.
+     - flow bench in CI.
 
 2 Review runs
 =============

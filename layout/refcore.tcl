@@ -33,9 +33,10 @@ proc square {layer x y half} {
 # ---- devices ---------------------------------------------------------------------
 # Each row lists devices left to right as {name type w l drain gate source}.
 # Parallel units (M2, M4, MB) and dummies are drawn where the schematic has one
-# device, because LVS merges parallel devices and drops shorted dummies. M1,
-# M3 and MS3 stay whole: the reference's drift depends on their narrow-width
-# behaviour, and 2 um units of M1 and M3 alone took tempco from 20 to 81 ppm/C.
+# device, because LVS merges parallel devices and drops shorted dummies. M1, M3
+# and the sink units keep their full width, because the reference's drift
+# depends on their narrow-width behaviour. 2 um units of M1 and M3 alone took
+# tempco from 20 to 81 ppm/C.
 
 proc dn {w l} { return [list dummy n $w $l VSS VSS VSS] }
 proc dp {w l} { return [list dummy p $w $l VDDH VDDH VDDH] }
@@ -53,12 +54,20 @@ lappend rows [list {MKK5 n 0.5 50 kk4 kn kk5} {MKK6 n 0.5 50 kk5 kn kk6} {MHS n 
 lappend rows [list {MKK3 n 0.5 50 kk2 kn kk3} {MKK4 n 0.5 50 kk3 kn kk4} {MH0 n 0.5 20 hm hm VSS}]
 lappend rows [list {MKK1 n 0.5 50 km kn kk1} {MKK2 n 0.5 50 kk1 kn kk2} {MH1 n 0.5 20 hr hr hm}]
 lappend rows [list \
-    [dn 1 2] {MS1 n 1 9.4 q1 nb VSS} {MS3 n 2 9.4 q3 nb VSS} {MS2 n 1 9.4 q2 nb VSS} [dn 1 2] \
     {MT n 1 4.67 vref vref q3} \
     {MNC1 n 0.5 0.6 nb pd_h VSS} {MNC2 n 0.5 0.6 c pd_h VSS} {MNC3 n 0.5 0.6 x pd_h VSS} \
     {MNCV1 n 0.5 0.6 vref pd_h VSS} {MNCV2 n 0.5 0.6 vg pd_h VSS} {MNCV3 n 0.5 0.6 g1 pd_h VSS} \
     {MNCV4 n 0.5 0.6 g2 pd_h VSS} {MNCV5 n 0.5 0.6 q1 pd_h VSS} {MNCV6 n 0.5 0.6 q2 pd_h VSS} \
     {MNCV7 n 0.5 0.6 q3 pd_h VSS}]
+
+# Stack sinks, each two strings of two units, upper and lower units in two
+# rows mirrored about the middle so that every sink shares one centroid
+lappend rows [list [dn 1 2] \
+    {MS1B2 n 1 9.4 ms1b nb VSS} {MS2B2 n 1 9.4 ms2b nb VSS} {MS3B2 n 2 9.4 ms3b nb VSS} \
+    {MS3A2 n 2 9.4 ms3a nb VSS} {MS2A2 n 1 9.4 ms2a nb VSS} {MS1A2 n 1 9.4 ms1a nb VSS} [dn 1 2]]
+lappend rows [list [dn 1 2] \
+    {MS1A1 n 1 9.4 q1 nb ms1a} {MS2A1 n 1 9.4 q2 nb ms2a} {MS3A1 n 2 9.4 q3 nb ms3a} \
+    {MS3B1 n 2 9.4 q3 nb ms3b} {MS2B1 n 1 9.4 q2 nb ms2b} {MS1B1 n 1 9.4 q1 nb ms1b} [dn 1 2]]
 
 lappend rows [list [dn 1 2] {MA1 n 1 30 g1 g1 VSS} {MA2 n 1 30 g2 g2 q1} [dn 1 2] \
     {MTG n 0.5 36 vg vg q2}]

@@ -1,24 +1,22 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# gates_to_spice.py   Gate-level Verilog netlist to SPICE subcircuit
+# gates_to_spice.py   Yosys JSON gate netlist to SPICE subcircuit
 # ----------------------------------------------------------------------------
 
 import argparse
+import json
 import os
 import re
 import sys
 
 SUPPLY_PINS = ("VDD", "VSS")
 RESERVED_NETS = {"vdd", "vss", "0", "gnd"}
-CONST0 = ("$const", 0)
-CONST1 = ("$const", 1)
+CONSTANT_NETS = {"0": "VSS", "1": "VDD"}
 
 
 class ConversionError(Exception):
     pass
 
-
-# ---- kit subcircuits ----------------------------------------------------------
 
 def read_text(path, what):
     try:
@@ -27,6 +25,8 @@ def read_text(path, what):
     except OSError as error:
         raise ConversionError(f"cannot read {what} {path}: {error.strerror}")
 
+
+# ---- kit subcircuits ----------------------------------------------------------
 
 def read_subckt_pins(path):
     """Map lower-case subcircuit name to (name, pin list) from a SPICE library."""
@@ -55,342 +55,49 @@ def read_subckt_pins(path):
     return subckts
 
 
-# ---- Verilog tokens -----------------------------------------------------------
+# ---- Yosys JSON ---------------------------------------------------------------
 
-TOKEN_PATTERN = re.compile(r"""
-      (?P<space>[ \t\r\f\v]+)
-    | (?P<newline>\n)
-    | (?P<line_comment>//[^\n]*)
-    | (?P<block_comment>/\*.*?\*/)
-    | (?P<attribute>\(\*.*?\*\))
-    | (?P<escaped>\\\S+)
-    | (?P<constant>\d*\s*'[sS]?[bBoOdDhH]\s*[0-9a-fA-FxXzZ_?]+)
-    | (?P<number>\d+)
-    | (?P<identifier>[A-Za-z_][A-Za-z0-9_$]*)
-    | (?P<symbol>[()\[\]{},;.:=\#])
-""", re.VERBOSE | re.DOTALL)
+def read_netlist(path):
+    text = read_text(path, "netlist")
+    try:
+        design = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ConversionError(f"{path}:{error.lineno}: garbled JSON, {error.msg} (column {error.colno})")
+    if not isinstance(design, dict) or not isinstance(design.get("modules"), dict):
+        raise ConversionError(f"{path}: no 'modules' object, not a Yosys JSON netlist")
+    return design["modules"]
 
 
-class Token:
-    __slots__ = ("kind", "text", "line")
-
-    def __init__(self, kind, text, line):
-        self.kind = kind
-        self.text = text
-        self.line = line
-
-    def __repr__(self):
-        return f"{self.kind}:{self.text!r}@{self.line}"
+def field(container, key, kind, where):
+    value = container.get(key) if isinstance(container, dict) else None
+    if not isinstance(value, kind):
+        raise ConversionError(f"{where}: missing or malformed '{key}'")
+    return value
 
 
-def tokenize(text, path):
-    tokens = []
-    line = 1
-    position = 0
-    while position < len(text):
-        match = TOKEN_PATTERN.match(text, position)
-        if not match:
-            snippet = text[position:].split("\n", 1)[0][:60]
-            raise ConversionError(f"{path}:{line}: unparsed text '{snippet}'")
-        kind = match.lastgroup
-        value = match.group()
-        if kind in ("identifier", "escaped", "constant", "number", "symbol"):
-            if kind == "escaped":
-                value = value[1:]
-            tokens.append(Token(kind, value, line))
-        line += value.count("\n")
-        position = match.end()
-    return tokens
-
-
-# ---- Verilog module -------------------------------------------------------------
-
-class Module:
-    def __init__(self, name):
-        self.name = name
-        self.ports = []
-        self.directions = {}
-        self.ranges = {}
-        self.declared = []
-        self.assigns = []
-        self.instances = []
-
-
-class Parser:
-    def __init__(self, tokens, path):
-        self.tokens = tokens
-        self.path = path
-        self.index = 0
-
-    def peek(self, offset=0):
-        position = self.index + offset
-        return self.tokens[position] if position < len(self.tokens) else None
-
-    def fail(self, message, token=None):
-        token = token or self.peek() or (self.tokens[-1] if self.tokens else None)
-        where = f"{self.path}:{token.line}" if token else self.path
-        found = f" near '{token.text}'" if token else " at end of file"
-        raise ConversionError(f"{where}: unparsed statement, {message}{found}")
-
-    def next(self):
-        token = self.peek()
-        if token is None:
-            self.fail("unexpected end of file")
-        self.index += 1
-        return token
-
-    def expect(self, text):
-        token = self.next()
-        if token.text != text or token.kind not in ("symbol", "identifier"):
-            self.index -= 1
-            self.fail(f"expected '{text}'")
-        return token
-
-    def accept(self, text):
-        token = self.peek()
-        if token is not None and token.text == text and token.kind in ("symbol", "identifier"):
-            self.index += 1
-            return True
-        return False
-
-    def name(self):
-        token = self.next()
-        if token.kind not in ("identifier", "escaped"):
-            self.index -= 1
-            self.fail("expected a name")
-        return token.text
-
-    def integer(self):
-        token = self.next()
-        if token.kind != "number":
-            self.index -= 1
-            self.fail("expected an integer")
-        return int(token.text)
-
-    # ---- modules
-
-    def modules(self):
-        found = {}
-        while self.peek() is not None:
-            if self.peek().text != "module":
-                self.fail("expected 'module'")
-            module = self.module()
-            found[module.name] = module
-        return found
-
-    def module(self):
-        self.expect("module")
-        module = Module(self.name())
-        if self.accept("("):
-            if not self.accept(")"):
-                self.header_ports(module)
-                self.expect(")")
-        self.expect(";")
-
-        while not self.accept("endmodule"):
-            token = self.peek()
-            if token is None:
-                self.fail("missing 'endmodule'")
-            if token.text in ("input", "output", "inout"):
-                self.declaration(module, direction=self.next().text)
-            elif token.text in ("wire", "reg"):
-                self.next()
-                self.declaration(module, direction=None)
-            elif token.text == "assign":
-                self.next()
-                self.assignments(module)
-            elif token.kind in ("identifier", "escaped"):
-                self.instance(module)
-            else:
-                self.fail("expected a declaration, assign or cell instance")
-
-        for port in module.ports:
-            if port not in module.directions:
-                raise ConversionError(f"{self.path}: port {port} of module {module.name} has no direction")
-        return module
-
-    def header_ports(self, module):
-        direction = None
-        while True:
-            if self.peek().text in ("input", "output", "inout"):
-                direction = self.next().text
-                if not self.accept("wire"):
-                    self.accept("reg")
-                bits = self.optional_range()
-                name = self.name()
-                self.declare(module, name, bits, direction)
-            else:
-                name = self.name()
-                if direction is not None:
-                    self.declare(module, name, module.ranges.get(name), direction)
-            module.ports.append(name)
-            if not self.accept(","):
-                return
-
-    def optional_range(self):
-        if not self.accept("["):
-            return None
-        msb = self.integer()
-        self.expect(":")
-        lsb = self.integer()
-        self.expect("]")
-        return (msb, lsb)
-
-    def declare(self, module, name, bits, direction):
-        if name in module.ranges and module.ranges[name] != bits:
-            self.fail(f"conflicting widths for {name}")
-        if name not in module.ranges:
-            module.declared.append(name)
-        module.ranges[name] = bits
-        if direction is not None:
-            module.directions[name] = direction
-
-    def declaration(self, module, direction):
-        if direction is not None and not self.accept("wire"):
-            self.accept("reg")
-        bits = self.optional_range()
-        while True:
-            name = self.name()
-            self.declare(module, name, bits, direction)
-            if self.accept("="):
-                module.assigns.append((self.peek().line, [("name", name)], self.expression()))
-            if not self.accept(","):
-                break
-        self.expect(";")
-
-    def assignments(self, module):
-        while True:
-            line = self.peek().line
-            left = self.expression()
-            self.expect("=")
-            right = self.expression()
-            module.assigns.append((line, left, right))
-            if not self.accept(","):
-                break
-        self.expect(";")
-
-    def instance(self, module):
-        cell_token = self.next()
-        if self.peek() is not None and self.peek().text == "#":
-            self.fail(f"parameters on cell {cell_token.text} are not supported")
-        instance = self.name()
-        if self.peek() is not None and self.peek().text == "[":
-            self.fail(f"instance array {instance} is not supported")
-        self.expect("(")
-        connections = {}
-        if not self.accept(")"):
-            while True:
-                if not self.accept("."):
-                    self.fail(f"instance {instance} must use named connections")
-                pin = self.name()
-                self.expect("(")
-                expression = None if self.peek().text == ")" else self.expression()
-                self.expect(")")
-                if pin in connections:
-                    self.fail(f"pin {pin} of instance {instance} connected twice")
-                connections[pin] = expression
-                if not self.accept(","):
-                    break
-            self.expect(")")
-        self.expect(";")
-        module.instances.append((cell_token.line, cell_token.text, instance, connections))
-
-    # ---- expressions, as lists of parts
-
-    def expression(self):
-        token = self.peek()
-        if token is None:
-            self.fail("expected an expression")
-        if token.text == "{" and token.kind == "symbol":
-            self.next()
-            parts = []
-            while True:
-                parts.extend(self.expression())
-                if not self.accept(","):
-                    break
-            self.expect("}")
-            return parts
-        if token.kind == "constant":
-            self.next()
-            return [("constant", token.text, token.line)]
-        if token.kind in ("identifier", "escaped"):
-            name = self.next().text
-            if self.accept("["):
-                msb = self.integer()
-                lsb = self.integer() if self.accept(":") else msb
-                self.expect("]")
-                return [("slice", name, msb, lsb)]
-            return [("name", name)]
-        self.fail("expected a net, constant or concatenation")
-
-
-# ---- bits and nets ----------------------------------------------------------------
-
-def constant_bits(text, path, line):
-    compact = re.sub(r"[\s_]", "", text)
-    match = re.fullmatch(r"(\d*)'[sS]?([bBoOdDhH])([0-9a-fA-FxXzZ?]+)", compact)
-    if not match or not match.group(1):
-        raise ConversionError(f"{path}:{line}: unsized constant {text}")
-    width = int(match.group(1))
-    base = match.group(2).lower()
-    digits = match.group(3).lower()
-    if re.search(r"[xz?]", digits):
-        raise ConversionError(f"{path}:{line}: undefined constant {text} has no supply to map to")
-    value = int(digits, {"b": 2, "o": 8, "d": 10, "h": 16}[base])
-    return [CONST1 if (value >> bit) & 1 else CONST0 for bit in range(width - 1, -1, -1)]
-
-
-def name_bits(module, name, path):
-    if name not in module.ranges:
-        module.ranges[name] = None
-        module.declared.append(name)
-    bits = module.ranges[name]
-    if bits is None:
-        return [(name, None)]
-    msb, lsb = bits
-    step = -1 if msb >= lsb else 1
-    return [(name, index) for index in range(msb, lsb + step, step)]
-
-
-def expand(module, parts, path):
-    bits = []
-    for part in parts:
-        if part[0] == "constant":
-            bits.extend(constant_bits(part[1], path, part[2]))
-        elif part[0] == "name":
-            bits.extend(name_bits(module, part[1], path))
-        else:
-            _, name, msb, lsb = part
-            declared = module.ranges.get(name)
-            if declared is None:
-                raise ConversionError(f"{path}: {name}[{msb}] indexes a net that is not a vector")
-            low, high = sorted(declared)
-            if not (low <= msb <= high and low <= lsb <= high):
-                raise ConversionError(f"{path}: {name}[{msb}:{lsb}] is outside [{declared[0]}:{declared[1]}]")
-            step = -1 if msb >= lsb else 1
-            bits.extend((name, index) for index in range(msb, lsb + step, step))
+def check_bits(bits, where):
+    if not isinstance(bits, list):
+        raise ConversionError(f"{where}: bits are not a list")
+    for bit in bits:
+        if isinstance(bit, bool) or not isinstance(bit, (int, str)):
+            raise ConversionError(f"{where}: bit {bit!r} is neither a net number nor a constant")
+        if isinstance(bit, str) and bit not in ("0", "1", "x", "z"):
+            raise ConversionError(f"{where}: unknown constant bit '{bit}'")
+        if isinstance(bit, str) and bit in ("x", "z"):
+            raise ConversionError(f"{where}: undefined constant '{bit}' has no supply to map to")
     return bits
 
 
-class Nets:
-    """Union of bits joined by assigns, with one SPICE name for each group."""
-
-    def __init__(self):
-        self.parent = {}
-
-    def find(self, bit):
-        self.parent.setdefault(bit, bit)
-        while self.parent[bit] != bit:
-            self.parent[bit] = self.parent[self.parent[bit]]
-            bit = self.parent[bit]
-        return bit
-
-    def join(self, first, second):
-        self.parent[self.find(first)] = self.find(second)
+def ordered_bits(name, entry, bits):
+    """Bits of a vector as (suffix index, bit), most significant first."""
+    if len(bits) == 1 and "offset" not in entry and "upto" not in entry:
+        return [(None, bits[0])]
+    offset = int(entry.get("offset", 0))
+    indexed = [(offset + position, bit) for position, bit in enumerate(bits)]
+    return indexed if entry.get("upto") else list(reversed(indexed))
 
 
-def legal_name(bit):
-    name, index = bit
+def legal_name(name, index=None):
     text = re.sub(r"[^A-Za-z0-9_]", "_", name)
     if index is not None:
         text = f"{text}_{index}"
@@ -408,49 +115,44 @@ def claim(text, used):
     return candidate
 
 
-def name_nets(module, nets, port_bits, path):
-    """Give every bit group a legal, unique SPICE net name."""
+# ---- net names --------------------------------------------------------------------
+
+def name_nets(module, path):
+    """Name every net bit: ports, then public wires, then hidden wires."""
     used = set(RESERVED_NETS)
-    names = {}
-
-    group_port = {}
-    for bit in port_bits:
-        root = nets.find(bit)
-        if root in group_port:
-            raise ConversionError(
-                f"{path}: ports {legal_name(group_port[root])} and {legal_name(bit)} are joined by an assign, "
-                "which a subcircuit cannot express without a buffer cell")
-        group_port[root] = bit
-
-    for constant, supply in ((CONST0, "VSS"), (CONST1, "VDD")):
-        root = nets.find(constant)
-        if root in group_port:
-            raise ConversionError(
-                f"{path}: port {legal_name(group_port[root])} is tied to {supply} by an assign, "
-                "map constants to tie cells first")
-        names[root] = supply
-    if nets.find(CONST0) == nets.find(CONST1):
-        raise ConversionError(f"{path}: assigns join constant 0 and constant 1")
-
+    names = dict(CONSTANT_NETS)
     port_names = []
-    for bit in port_bits:
-        text = legal_name(bit)
-        if text.lower() in used:
-            raise ConversionError(f"{path}: port {text} clashes with a reserved or earlier port name")
-        names[nets.find(bit)] = claim(text, used)
-        port_names.append(names[nets.find(bit)])
 
-    # Internal groups take the first public name they hold, so the netlist
-    # keeps readable names where synthesis left them.
-    members = {}
-    for name in module.declared:
-        for bit in name_bits(module, name, path):
-            members.setdefault(nets.find(bit), []).append(bit)
-    for root, bits in members.items():
-        if root in names:
-            continue
-        public = [bit for bit in bits if not bit[0].startswith(("_", "$"))]
-        names[root] = claim(legal_name((public or bits)[0]), used)
+    ports = field(module, "ports", dict, f"{path}: module")
+    for port, entry in ports.items():
+        where = f"{path}: port {port}"
+        bits = check_bits(field(entry, "bits", list, where), where)
+        for index, bit in ordered_bits(port, entry, bits):
+            text = legal_name(port, index)
+            if isinstance(bit, str):
+                raise ConversionError(
+                    f"{where}: {text} is tied to {CONSTANT_NETS[bit]}, map constants to tie cells first")
+            if bit in names:
+                raise ConversionError(
+                    f"{where}: ports {names[bit]} and {text} are one net, "
+                    "which a subcircuit cannot express without a buffer cell")
+            if text.lower() in used:
+                raise ConversionError(f"{where}: {text} clashes with a reserved or earlier port name")
+            names[bit] = claim(text, used)
+            port_names.append(names[bit])
+
+    # Public wires first, so nets keep the names synthesis left them
+    netnames = field(module, "netnames", dict, f"{path}: module")
+    for hidden in (False, True):
+        for wire, entry in netnames.items():
+            where = f"{path}: wire {wire}"
+            if bool(field(entry, "hide_name", int, where)) != hidden:
+                continue
+            bits = field(entry, "bits", list, where)
+            for index, bit in ordered_bits(wire, entry, bits):
+                if not isinstance(bit, int) or bit in names:
+                    continue
+                names[bit] = claim(f"n{bit}" if hidden else legal_name(wire, index), used)
 
     return names, port_names
 
@@ -459,80 +161,58 @@ def name_nets(module, nets, port_bits, path):
 
 def convert(netlist_path, cells_path, top, source, output_path):
     subckts = read_subckt_pins(cells_path)
-    tokens = tokenize(read_text(netlist_path, "netlist"), netlist_path)
-    modules = Parser(tokens, netlist_path).modules()
+    modules = read_netlist(netlist_path)
     if top not in modules:
-        found = ", ".join(sorted(modules)) or "none"
+        found = ", ".join(sorted(name for name, module in modules.items()
+                                 if not module.get("attributes", {}).get("blackbox"))) or "none"
         raise ConversionError(f"module {top} not found in {netlist_path} (found: {found})")
     module = modules[top]
+    names, port_names = name_nets(module, netlist_path)
+    used = set(name.lower() for name in names.values())
 
-    # ---- join assigned nets
+    # ---- instance lines
 
-    nets = Nets()
-    for line, left, right in module.assigns:
-        left_bits = expand(module, left, netlist_path)
-        right_bits = expand(module, right, netlist_path)
-        if len(left_bits) != len(right_bits):
-            raise ConversionError(
-                f"{netlist_path}:{line}: assign of {len(right_bits)} bits to {len(left_bits)} bits")
-        for first, second in zip(left_bits, right_bits):
-            nets.join(first, second)
+    cells = field(module, "cells", dict, f"{netlist_path}: module {top}")
+    labels = set()
+    body = []
+    for number, (instance, cell) in enumerate(cells.items()):
+        where = f"{netlist_path}: instance {instance}"
+        cell_type = field(cell, "type", str, where)
+        connections = field(cell, "connections", dict, where)
 
-    # ---- resolve every instance before naming, so implicit nets are declared
-
-    resolved = []
-    for line, cell, instance, connections in module.instances:
-        entry = subckts.get(cell.lower())
+        entry = subckts.get(cell_type.lower())
         if entry is None:
-            raise ConversionError(
-                f"{netlist_path}:{line}: cell {cell} (instance {instance}) is not in {cells_path}")
+            raise ConversionError(f"{where}: cell {cell_type} is not in {cells_path}")
         cell_name, pins = entry
         signal_pins = [pin for pin in pins if pin.upper() not in SUPPLY_PINS]
         by_upper = {pin.upper(): pin for pin in pins}
 
+        hidden = cell.get("hide_name", 1 if instance.startswith("$") else 0)
+        label = claim("X" + (str(number) if hidden else legal_name(instance)), labels)
+
         mapped = {}
-        for pin, parts in connections.items():
-            spice_pin = pin if pin in pins else by_upper.get(pin.upper())
-            if spice_pin is None:
+        for pin, bits in connections.items():
+            spice_pin = by_upper.get(pin.upper())
+            if spice_pin is None or spice_pin.upper() in SUPPLY_PINS:
                 raise ConversionError(
-                    f"{netlist_path}:{line}: instance {instance} connects pin {pin}, "
-                    f"which {cell_name} does not have ({' '.join(pins)})")
-            if parts is None:
-                mapped[spice_pin] = None
-                continue
-            bits = expand(module, parts, netlist_path)
-            if len(bits) != 1:
-                raise ConversionError(
-                    f"{netlist_path}:{line}: pin {pin} of instance {instance} gets {len(bits)} bits")
-            mapped[spice_pin] = bits[0]
+                    f"{where}: connects pin {pin}, which {cell_name} does not have ({' '.join(signal_pins)})")
+            check_bits(bits, f"{where} pin {pin}")
+            if len(bits) > 1:
+                raise ConversionError(f"{where}: pin {pin} gets {len(bits)} bits")
+            if not bits:
+                mapped[spice_pin] = claim(f"{label}_{pin}_open", used)
+            elif bits[0] not in names:
+                mapped[spice_pin] = names[bits[0]] = claim(f"n{bits[0]}", used)
+            else:
+                mapped[spice_pin] = names[bits[0]]
 
         missing = [pin for pin in signal_pins if pin not in mapped]
         if missing:
             raise ConversionError(
-                f"{netlist_path}:{line}: instance {instance} connects {len(connections)} pins, "
-                f"{cell_name} has {len(signal_pins)} signal pins (missing {' '.join(missing)})")
-        resolved.append((cell_name, instance, pins, mapped))
+                f"{where}: connects {len(connections)} pins, {cell_name} has "
+                f"{len(signal_pins)} signal pins (missing {' '.join(missing)})")
 
-    port_bits = []
-    for port in module.ports:
-        port_bits.extend(name_bits(module, port, netlist_path))
-    names, port_names = name_nets(module, nets, port_bits, netlist_path)
-
-    # ---- instance lines
-
-    used_instances = set()
-    body = []
-    for cell_name, instance, pins, mapped in resolved:
-        label = claim("X" + re.sub(r"[^A-Za-z0-9_]", "_", instance), used_instances)
-
-        nodes = []
-        for pin in pins:
-            if pin in mapped and mapped[pin] is not None:
-                nodes.append(names[nets.find(mapped[pin])])
-            elif pin in mapped:
-                nodes.append(f"{label}_{pin}_open")
-            else:
-                nodes.append(pin.upper())
+        nodes = [mapped.get(pin, pin.upper()) for pin in pins]
         body.append(f"{label} {' '.join(nodes)} {cell_name}")
 
     # ---- write
@@ -560,8 +240,8 @@ def convert(netlist_path, cells_path, top, source, output_path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Convert a Yosys gate-level netlist to a SPICE subcircuit.")
-    parser.add_argument("netlist", help="gate-level Verilog from write_verilog -noattr")
+    parser = argparse.ArgumentParser(description="Convert a Yosys JSON gate netlist to a SPICE subcircuit.")
+    parser.add_argument("netlist", help="gate netlist from Yosys write_json")
     parser.add_argument("cells", help="SPICE library of the standard cells, read for pin order")
     parser.add_argument("output", help="SPICE file to write")
     parser.add_argument("--top", default="sequencer", help="module to convert (default: sequencer)")

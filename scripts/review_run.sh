@@ -25,9 +25,11 @@ esac
 cap=${cap:-$side}
 res=${res:-$side}
 
+# One netlist for each schematic in xschem/, so a stale netlist is never read.
+leaves=$(for sch in xschem/*.sch; do echo "build/netlist/$(basename "$sch" .sch).spice"; done)
 case $refcore in
-  schematic) cells="spice/refcore.spice $(ls build/netlist/*.spice | grep -v '/refcore\.spice$')" ;;
-  extracted) cells="build/extracted/refcore.spice $(ls build/netlist/*.spice | grep -vE '/(refcore|startup|ptat_core|vref_stage)\.spice$')" ;;
+  schematic) cells="spice/refcore.spice $leaves" ;;
+  extracted) cells="build/extracted/refcore.spice $(echo "$leaves" | grep -vE '/(startup|ptat_core|vref_stage)\.spice$')" ;;
   *) echo "REFCORE must be schematic or extracted" >&2; exit 2 ;;
 esac
 for cell in $cells; do

@@ -35,3 +35,4 @@ opt_clean -purge
 stat -liberty $liberty
 check -assert -mapped
 write_verilog -noattr build/sequencer/sequencer.v
+write_json build/sequencer/sequencer.json

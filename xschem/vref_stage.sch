@@ -54,7 +54,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 608 110 0 1 {name=l3 sig_type=std_logic lab=VSS}
 T {14/2.8: sparse follower,
 L against DIBL} 650 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 560 0 0 {name=MS1
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 560 0 0 {name=MS1A2
 l=9.4u
 w=1u
 ng=1
@@ -63,8 +63,9 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {devices/lab_wire.sym} 580 270 3 0 {name=l4 sig_type=std_logic lab=q1}
-T {1/9.4: sink 2/3 I_P,
-small, keeps nb light} 635 535 0 0 0.2 0.2 {}
+T {4 x 1/9.4: sink 2/3 I_P,
+two strings of two units,
+halves the mismatch} 635 535 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 440 0 0 {name=MNC5
 l=0.6u
 w=0.5u
@@ -111,7 +112,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1208 110 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1160 560 0 0 {name=MS2
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 560 0 0 {name=MS2A2
 l=9.4u
 w=1u
 ng=1
@@ -168,7 +169,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1908 110 0 1 {name=l13 sig_type=std_logic lab=VSS}
 T {own follower, vref
 charging leaves q2 alone} 1950 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1860 560 0 0 {name=MS3
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 560 0 0 {name=MS3A2
 l=9.4u
 w=2u
 ng=1
@@ -177,7 +178,8 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {devices/lab_wire.sym} 1880 270 3 0 {name=l14 sig_type=std_logic lab=q3}
-T {2/9.4: sink 4/3 I_P} 1935 535 0 0 0.2 0.2 {}
+T {4 x 2/9.4: sink 4/3 I_P,
+two strings of two units} 1935 535 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 440 0 0 {name=MNC7
 l=0.6u
 w=0.5u
@@ -241,7 +243,8 @@ N 320 60 540 60 {}
 N 580 560 580 590 {}
 N 580 590 580 700 {}
 N 580 90 580 330 {}
-N 580 330 580 530 {}
+N 580 330 580 430 {}
+N 580 490 580 530 {}
 N 800 440 800 470 {}
 N 800 470 800 700 {}
 N 800 330 800 410 {}
@@ -273,7 +276,8 @@ N 1020 60 1140 60 {}
 N 1180 560 1180 590 {}
 N 1180 590 1180 700 {}
 N 1180 90 1180 330 {}
-N 1180 330 1180 530 {}
+N 1180 330 1180 430 {}
+N 1180 490 1180 530 {}
 N 1300 440 1300 470 {}
 N 1300 470 1300 700 {}
 N 1300 330 1300 410 {}
@@ -306,7 +310,8 @@ N 1820 60 1840 60 {}
 N 1880 560 1880 590 {}
 N 1880 590 1880 700 {}
 N 1880 90 1880 330 {}
-N 1880 330 1880 530 {}
+N 1880 330 1880 430 {}
+N 1880 490 1880 530 {}
 N 2060 440 2060 470 {}
 N 2060 470 2060 700 {}
 N 2060 330 2060 410 {}
@@ -331,9 +336,12 @@ N 2340 240 2340 270 {}
 N 2340 270 2340 700 {}
 N 2340 60 2340 210 {}
 N 2280 240 2300 240 {}
-N -40 640 540 640 {}
-N 540 640 1140 640 {}
-N 1140 640 1840 640 {}
+N -40 640 440 640 {}
+N 440 640 540 640 {}
+N 540 640 1040 640 {}
+N 1040 640 1140 640 {}
+N 1140 640 1740 640 {}
+N 1740 640 1840 640 {}
 N 540 560 540 640 {}
 N 1140 560 1140 640 {}
 N 1840 560 1840 640 {}
@@ -351,16 +359,133 @@ N 1880 -260 2140 -260 {}
 N 2140 -260 2160 -260 {}
 N -40 700 120 700 {}
 N 120 700 320 700 {}
-N 320 700 580 700 {}
+N 320 700 480 700 {}
+N 480 700 580 700 {}
 N 580 700 800 700 {}
 N 800 700 868 700 {}
 N 868 700 1020 700 {}
-N 1020 700 1180 700 {}
+N 1020 700 1080 700 {}
+N 1080 700 1180 700 {}
 N 1180 700 1300 700 {}
 N 1300 700 1468 700 {}
 N 1468 700 1640 700 {}
-N 1640 700 1880 700 {}
+N 1640 700 1780 700 {}
+N 1780 700 1880 700 {}
 N 1880 700 2060 700 {}
 N 2060 700 2168 700 {}
 N 2168 700 2340 700 {}
 N 2340 700 2360 700 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 460 0 0 {name=MS1A1
+l=9.4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 460 0 0 {name=MS1B1
+l=9.4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 560 0 0 {name=MS1B2
+l=9.4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 540 460 540 560 {}
+N 480 330 480 430 {}
+N 480 330 580 330 {}
+N 480 490 480 530 {}
+N 480 560 480 590 {}
+N 480 590 480 700 {}
+N 440 460 440 560 {}
+N 440 560 440 640 {}
+N 580 460 608 460 {}
+N 608 460 608 480 {}
+C {devices/lab_pin.sym} 608 480 0 1 {name=lsb1 sig_type=std_logic lab=VSS}
+N 480 460 508 460 {}
+N 508 460 508 480 {}
+C {devices/lab_pin.sym} 508 480 0 1 {name=lsb2 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 460 0 0 {name=MS2A1
+l=9.4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 460 0 0 {name=MS2B1
+l=9.4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 560 0 0 {name=MS2B2
+l=9.4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1140 460 1140 560 {}
+N 1080 330 1080 430 {}
+N 1080 330 1180 330 {}
+N 1080 490 1080 530 {}
+N 1080 560 1080 590 {}
+N 1080 590 1080 700 {}
+N 1040 460 1040 560 {}
+N 1040 560 1040 640 {}
+N 1180 460 1208 460 {}
+N 1208 460 1208 480 {}
+C {devices/lab_pin.sym} 1208 480 0 1 {name=lsb3 sig_type=std_logic lab=VSS}
+N 1080 460 1108 460 {}
+N 1108 460 1108 480 {}
+C {devices/lab_pin.sym} 1108 480 0 1 {name=lsb4 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 460 0 0 {name=MS3A1
+l=9.4u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 460 0 0 {name=MS3B1
+l=9.4u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 560 0 0 {name=MS3B2
+l=9.4u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1840 460 1840 560 {}
+N 1780 330 1780 430 {}
+N 1780 330 1880 330 {}
+N 1780 490 1780 530 {}
+N 1780 560 1780 590 {}
+N 1780 590 1780 700 {}
+N 1740 460 1740 560 {}
+N 1740 560 1740 640 {}
+N 1880 460 1908 460 {}
+N 1908 460 1908 480 {}
+C {devices/lab_pin.sym} 1908 480 0 1 {name=lsb5 sig_type=std_logic lab=VSS}
+N 1780 460 1808 460 {}
+N 1808 460 1808 480 {}
+C {devices/lab_pin.sym} 1808 480 0 1 {name=lsb6 sig_type=std_logic lab=VSS}

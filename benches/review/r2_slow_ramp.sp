@@ -9,6 +9,7 @@ vvdrive vdrive 0 pwl(0 0 10m {vdd})
 ven     en_in  0 0
 
 .include $ROOT/spice/refcore.spice
+.include $ROOT/spice/vco.spice
 .include $ROOT/spice/trickle_refclock.spice
 .include $ROOT/benches/macro_loads.inc
 

@@ -9,6 +9,7 @@ vvdrive vdrive 0 pwl(0 0 2u {vdd} 300u {vdd} 300.02u {vdd/2} 300.1u {vdd/2} 300.
 ven     en_in  0 pwl(0 0 2u {vdd} 10u {vdd} 10.02u 0)
 
 .include $ROOT/spice/refcore.spice
+.include $ROOT/spice/vco.spice
 .include $ROOT/spice/trickle_refclock.spice
 .include $ROOT/benches/macro_loads.inc
 

@@ -11,6 +11,7 @@ vvdrive vdrive 0 pwl(0 0 2u {vdd})
 ven     en_in  0 pwl(0 0 2u {vdd} 10u {vdd} 10.02u 0 {t_fall} 0 {t_fall+20n} {vdd} {t_back} {vdd} {t_back+20n} 0)
 
 .include $ROOT/spice/refcore.spice
+.include $ROOT/spice/vco.spice
 .include $ROOT/spice/trickle_refclock.spice
 .include $ROOT/benches/macro_loads.inc
 
