@@ -110,6 +110,30 @@ schematics, and the levels above them are SPICE subcircuits.
      - Reset synchroniser, wake-up counter, ready flag, clock gate
      - ``rtl/sequencer.sv``, synthesised onto sg13g2_stdcell
 
+1.3 Schematics
+--------------
+
+The leaf schematics follow, printed by ``make schematic-plots`` from the
+xschem sources. Each device carries its size and the reason for it.
+
+.. image:: schematics/en_ctrl.png
+
+.. image:: schematics/startup.png
+
+.. image:: schematics/ptat_core.png
+
+.. image:: schematics/vref_stage.png
+
+.. image:: schematics/vco_bias.png
+
+.. image:: schematics/vco_stage.png
+
+.. image:: schematics/vco_squarer.png
+
+.. image:: schematics/ls_down.png
+
+.. image:: schematics/ls_up.png
+
 2 Pins
 ======
 
@@ -200,7 +224,154 @@ en is driven by an hv inverter on VDDH with 20 ns edges in every testbench.
 4 Electrical characteristics
 ============================
 
-@ELECTRICAL@
+The figures below come from the ``signoff run`` of
+``signoff/trickle_refclock.toml`` in ``.ci/run`` on a clean clone (19 min 54 s
+on 8 cores), from the bench named in each row. Source E means that the
+reference core is its extracted layout and every other block a schematic with
+estimated wire loads, which is how every bench of that run simulates the
+macro. Source M is the real-number model and source L the logic in Icarus or
+the OpenROAD flow. Limits are those of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 10 10 10 8 18
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+     - Bench
+   * - Enable to ready
+     - at most 250 us
+     - 168.3 us
+     - 223.3 us
+     - 160.8 us
+     - E
+     - wakeup
+   * - vref from final when ready rises
+     - at most 1 %
+     - 0.020 %
+     - 0.010 %
+     - 0.010 %
+     - E
+     - wakeup
+   * - vref within 1 % of final, from en
+     -
+     - 49.4 us
+     - 97.8 us
+     - 32.0 us
+     - E
+     - wakeup
+   * - First ring edge, from en
+     -
+     - 93.3 us
+     - 131.7 us
+     - 85.3 us
+     - E
+     - wakeup
+   * - Core start-up on 1 us and 1 ms ramps and on en
+     - passes
+     - passes
+     - passes
+     - passes
+     - E
+     - startup
+   * - vref at 27 C, VDDH 2.0 V (not bound)
+     -
+     - 0.972 V
+     - 1.014 V
+     - 0.927 V
+     - E
+     - tempco
+   * - Temperature coefficient, box method, 0 to 70 C
+     - at most 250 ppm/C
+     - 18.9 ppm/C
+     - 15.9 ppm/C
+     - 22.5 ppm/C
+     - E
+     - tempco
+   * - Line sensitivity, VDDH 1.6 to 3.3 V
+     - at most 1 %/V
+     - 0.49 %/V
+     - 0.47 %/V
+     - 0.52 %/V
+     - E
+     - line
+   * - PSRR at 100 Hz (stretch)
+     - at least 40 dB
+     - 47.1 dB
+     - 46.5 dB
+     - 45.3 dB
+     - E
+     - psrr
+   * - Active current, VDDH and VDDL summed, 2.0 V, 27 C
+     - at most 0.6 uA
+     - 0.186 uA
+     -
+     -
+     - E
+     - current
+   * - Active current at VDDH 3.3 V
+     -
+     - 0.210 uA
+     -
+     - 0.424 uA
+     - E
+     - current
+   * - VDDH current in power-down, 70 C
+     - at most 20 nA
+     - 0.027 nA
+     - 0.010 nA
+     - 0.185 nA
+     - E
+     - powerdown
+   * - VDDL leakage in power-down, 70 C (not bound)
+     -
+     - 16.2 nA
+     - 1.5 nA
+     - 118.4 nA
+     - E
+     - powerdown
+   * - Ring frequency
+     - 50 to 150 kHz
+     - 79.6 kHz
+     - 65.5 kHz
+     - 79.0 kHz
+     - E
+     - vco
+   * - Model ring frequency against the transistor ring
+     - at most 3 %
+     - 0.61 %
+     - 0.58 %
+     - 1.09 %
+     - M
+     - model
+   * - Sequencer bench failures, unknown outputs after reset
+     - 0
+     - 0, 0
+     -
+     -
+     - L
+     - sequencer, sequencer_reset
+   * - Sequencer setup and hold slack, worst of slow and fast, 5 % derate
+     - at least 0 ns
+     - 1797.9 ns, 0.123 ns
+     -
+     -
+     - L
+     - flow
+   * - Routing violations of the sequencer
+     - 0
+     - 0
+     -
+     -
+     - L
+     - flow
+
+The noise of vref was not simulated. ngspice's devices are silent in
+transient, and the reference is not characterised with ``.noise``.
 
 5 Wake-up
 =========
@@ -217,9 +388,44 @@ The wake-up time is t_ready = t_core_ok + (COUNT + 2) / f with COUNT = 5. The
 ring is held until core_ok, so no cycle of the start-up phase is counted, and
 vref settles within 1 % before core_ok at every corner.
 
+The times of the wake-up at the three corners follow, from the wakeup bench
+of the ``signoff run`` of ``.ci/run`` and, for core_ok, from the model bench
+of the same run (source E). All are counted from en rising.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Event
+     - tt
+     - slow
+     - fast
+   * - vref within 1 % of final
+     - 49.4 us
+     - 97.8 us
+     - 32.0 us
+   * - core_ok
+     - 89.7 us
+     - 127.4 us
+     - 82.4 us
+   * - First ring edge
+     - 93.3 us
+     - 131.7 us
+     - 85.3 us
+   * - ready
+     - 168.3 us
+     - 223.3 us
+     - 160.8 us
+
 .. image:: wakeup_tt.png
 
-@WAKEUP@
+The plot above is the tt wakeup run of the same ``signoff run`` (source E).
+en rises at 10 us. The ring starts at core_ok, ready rises after seven ring
+cycles (two of the synchroniser and five counted) and clk follows from the
+next clock-low phase. ready follows vref's 1 % settling by 119 us at tt,
+125 us at slow and 129 us at fast. At the slowest crossing of the ranges (ss,
+0 C, VDDH 1.6 V, VDDL 1.32 V), where the ring runs slowest, ready comes
+232.7 us after en (own row ready_time_slow_vddl_1v32 of the same run).
 
 6 Power-down
 ============
@@ -230,7 +436,14 @@ only after run_h has fallen and then clamps every PMOS gate of the core to
 VDDH, every NMOS gate to VSS and vref to VSS. The ring is clamped with its
 squarer output low. No node on either rail floats in power-down.
 
-@POWERDOWN@
+In power-down the macro draws 0.027 nA from VDDH at tt and 70 C and
+0.185 nA at fast (source E, powerdown bench, from a transient with en low).
+The kit's models leave out GIDL, which these figures therefore lack. The
+logic rail leaks 16.2 nA at tt and 118.4 nA at fast, mostly in the flip-flops
+and the latch of the sequencer, and that figure is reported, not bound. When
+en falls on a running macro, ready and clk fall 96 ns (tt), 200 ns (slow) and
+34 ns (fast) before vref leaves its 1 % band, from the power-down order runs
+on the extracted core (``make review-r12``, recorded in the design review).
 
 7 Reference
 ===========
@@ -244,45 +457,248 @@ VDDH at the three corners.
 
 .. image:: vref_vddh.png
 
-@REFERENCE@
+Both curves come from the ``signoff run`` of ``.ci/run`` (source E). The
+temperature curve is the tempco bench, one start-up transient at each of nine
+temperatures at VDDH 2.0 V. vref is curved with its maximum near 27 C at every
+corner, which is the residue of the threshold cancellation. The VDDH curve is
+the line bench, in which VDDH ramps from 1.6 to 3.3 V in 2 ms once the core has
+settled at 1.6 V. The small steps at the ends of that curve are the ramp's own
+dynamic error, and the line sensitivity is read over the whole ramp, so it
+contains them.
 
 8 Oscillator
 ============
 
 The ring has five identical current-starved stages on VDDL, each starved by
-I_S mirrored from the core and loaded by a 3.2 um square MIM capacitor. Each
-stage holds its output high while run_l is low, and the Schmitt squarer then
-holds clk_ring low. The frequency is f = 1 / (5 (t_r + t_f)), where t_r and
-t_f are the rise and fall times of one loaded stage at I_S. The curves below
-show the ring's frequency at tt over temperature and over VDDL.
+I_S mirrored from the core and loaded by a 3.2 um square MIM capacitor. While
+run_l is low, stage 1 is held high and the other stages settle to alternate
+levels behind it, so the ring always starts from one state, and the Schmitt
+squarer holds clk_ring low. The period is the sum of the stage delays,
+4 (t_r + t_f) + t_r1 + t_f1, where t_r and t_f are the rise and fall delays of
+one stage loaded by the next at I_S, and t_r1 and t_f1 those of stage 1,
+which also drives the squarer. The curves below show the ring's frequency at
+tt over temperature and over VDDL.
 
 .. image:: vco_sweep.png
 
-@OSCILLATOR@
+The sweep comes from ``make datasheet-runs`` at tt (source E, vco bench): the
+ring runs at 75.6, 80.5 and 82.4 kHz at 0, 35 and 70 C, and at 90.5, 79.6 and
+69.6 kHz with VDDL at 1.08, 1.2 and 1.32 V. The ring's swing still follows
+VDDL, about -110 %/V at tt, because no local ring rail was built. Both VDDL
+crossings stay inside the 50 to 150 kHz row, with 105.5 kHz at ff, 70 C,
+VDDL 1.08 V and 59.9 kHz at ss, 0 C, VDDL 1.32 V (``make crossings``).
 
 9 Mismatch and crossings
 ========================
 
-@MISMATCH@
+Mismatch is simulated with the kit's statistical models and fixed seeds, 30
+samples at the typical corner in the ``signoff run`` of ``.ci/run`` (source
+E). The table gives the results, and the histograms below show the tempco
+and the ring frequency of every sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Limit
+     - 30 samples
+   * - Ring frequency, sigma over mean
+     - at most 0.05
+     - 0.0377 (73.7 to 84.2 kHz)
+   * - Temperature coefficient, each sample
+     - at most 250 ppm/C
+     - 14.9 to 196.6 ppm/C
+   * - Line sensitivity, each sample
+     - at most 1 %/V
+     - 0.42 to 0.52 %/V
+   * - vref at 27 C, sigma over mean (not bound)
+     -
+     - 0.0140
+
+The spread of the core current is set mostly by the stack sinks MS1 to MS3,
+which are therefore built as two parallel strings of two series units each.
 
 .. image:: mismatch.png
 
-@CROSSINGS@
+The crossings of the specified ranges were run once outside CI with ``make
+crossings`` (source E) and every run met its rows. The wake-up figures are
+listed below, and the design review records every run in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Crossing
+     - Ring
+     - vref settled
+     - ready
+   * - ss, 70 C, VDDH 1.6 V, VDDL 1.08 V
+     - 85.0 kHz
+     - 111.3 us
+     - 205.7 us
+   * - ff, 0 C, VDDH 1.6 V, VDDL 1.32 V
+     - 71.6 kHz
+     - 76.7 us
+     - 179.8 us
+   * - ss, 0 C, VDDH 1.6 V, VDDL 1.32 V
+     - 59.9 kHz
+     - 97.8 us
+     - 232.7 us
+   * - ff, 70 C, VDDH 3.3 V, VDDL 1.08 V
+     - 105.5 kHz
+     - 32.0 us
+     - 141.3 us
+   * - sf, VDDH 3.3 V, VDDL 1.08 V, 0 C and 70 C
+     - 79.0 and 90.2 kHz
+     - 39.4 and 38.9 us
+     - 191.6 and 185.0 us
+   * - fs, VDDH 3.3 V, VDDL 1.08 V, 0 C and 70 C
+     - 94.8 and 107.9 kHz
+     - 32.9 and 32.1 us
+     - 142.2 and 140.1 us
+   * - ss, capacitors bcs, 0 C, VDDH 1.6 V, VDDL 1.08 V
+     - 78.4 kHz
+     - 106.0 us
+     - 204.9 us
+   * - ff, capacitors wcs, 70 C, VDDH 3.3 V, VDDL 1.32 V
+     - 66.8 kHz
+     - 37.5 us
+     - 193.1 us
+
+With VDDH ramped to 1.6 V over 10 ms and en tied high (ss, 0 C), ready rose
+at VDDH 1.53 V with vref 0.021 % from its final value. With en falling over
+1 us (ff, 70 C, 3.3 V), ready fell 0.60 us after en began to fall.
 
 10 Behavioural model
 ====================
 
-@MODEL@
+The real-number model, ``model/trickle_refclock.sv``, has the macro's pins
+(VDDH, VDDL, VSS and vref as real, en, clk and ready as logic) and contains
+the real ``rtl/sequencer.sv``. It runs in Icarus and lints clean in Verilator
+(``make lint``, with the latch style of the sequencer waived). Its equations
+are listed below.
+
+* I_S = I_S0 ((T + 273.15) / (T0 + 273.15))^k (1 + a (VDDH - VDDH0)), and
+  I_P = I_S / m.
+* vref = vref0 + c1 (T - T0) + c2 (T - T0)^2 + b (VDDH - VDDH0), reached
+  exponentially after en with a delay and a time constant that scale as 1/I_S,
+  and pulled to VSS after en falls.
+* core_ok rises t_core_ok (scaled as 1/I_S) after en, run_h = en and core_ok
+  and VDDL above its flag threshold.
+* Each ring stage inverts the previous one after t_r or t_f, scaled by I_S0/I_S,
+  so f = 1 / (4 (t_r + t_f) + t_r1 + t_f1), where stage 1 also drives the
+  squarer. This is never taken from a DC switching level.
+
+None of the 21 parameters is typed in. The command bench ``model``
+(``scripts/model_bench.py``) simulates, at each corner, en_ctrl and the
+extracted refcore through their enable transient, the vco's own bias leaf fed
+by the core's ibias, and a chain of vco_stage leaves taken from the netlist
+(a driver stage, the measured stage, the stage that also drives the squarer
+and its load). It writes the parameter file, runs the model in Icarus, runs
+the transistor ring and prints the model's error on the ring frequency, which
+is the row model_vco_agreement. The comparison of the wake-up costs one
+whole-macro run a corner, so it is ``make model-check``, whose latest run gave
+the table below (model against the wakeup bench, source M against source E).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 15 12 12 12 12 12
+
+   * - Corner
+     - Ready, model
+     - Ready, transistors
+     - Difference
+     - vref at ready, model
+     - vref at ready, transistors
+     - Ring, model
+     - Ring, transistors
+   * - tt
+     - 166.3 us
+     - 168.3 us
+     - -1.21 %
+     - 0.9718 V
+     - 0.9716 V
+     - 80.13 kHz
+     - 79.64 kHz
+   * - slow
+     - 220.5 us
+     - 223.3 us
+     - -1.26 %
+     - 1.0113 V
+     - 1.0112 V
+     - 65.83 kHz
+     - 65.45 kHz
+   * - fast
+     - 159.3 us
+     - 160.8 us
+     - -0.93 %
+     - 0.9318 V
+     - 0.9317 V
+     - 79.88 kHz
+     - 79.02 kHz
+
+The model's stage delays carry no VDDL term, so its ring is exact only at the
+VDDL of its block runs. At both VDDL crossings the model bench was run once at
+that VDDL and agreed within 1.11 % (ss, 0 C, VDDL 1.32 V) and 0.57 % (ff,
+70 C, VDDL 1.08 V).
 
 11 Sequencer
 ============
 
-@SEQUENCER@
+The sequencer (``rtl/sequencer.sv``, COUNT = 5) is synthesised by Yosys onto
+sg13g2_stdcell (20 cells), and the whole-macro benches simulate that netlist
+as kit cells. Its registers are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Register
+     - Bits
+     - Function
+   * - sync
+     - 2
+     - Reset synchroniser on the counter clock, cleared by run_l
+   * - count
+     - 3
+     - Wake-up counter, holds at COUNT - 1 once ready is set
+   * - ready
+     - 1
+     - Ready flag, set after COUNT counted cycles
+   * - gate_open
+     - 1
+     - Clock-gate latch, follows ready while clk_ring is low, cleared by run_l
+
+The counter's clock is clk_ring gated by the complement of gate_open, so it
+stops once ready is set. Three checks were run in the ``signoff run`` of
+``.ci/run`` (source L). The self-checking bench (``benches/sequencer_tb.sv``)
+runs the RTL around the real-number model with its ring set to 50 kHz, the
+specification's floor, and checks the count, that clk stays low before ready
+and then follows clk_ring with no short pulse, that ready and clk clear within
+one ring period when run_l falls in a clock-high and in a clock-low phase, a
+second wake-up, and that vref is within 1 % of final at every ready. It reports
+0 failures. The reset test (``benches/sequencer_reset_tb.sv``) holds clk_ring
+high and run_l low from time zero and reports 0 unknown output samples on the
+RTL and on the gate netlist with the kit's cell models. The kit's stock
+OpenROAD flow (``scripts/flow.sh``, corners slow and fast, 5 % derate, clk_ring
+constrained at 6.0 us against the fastest allowed period of 6.67 us) routes
+the synthesised netlist with 0 violations, 1797.9 ns of setup slack and
+0.123 ns of hold slack. The clock tree adds 17 buffers that the whole-macro
+benches do not simulate.
 
 12 Layout
 =========
 
-@LAYOUT@
+The reference core (startup, ptat_core and vref_stage) is drawn by
+``layout/refcore.tcl`` in Magic from the kit's device generators. It measures
+142.8 um by 79.6 um, 11371 um2, with the MIM capacitors over the devices.
+The ``signoff run`` of ``signoff/refcore.toml`` in ``.ci/run`` found zero DRC
+errors in the kit's deck and an LVS match, simulated the extracted core's
+start-up at the three corners and measured zero violations of LU.b and of the
+wide-line spacing rules with the project's own script. The rest of the macro
+(en_ctrl, vco, level shifters, sequencer) is not drawn yet, so the macro has
+no overall area.
 
 .. image:: refcore_layout.png
 
@@ -312,12 +728,31 @@ both rails and the core are in order.
 ----------------------
 
 When VDDL is missing, the VDDL-present flag holds run_h low, so ready and clk
-are held low on VDDH by the up-shifters while the reference still runs. When
-VDDL is lost during operation, ready and clk fall and the count restarts once
-VDDL returns. In power-down with VDDL off, the macro draws only leakage from
-VDDH.
+are held low on VDDH by the up-shifters while the reference still runs. With
+VDDL arriving 52 us after en, ready rose 122.7 us after VDDL and clk and ready
+stayed low before it. In power-down with VDDL held at 0 V the macro drew
+4.6 pA from VDDH (``make review-r1``, schematic refcore, recorded in the design
+review). The flag trips at a VDDL of 0.61 V at tt, 0.68 V at slow and
+0.53 V at fast (model bench). A loss of VDDL while ready is high drops run_h through the same flag,
+which clears ready and clk and restarts the count, but that case was not
+simulated.
 
 14 Limitations
 ==============
 
-@LIMITATIONS@
+Every binding row of the specification is met in the ``signoff run`` of
+``.ci/run``, and ``signoff/pending`` holds no open item. The following is not
+modelled or not done.
+
+* Only the reference core is drawn and extracted. en_ctrl, the vco, the level
+  shifters and the routed sequencer are simulated as schematics or gate
+  netlists with estimated wire loads, and the macro has no top-level layout.
+* The kit's models leave out GIDL, so the power-down figures lack it.
+* Noise of vref and jitter of the clock were not simulated.
+* The ring's frequency follows VDDL (about -110 %/V at tt).
+* ready_time keeps 11 % to its limit at the slow corner and 7 % at the
+  slowest crossing, less than the 15 % that the plan aimed at.
+* The model's stage delays have no VDDL term. It is exact at the VDDL of its
+  block runs and warns when run at another.
+* The length of the triode resistor MR (60 um) has not been checked against
+  the range over which the kit's hv models were fitted.

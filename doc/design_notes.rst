@@ -361,7 +361,37 @@ keeps the first definition of a subcircuit, so the old ``vco.spice`` left in
 that folder would silently have replaced ``spice/vco.spice``. The script now
 reads one netlist for each schematic in ``xschem``.
 
-6.2 Hold buffers from clock uncertainty
+6.2 Ring released from all nodes high
+-------------------------------------
+
+When the vco was split into leaves, every stage first carried the run_l hold,
+so power-down held all five ring nodes high and every stage began to fall at
+once on release. At the fast corner the first low pulse on n1 lasted 1.7 us
+and the squarer dropped it, so the first clk_ring edge came 11.7 us after
+run_l rose against 3.7 us at tt, and ready came one cycle late (169.8 us
+against the model's 159.3 us). The hold devices now take their own pin
+hold_l, which is run_l on stage 1 and VDDL on the other stages. The held ring
+then sits at alternate levels behind stage 1 as before, every stage keeps the
+same pull-down, and ready at fast reads 160.8 us.
+
+6.3 One-stage model read high
+-----------------------------
+
+A model built from one loaded stage alone, f = 1 / (5 (t_r + t_f)), read 3.0
+to 3.7 % above the transistor ring, over the 3 % limit. Stage 1 also drives
+the squarer, whose input adds about 11 % to that stage's t_r + t_f. The model
+bench now measures that stage too, driven and loaded as in the ring, and the
+model's period is 4 (t_r + t_f) + t_r1 + t_f1. The figure is 0.6 to 1.1 %.
+
+6.4 Sequencer never reset in the model
+--------------------------------------
+
+The sequencer's flops reset on a falling edge of run_l, and the model held
+run_l low from time zero, so ready stayed unknown and read as rising at
+core_ok. run_l now follows run_h through the 1 ns delay of the down-shifter,
+so the reset has an edge after time zero.
+
+6.5 Hold buffers from clock uncertainty
 ---------------------------------------
 
 With 1 ns of clock uncertainty on both setup and hold, the flow inserted 36
@@ -369,13 +399,13 @@ hold delay cells. Ring jitter cannot shorten a hold check between two
 registers on the same edge, so the uncertainty now applies to setup only, and
 no hold cells are added.
 
-6.3 Core too small for the power grid
+6.6 Core too small for the power grid
 -------------------------------------
 
 A core of 45 um stopped the flow's power grid step (PDN-0185), because the
 stock TopMetal1 straps need more width. The die is now 120 um square.
 
-6.4 Icarus and unknown values
+6.7 Icarus and unknown values
 -----------------------------
 
 Icarus 13 returned 1 for ``$isunknown({a, b})`` on two known nets, so the reset
@@ -384,7 +414,7 @@ on its own. Icarus also stops on ``ifnone`` before an edge-sensitive path in
 the kit's cell models. The runner drops those lines in a work copy, which is
 safe because every such path has zero delay.
 
-6.5 First logic fault did not synthesise
+6.8 First logic fault did not synthesise
 ----------------------------------------
 
 The first planted logic fault removed the clk_ring condition of the clock-gate

@@ -2,9 +2,9 @@
 .. design_review.rst   Findings of the design review and their coverage
 .. ----------------------------------------------------------------------------
 
-=============================
+==============================
 trickle-refclock design review
-=============================
+==============================
 
 1 Findings
 ==========
@@ -189,7 +189,8 @@ finding is not covered yet, the table says so.
        with MN5, so the clamps engage only after run_h has fallen.
      - ``make review-r12`` on the extracted refcore, section 2. Before the
        fix the margins were -2.6, -3.7 and -1.8 ns (tt, slow, fast), after
-       it +83.7, +172.3 and +29.6 ns.
+       it +83.7, +172.3 and +29.6 ns, and on the present core +95.7,
+       +200.1 and +33.8 ns.
    * - R13
      - The startup bench probed device currents, whose names die in
        extraction, so its runs would be voided on the extracted refcore.
@@ -280,13 +281,15 @@ finding is not covered yet, the table says so.
      - Sequencer bench (check vref_at_ready) and ready_time at every
        corner.
    * - R24
-     - Every ring stage now holds its output high while run_l is low, so the
-       ring is released from all nodes high and could start in a harmonic
-       mode.
+     - With the run_l hold in every ring stage, the ring is released from all
+       nodes high. At the fast corner the squarer drops the first 1.7 us
+       pulse and ready comes one cycle late, 6 % after the model's.
      - Minor
-     - None needed. The ring starts in its fundamental mode, within 1 % of
-       the earlier frequency at tt and slow and 1.1 % lower at fast.
-     - vco at every corner and wakeup at tt.
+     - The hold devices take their own pin hold_l, run_l on stage 1 and VDDL
+       on the others, so the held ring sits at alternate levels behind
+       stage 1 and starts from one state (design notes, section 6.2).
+     - vco and wakeup at every corner in CI, and ``make model-check``
+       (model against transistors within 0.9 % at fast).
    * - R25
      - The review runs read every file in ``build/netlist``, and ngspice
        keeps the first definition of a subcircuit, so a stale netlist could
@@ -383,17 +386,25 @@ except where the last column says otherwise.
        229.3 us inside a clock-high phase, clk and ready stay under 21 uV
        until the second ready at 455.2 us (r5_ok = 1).
      - R5, R12
+   * - r12_tt, r12_slow, r12_fast
+     - review-r12
+     - Run again on the extracted refcore with the stack sinks in two
+       strings of two units and the ring held at stage 1 only: ready and clk
+       are low at 6.7, 10.8 and 4.0 ns, vref leaves its band at 102.4, 210.9
+       and 37.8 ns (margins +95.7, +200.1, +33.8 ns, r12_ok = 1).
+     - R12
 
 3 Crossings
 ===========
 
-The crossings below were run once with ``make crossings`` on the extracted
-refcore and the schematics of the other blocks with their estimated wire
-loads, after the R11 and R12 changes and with COUNT at 5. Runs at a lock corner
-with one value moved use ``signoff sim`` with ``--at``, and the others
-(sf, fs and passives against transistors) use ``scripts/review_run.sh`` with
-REFCORE=extracted. Every run met its rows except where the table says
-otherwise. Times of the wake-up runs are from en rising.
+The crossings below were run with ``make crossings`` on the extracted refcore
+and the schematics of the other blocks with their estimated wire loads, once
+more after the stack sinks became two strings of two units and the ring's hold
+moved to stage 1 alone, with COUNT at 5. Runs at a lock corner with one value
+moved use ``signoff sim`` with ``--at``, and the others (sf, fs and passives
+against transistors) use ``scripts/review_run.sh`` with REFCORE=extracted.
+Every run met its rows. Times of the wake-up runs are from en rising. The
+earlier round, before those two changes, also passed every run.
 
 .. list-table::
    :header-rows: 1
@@ -404,49 +415,49 @@ otherwise. Times of the wake-up runs are from en rising.
      - Result
    * - ss, 70 C, VDDH 1.6 V, VDDL 1.08 V
      - startup, line, vco, wakeup
-     - startup_ok = 1 (core_ok 126.5 us after en, current at core_ok 99.7 %
-       of final). Line 0.474 %/V. vco 84.8 kHz. ready 202.6 us, vref
-       settled at 114.3 us, 0.022 % from final at ready. With VDDL 1.32 V
-       ready came at 222.8 us.
+     - startup_ok = 1 (core_ok 129.9 us after en, current at core_ok 99.9 %
+       of final). Line 0.479 %/V. vco 85.0 kHz. ready 205.7 us, vref
+       settled at 111.3 us, 0.027 % from final at ready. With VDDL 1.32 V
+       ready came at 225.9 us.
    * - ff, 0 C, VDDH 1.6 V, VDDL 1.32 V
      - startup, line, vco, wakeup
-     - startup_ok = 1 (core_ok 88.1 us, current 99.8 %). Line 0.500 %/V
-       (VDDH swept 1.6 to 3.3 V). vco 71.6 kHz. ready 176.8 us, vref
-       settled at 79.2 us, 0.003 % from final at ready.
+     - startup_ok = 1 (core_ok 91.1 us, current 99.8 %). Line 0.506 %/V
+       (VDDH swept 1.6 to 3.3 V). vco 71.6 kHz. ready 179.8 us, vref
+       settled at 76.7 us, 0.001 % from final at ready.
    * - ss, 0 C, VDDH 1.6 V, VDDL 1.32 V
      - vco, wakeup
-     - vco 59.4 kHz. ready 230.2 us (8 % under 250 us), vref settled at
-       97.5 us, 0.005 % at ready. Kept as the row ready_time_slow_vddl_1v32.
-       With COUNT at 6 this crossing gave 247.0 us.
+     - vco 59.9 kHz. ready 232.7 us (7 % under 250 us), vref settled at
+       97.8 us, 0.004 % at ready. Kept as the row ready_time_slow_vddl_1v32.
+       With COUNT at 6 this crossing gave 247.0 us in the earlier round.
    * - ff, 70 C, VDDH 3.3 V, VDDL 1.08 V
      - vco, wakeup
-     - vco 105.7 kHz. ready 138.9 us, vref settled at 42.3 us, 0.012 % at
+     - vco 105.5 kHz. ready 141.3 us, vref settled at 32.0 us, 0.001 % at
        ready.
    * - sf, VDDH 3.3 V, VDDL 1.08 V, 0 and 70 C
      - ls_up, wakeup
      - ls_up flips both ways, delays up and down 5.6 and 2.9 ns (0 C), 6.9
-       and 3.2 ns (70 C). ready 188.8 us (0 C) and 182.5 us (70 C), vref
-       settled at 51.9 and 49.4 us.
+       and 3.2 ns (70 C). ready 191.6 us (0 C) and 185.0 us (70 C), vref
+       settled at 39.4 and 38.9 us.
    * - fs, VDDH 3.3 V, VDDL 1.08 V, 0 and 70 C
      - ls_up, wakeup
      - ls_up flips both ways, 5.2 and 2.5 ns (0 C), 6.2 and 2.8 ns (70 C).
-       ready 140.0 us (0 C) and 138.1 us (70 C), vref settled at 45.1 and
-       42.1 us.
+       ready 142.2 us (0 C) and 140.1 us (70 C), vref settled at 32.9 and
+       32.1 us.
    * - ss with cap and res bcs, 0 C, VDDH 1.6 V, VDDL 1.08 V
      - vco, wakeup
-     - vco 78.1 kHz. ready 201.0 us, vref settled at 109.7 us, 0.013 % at
+     - vco 78.4 kHz. ready 204.9 us, vref settled at 106.0 us, 0.012 % at
        ready.
    * - ff with cap and res wcs, 70 C, VDDH 3.3 V, VDDL 1.32 V
      - vco, wakeup
-     - vco 67.4 kHz. ready 189.9 us, vref settled at 47.9 us, 0.004 % at
+     - vco 66.8 kHz. ready 193.1 us, vref settled at 37.5 us, 0.010 % at
        ready.
    * - 10 ms VDDH ramp to 1.6 V, en tied high, ss, 0 C (R2)
      - r2_slow_ramp
      - ready rises 9.558 ms into the ramp, at VDDH 1.53 V, with vref
-       0.020 % from its final value, and clk stays low before it
+       0.021 % from its final value, and clk stays low before it
        (r2_ok = 1).
    * - en falling in 1 us, ff, 70 C, VDDH 3.3 V (R3)
      - r3_en_slow_fall
      - ready falls 0.60 us after en starts to fall. While ready was high,
-       vref stayed within 0.66 % of its final value, and clk and ready end
+       vref stayed within 0.65 % of its final value, and clk and ready end
        low (r3_slow_ok = 1).

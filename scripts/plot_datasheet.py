@@ -68,6 +68,24 @@ def samples(values, row):
     return [value for _, value in sorted(found)]
 
 
+def printed_samples(run_dir, bench, name):
+    """One printed figure from each mismatch sample's run.log, in sample order."""
+    found = []
+    for path in glob.glob(os.path.join(run_dir, bench, "*_sample_*", "run.log")):
+        number = int(re.search(r"_sample_(\d+)$", os.path.dirname(path)).group(1))
+        with open(path) as handle:
+            matches = re.findall(rf"^{name} = (\S+)$", handle.read(), re.MULTILINE)
+        if len(matches) != 1:
+            raise ValueError(f"{path}: {len(matches)} lines of {name}")
+        try:
+            found.append((number, float(matches[0])))
+        except ValueError:
+            raise ValueError(f"{path}: {name} is not a number") from None
+    if not found:
+        raise ValueError(f"no samples of {bench} in {run_dir}")
+    return [value for _, value in sorted(found)]
+
+
 def sweep(values, row, parameter):
     """(parameter value, figure) pairs of one row, sorted by the parameter."""
     points = []
@@ -109,9 +127,11 @@ def plot_all(run_dir, sweep_dir, out_dir, source):
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for corner in CORNERS:
         data = read_wrdata(corner_file(run_dir, "tempco", corner, "tempco.dat"))
-        axis.plot(data["temp_c"], data["vref_curve"], marker="o", markersize=3, label=corner)
+        room = data["vref_curve"][data["temp_c"].index(27.0)]
+        axis.plot(data["temp_c"], [(v - room) * 1e3 for v in data["vref_curve"]],
+                  marker="o", markersize=3, label=f"{corner}, {room:.3f} V at 27 C")
     axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("vref (V)")
+    axis.set_ylabel("vref - vref(27 C) (mV)")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7)
     save(figure, "vref_temperature.png", "vref over temperature, VDDH 2.0 V, tempco bench of the CI signoff run")
@@ -120,10 +140,16 @@ def plot_all(run_dir, sweep_dir, out_dir, source):
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for corner in CORNERS:
         data = read_wrdata(corner_file(run_dir, "line", corner, "line.dat"))
-        pairs = [(h, v) for h, v in zip(data["v(vddh)"], data["v(vref)"]) if h >= 1.6]
-        axis.plot([h for h, _ in pairs], [v for _, v in pairs], linewidth=0.9, label=corner)
+        # The sweep starts at 300 us, once the core has settled at 1.6 V.
+        pairs = [(h, v) for t, h, v in zip(data["time"], data["v(vddh)"], data["v(vref)"])
+                 if t >= 300e-6]
+        if not pairs:
+            raise ValueError(f"line.dat at {corner}: no points of the sweep")
+        low = pairs[0][1]
+        axis.plot([h for h, _ in pairs], [(v / low - 1) * 100 for _, v in pairs],
+                  linewidth=0.9, label=f"{corner}, {low:.3f} V at 1.6 V")
     axis.set_xlabel("VDDH (V)")
-    axis.set_ylabel("vref (V)")
+    axis.set_ylabel("vref change from 1.6 V (%)")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7)
     save(figure, "vref_vddh.png", "vref over VDDH, line bench of the CI signoff run")
@@ -151,9 +177,9 @@ def plot_all(run_dir, sweep_dir, out_dir, source):
     left.axvline(250, color="red", linewidth=0.8)
     left.set_xlabel("tempco (ppm/C)")
     left.set_ylabel("samples")
-    right.hist(samples(values, "vco_mismatch"), bins=12)
+    right.hist(printed_samples(run_dir, "vco", "f_khz"), bins=12)
     right.set_xlabel("ring frequency (kHz)")
-    save(figure, "mismatch.png", "30 mismatch samples at tt, tempco and vco benches of the CI signoff run")
+    save(figure, "mismatch.png", "30 mismatch samples at tt, CI signoff run")
 
 
 def main(argv):

@@ -37,9 +37,9 @@ VDDL is referenced to VDDH.
  run_h --> ls_down -------------------------------+-- run_l ---> vco, sequencer
                                                   |
                                                   |   vco -- clk_ring --> sequencer
-                                                  |   (five starved      (synchroniser,
-                                                  |    stages, squarer)   counter, ready,
-                                                  |                       clock gate)
+                                                  |   (bias, five        (synchroniser,
+                                                  |    starved stages,    counter, ready,
+                                                  |    squarer)           clock gate)
  clk   <--- ls_up, low unless run_h <-------------+-- clk_gated -------------+
  ready <--- ls_up, low unless run_h <-------------+-- ready -----------------+
 ```
@@ -54,39 +54,44 @@ named in the last column. In every bench the reference core (startup,
 ptat_core, vref_stage) is its extracted layout, and the other blocks are
 schematics with estimated wire loads, so the four rows that the specification
 binds on extracted transistors (ready time, settling, tempco, line) are judged
-on the extracted core. The power-down figures do not contain GIDL, which the
-kit's models leave out.
+on the extracted core. The model row compares the real-number model with the
+transistor ring, and the logic rows come from Icarus and the OpenROAD flow.
+The power-down figures do not contain GIDL, which the kit's models leave out.
+The datasheet, `doc/datasheet.rst`, gives the same figures with the curves.
 
 | Row | Limit | tt | slow | fast | Bench |
 |-----|-------|----|------|------|-------|
 | function_typical, function (whole macro wakes, settles and clocks) | at least 1 | 1 | 1 | 1 | wakeup |
-| ready_time (enable to ready) | at most 250 us | 166.2 us | 219.9 us | 157.8 us | wakeup |
-| vref_settled_at_ready (vref from final at ready) | at most 1 % | 0.011 % | 0.009 % | 0.001 % | wakeup |
+| ready_time (enable to ready) | at most 250 us | 168.3 us | 223.3 us | 160.8 us | wakeup |
+| vref_settled_at_ready (vref from final at ready) | at most 1 % | 0.020 % | 0.010 % | 0.010 % | wakeup |
 | startup (core starts on ramps and enable edge) | at least 1 | 1 | 1 | 1 | startup |
-| tempco (box, 0 to 70 C, VDDH 2.0 V) | at most 250 ppm/C | 13.7 ppm/C | 15.6 ppm/C | 17.0 ppm/C | tempco |
-| tempco_stretch | at most 120 ppm/C | 13.7 ppm/C | 15.6 ppm/C | 17.0 ppm/C | tempco |
-| vref_value (27 C, VDDH 2.0 V, not bound) | reported | 0.974 V | 1.017 V | 0.930 V | tempco |
-| line_sensitivity (VDDH 1.6 to 3.3 V) | at most 1 %/V | 0.49 %/V | 0.46 %/V | 0.52 %/V | line |
-| psrr_100hz (stretch) | at least 40 dB | 47.1 dB | 46.6 dB | 45.4 dB | psrr |
-| active_current (both rails, 2.0 V, 27 C) | at most 0.6 uA | 0.185 uA | | | current |
+| tempco (box, 0 to 70 C, VDDH 2.0 V) | at most 250 ppm/C | 18.9 ppm/C | 15.9 ppm/C | 22.5 ppm/C | tempco |
+| tempco_stretch | at most 120 ppm/C | 18.9 ppm/C | 15.9 ppm/C | 22.5 ppm/C | tempco |
+| vref_value (27 C, VDDH 2.0 V, not bound) | reported | 0.972 V | 1.014 V | 0.927 V | tempco |
+| line_sensitivity (VDDH 1.6 to 3.3 V) | at most 1 %/V | 0.49 %/V | 0.47 %/V | 0.52 %/V | line |
+| psrr_100hz (stretch) | at least 40 dB | 47.1 dB | 46.5 dB | 45.3 dB | psrr |
+| active_current (both rails, 2.0 V, 27 C) | at most 0.6 uA | 0.186 uA | | | current |
 | powerdown_current (VDDH, 70 C) | at most 20 nA | 0.027 nA | 0.010 nA | 0.185 nA | powerdown |
 | powerdown_vddl_leakage (VDDL, 70 C, not bound) | reported | 16.2 nA | 1.5 nA | 118.4 nA | powerdown |
-| vco_frequency | 50 to 150 kHz | 79.1 kHz | 65.4 kHz | 79.8 kHz | vco |
-| vco_mismatch (sigma/mean, 30 samples) | at most 0.05 | 0.0504, missed | | | vco |
-| model_vco_agreement | at most 3 % | not built | | | model |
-| logic_bench, logic_reset, flow rows | 0 failures, 0 unknowns, slack at least 0, 0 violations | not built | | | sequencer, sequencer_reset, flow |
+| vco_frequency | 50 to 150 kHz | 79.6 kHz | 65.5 kHz | 79.0 kHz | vco |
+| vco_mismatch (sigma/mean, 30 samples) | at most 0.05 | 0.0377 | | | vco |
+| model_vco_agreement (model against transistor ring) | at most 3 % | 0.61 % | 0.58 % | 1.09 % | model |
+| logic_bench (sequencer bench failures) | 0 | 0 | | | sequencer |
+| logic_reset (unknown outputs after reset) | 0 | 0 | | | sequencer_reset |
+| flow_setup_slack (worst of slow and fast, 5 % derate) | at least 0 ns | 1797.9 ns | | | flow |
+| flow_hold_slack (worst of slow and fast, 5 % derate) | at least 0 ns | 0.123 ns | | | flow |
+| flow_violations (routed sequencer) | 0 | 0 | | | flow |
 
-The project's own rows of the same run follow. The 3.3 V currents show that
-the active current no longer grows steeply with VDDH (0.185 uA at 2.0 V).
+The project's own rows of the same run follow.
 
 | Own row | Limit | Figure | Bench |
 |---------|-------|--------|-------|
-| active_current_3v3_tt (VDDH 3.3 V, tt, 27 C) | reported | 0.211 uA | current |
-| active_current_3v3_fast (VDDH 3.3 V, ff, 70 C) | reported | 0.426 uA | current |
-| ready_time_slow_vddl_1v32 (ss, 0 C, VDDH 1.6 V, VDDL 1.32 V) | at most 250 us | 230.2 us | wakeup |
-| tempco_mismatch (30 samples, tt) | at most 250 ppm/C each | 13.9 to 236.1 ppm/C in 29 samples, 302.1 ppm/C in one, missed | tempco |
-| line_mismatch (30 samples, tt) | at most 1 %/V each | 0.38 to 0.52 %/V | line |
-| vref_spread (sigma/mean, 30 samples, tt) | reported | 0.0142 | tempco |
+| active_current_3v3_tt (VDDH 3.3 V, tt, 27 C) | reported | 0.210 uA | current |
+| active_current_3v3_fast (VDDH 3.3 V, ff, 70 C) | reported | 0.424 uA | current |
+| ready_time_slow_vddl_1v32 (ss, 0 C, VDDH 1.6 V, VDDL 1.32 V) | at most 250 us | 232.7 us | wakeup |
+| tempco_mismatch (30 samples, tt) | at most 250 ppm/C each | 14.9 to 196.6 ppm/C | tempco |
+| line_mismatch (30 samples, tt) | at most 1 %/V each | 0.42 to 0.52 %/V | line |
+| vref_spread (sigma/mean, 30 samples, tt) | reported | 0.0140 | tempco |
 
 The reference core is judged on its own in `signoff/refcore.toml` (kind
 analog), whose `signoff run` in the same `.ci/run` gave these figures: zero
@@ -95,20 +100,21 @@ a 1 us and a 1 ms VDDH ramp and on an enable edge at all three corners, and
 0 violations of each of the project's own LU.b and wide-line spacing rows
 (`scripts/layout_rules.py`). That run ends SIGNOFF PASS and catches its planted
 fault (a mirror source wired to the wrong net in the layout). The run of
-`signoff/trickle_refclock.toml` catches its planted fault (a start-up kick cut
-off in schematic and layout) and ends SIGNOFF OPEN. What stays open is listed in
-`signoff/pending`, which CI prints: the two mismatch rows above, the model,
-the sequencer's Icarus bench and reset test, its OpenROAD flow, two more
-planted faults, the datasheet and the drawing of three leaf schematics.
+`signoff/trickle_refclock.toml` catches its three planted faults (a start-up
+kick cut off in schematic and layout, ring stage capacitors drawn 4.2 um
+square, and the clock-gate latch made transparent while the clock is high)
+and ends SIGNOFF PASS. `signoff/pending`, which CI prints, holds no open item.
 
 ## 3 Layout of the reference core
 
 The reference core is drawn by `layout/refcore.tcl` in Magic from the kit's
-device generators (`make layout`). Its area is 9821.7 um2 (142.8 um by
-68.8 um), the figure refcore.area_um2 of the same `signoff run`. The PMOS devices on the mirror gate pg form one array with dummy
-ends, the loop devices M2 and M4 and the stack's MB are split into units in
-common centroid, and MR has dummy ends. The plot below is made by
-`make layout-plot` from the built GDS.
+device generators (`make layout`). Its area is 11371 um2 (142.8 um by
+79.6 um), the figure refcore.area_um2 of the same `signoff run`. The PMOS
+devices on the mirror gate pg form one array with dummy ends, the loop devices
+M2 and M4 and the stack's MB are split into units in common centroid, the
+stack sinks MS1 to MS3 are two strings of two units each in two mirrored rows,
+and MR has dummy ends. The plot below is made by `make layout-plot` from the
+built GDS.
 
 ![refcore layout](doc/refcore_layout.png)
 
@@ -127,8 +133,8 @@ make wakeup
 
 The plot above was drawn by `.ci/run` from the tt wakeup run of the `signoff
 run` that gave the tables above (extracted refcore, other blocks schematic).
-en rises at 10 us, vref settles within about 40 us, the ring starts once
-core_ok has risen, and ready and the clock follow once the count of five
+en rises at 10 us, vref settles within 1 % about 50 us later, the ring starts
+once core_ok has risen, and ready and the clock follow once the count of five
 cycles ends.
 
 The tests that `.ci/run` calls are run by:
@@ -137,19 +143,27 @@ The tests that `.ci/run` calls are run by:
 make test
 ```
 
-`.ci/run` builds everything from source, runs `make test`, runs `signoff run`
-on every configuration in `signoff/`, draws the wake-up plot from its own run
-and prints `signoff/pending`. On a clean clone with an empty HOME it took
-15 min 33 s on 8 cores. `make crossings` runs the blocks at the crossings of
-the specified ranges on the extracted core, and `make review` the review runs.
-Both are recorded in `doc/design_review.rst`.
+`.ci/run` builds everything from source, runs `make test` and `make lint`
+(the model in Verilator and Icarus), runs `signoff run` on every configuration
+in `signoff/`, draws the wake-up plot from its own run and prints
+`signoff/pending`. On a clean clone with an empty HOME it took 19 min 54 s on
+8 cores. Longer runs are make targets whose results are recorded:
+`make model-check` (the model's wake-up against the transistors at each
+corner, in the datasheet), `make crossings` and `make review` (the blocks at
+the crossings of the specified ranges and the review runs, in
+`doc/design_review.rst`), `make datasheet-runs` and `make datasheet-plots`
+(the datasheet's curves) and `make schematic-plots` (the leaf schematics as
+PNGs). `make flow` runs the OpenROAD flow of the sequencer alone.
 
 ## 5 Tools
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem,
-Magic, Yosys, Python 3 with the packages of `requirements.txt` (pytest, and
-matplotlib for the plot), KLayout's Python module (`$PYTHON_EXE`, or
-`python3` where it has one) and `signoff`, the project's sign-off command.
-The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`.
+Magic, Yosys, Icarus Verilog, Verilator, OpenROAD with OpenROAD-flow-scripts
+(`$FLOW_HOME`, default `/opt/orfs/flow`) and KLayout, Python 3 with the
+packages of `requirements.txt` (pytest, and matplotlib for the plots),
+KLayout's Python module (`$PYTHON_EXE`, or `python3` where it has one) and
+`signoff`, the project's sign-off command. `make schematic-plots` also needs
+`rsvg-convert` (Debian package librsvg2-bin), because xschem writes only SVG
+without an X server. The last line of `signoff run` is its verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed in `signoff/pending`.
