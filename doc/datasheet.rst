@@ -225,7 +225,7 @@ en is driven by an hv inverter on VDDH with 20 ns edges in every testbench.
 ============================
 
 The figures below come from the ``signoff run`` of
-``signoff/trickle_refclock.toml`` in ``.ci/run`` on a clean clone (19 min 54 s
+``signoff/trickle_refclock.toml`` in ``.ci/run`` on a clean clone (21 min 29 s
 on 8 cores), from the bench named in each row. Source E means that the
 reference core is its extracted layout and every other block a schematic with
 estimated wire loads, which is how every bench of that run simulates the

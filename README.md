@@ -146,7 +146,7 @@ make test
 `.ci/run` builds everything from source, runs `make test` and `make lint`
 (the model in Verilator and Icarus), runs `signoff run` on every configuration
 in `signoff/`, draws the wake-up plot from its own run and prints
-`signoff/pending`. On a clean clone with an empty HOME it took 19 min 54 s on
+`signoff/pending`. On a clean clone with an empty HOME it took 21 min 29 s on
 8 cores. Longer runs are make targets whose results are recorded:
 `make model-check` (the model's wake-up against the transistors at each
 corner, in the datasheet), `make crossings` and `make review` (the blocks at
