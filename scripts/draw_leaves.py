@@ -15,8 +15,9 @@ CPARA = "sg13g2_pr/cap_cpara.sym"
 
 
 class Sheet:
-    def __init__(self, rails):
+    def __init__(self, rails, writer="scripts/draw_leaves.py"):
         self.rails = rails          # net -> y of its horizontal rail
+        self.writer = writer
         self.items, self.pins, self.labels = [], [], []
         self.wires = defaultdict(list)
         self.count = defaultdict(int)
@@ -38,9 +39,10 @@ class Sheet:
         self.items.append(f"C {{devices/{kind}.sym}} {x} {y} 0 {flip} {{name={name} lab={net}}}")
         self.pins.append((x, y, net))
 
-    def label(self, kind, x, y, net, rot=0, flip=0):
+    def label(self, kind, x, y, net, rot=0, flip=0, name=None):
         self.count["l"] += 1
-        self.items.append(f"C {{devices/{kind}.sym}} {x} {y} {rot} {flip} {{name=l{self.count['l']} sig_type=std_logic lab={net}}}")
+        name = name or f"l{self.count['l']}"
+        self.items.append(f"C {{devices/{kind}.sym}} {x} {y} {rot} {flip} {{name={name} sig_type=std_logic lab={net}}}")
         (self.pins if kind == "lab_pin" else self.labels).append((x, y, net))
 
     def text(self, x, y, body, size=0.2):
@@ -62,7 +64,7 @@ class Sheet:
             out.write("T {------------------------------------------------------------\n"
                       f"{banner}\n"
                       f"------------------------------------------------------------}} {x0} {y0} 0 0 0.4 0.4 {{}}\n")
-            out.write(f"T {{Written by scripts/draw_leaves.py}} {x0} {y0 + 140} 0 0 0.3 0.3 {{}}\n")
+            out.write(f"T {{Written by {self.writer}}} {x0} {y0 + 140} 0 0 0.3 0.3 {{}}\n")
             for item in self.items:
                 out.write(item + "\n")
             for net, a, b in split:
