@@ -204,7 +204,9 @@ datasheet-plots:
 
 # ---- schematic plots ----------------------------------------------------------------
 # Outside CI: each leaf as a PNG for the datasheet. xschem writes SVG without an
-# X server, and rsvg-convert (librsvg2-bin) renders it with its wires.
+# X server, and rsvg-convert (librsvg2-bin) renders it with its wires. The plain
+# --svg export crops the sheet to its devices and cuts the title block, so the
+# view is zoomed out one step before printing.
 
 .PHONY: schematic-plots
 
@@ -213,5 +215,7 @@ schematic-plots: $(LEAVES:%=doc/schematics/%.png)
 doc/schematics/%.png: xschem/%.sch
 	@mkdir -p $(@D) build/schematics $(HOME)/.xschem
 	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
-	  --svg --plotfile build/schematics/$*.svg $< > /dev/null
-	rsvg-convert -w 800 -b white build/schematics/$*.svg -o $@
+	  --command 'xschem zoom_full; xschem zoom_out; xschem print svg build/schematics/$*.svg; exit' \
+	  $< > /dev/null
+	@test -s build/schematics/$*.svg
+	rsvg-convert -w 1000 -b white build/schematics/$*.svg -o $@

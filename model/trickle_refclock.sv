@@ -142,8 +142,10 @@ module trickle_refclock (
     // ---- core currents and reference -------------------------------------------
     // I_P is PTAT-like and I_S its mirror copy, both with a small line term.
     // The core's own start-up and settling are charged by I_P, so their times
-    // scale as 1/I_P. vref holds at VSS until vref_delay after en, then settles
-    // exponentially to its value at this temperature and VDDH.
+    // scale as 1/I_P. The core_ok timer charges its capacitor to an inverter
+    // that trips near VDDH/2, so its time also grows in proportion to VDDH.
+    // vref holds at VSS until vref_delay after en, then settles exponentially
+    // to its value at this temperature and VDDH.
 
     localparam real KELVIN  = 273.15;
     localparam real STEP_NS = 10.0;
@@ -171,6 +173,10 @@ module trickle_refclock (
                + vref_line * (VDDH - VSS - vddh_ref);
     endfunction
 
+    function automatic real core_ok_time(input real scale);
+        return t_core_ok * (VDDH - VSS) / vddh_ref / scale;
+    endfunction
+
     always @(posedge en) t_enable  <= $realtime;
     always @(negedge en) t_disable <= $realtime;
 
@@ -189,7 +195,7 @@ module trickle_refclock (
             if (en === 1'b1) begin
                 i_s     = i_s_ref * scale;
                 i_p     = i_s / i_s_per_i_p;
-                core_ok = $realtime - t_enable >= t_core_ok / scale * NS;
+                core_ok = $realtime - t_enable >= core_ok_time(scale) * NS;
                 if ($realtime - t_enable >= vref_delay / scale * NS)
                     vref += (vref_target - vref) * (1.0 - $exp(-STEP_NS / (vref_tau / scale * NS)));
             end else begin

@@ -11,9 +11,12 @@ from pathlib import Path
 from model_bench import MODEL_SOURCES, ROOT, BenchError, parse_figures
 
 CORNERS = ("tt", "slow", "fast")
+# VDDH points away from the typical file's own 2.0 V, with its parameters
+VDDH_POINTS = (1.6, 3.3)
 MODEL_FIGURES = ("t_ready_us", "vref_ready_v", "vref_error_at_ready_pct", "f_ring_khz")
 RING_FIGURES = ("vco_error_pct", "f_ring_khz")
 WAKEUP_FIGURES = ("t_ready_us", "vref_rdy", "vref_error_at_ready_pct")
+WAKEUP_CLOCK = ("f_clk_khz",)
 
 
 def read_parameters(path):
@@ -46,10 +49,13 @@ def read_log(path, names):
         raise BenchError(f"{path}: {error}")
 
 
-def run_model(simulation, parameters, log):
+def run_model(simulation, parameters, log, vddh=None):
+    """The model's wake-up at the file's own point, or at another VDDH."""
     point = read_parameters(parameters)
+    if vddh is None:
+        vddh = point["vddh_ref"]
     command = ["vvp", "-n", str(simulation), f"+params={parameters}",
-               f"+vddh={point['vddh_ref']:g}", f"+vddl={point['vddl_ref']:g}",
+               f"+vddh={vddh:g}", f"+vddl={point['vddl_ref']:g}",
                f"+temp={point['temp_ref']:g}"]
     result = subprocess.run(command, capture_output=True, text=True, check=False, timeout=600)
     Path(log).write_text(result.stdout + result.stderr)
@@ -63,41 +69,55 @@ def summary(rows, model_runs, wakeup_runs):
         "Model against transistors: enable to ready, and vref when ready rises",
         f"Transistors: signoff sim wakeup, {wakeup_runs}",
         f"Model: parameters and ring from signoff sim model, {model_runs},",
-        "       wake-up of model/wakeup_tb.sv in Icarus at each file's own corner",
+        "       wake-up of model/wakeup_tb.sv in Icarus at each file's own corner,",
+        "       and with the typical file at VDDH " + " and ".join(f"{v:g}" for v in VDDH_POINTS)
+        + " V (ring against the wakeup bench's clock)",
         "",
-        f"{'corner':<8}{'t_ready model':>15}{'transistors':>13}{'difference':>12}"
+        f"{'point':<10}{'t_ready model':>15}{'transistors':>13}{'difference':>12}"
         f"{'vref model':>12}{'transistors':>13}{'f model':>10}{'f ring':>10}{'vco error':>11}",
-        f"{'':<8}{'us':>15}{'us':>13}{'%':>12}{'V':>12}{'V':>13}{'kHz':>10}{'kHz':>10}{'%':>11}",
+        f"{'':<10}{'us':>15}{'us':>13}{'%':>12}{'V':>12}{'V':>13}{'kHz':>10}{'kHz':>10}{'%':>11}",
     ]
     for corner, model, ring, wakeup in rows:
         difference = (model["t_ready_us"] - wakeup["t_ready_us"]) / wakeup["t_ready_us"] * 100
         lines.append(
-            f"{corner:<8}{model['t_ready_us']:>15.1f}{wakeup['t_ready_us']:>13.1f}"
+            f"{corner:<10}{model['t_ready_us']:>15.1f}{wakeup['t_ready_us']:>13.1f}"
             f"{difference:>+12.2f}{model['vref_ready_v']:>12.4f}{wakeup['vref_rdy']:>13.4f}"
             f"{model['f_ring_khz']:>10.2f}{ring['f_ring_khz']:>10.2f}{ring['vco_error_pct']:>11.2f}")
     return "\n".join(lines) + "\n"
 
 
-def signoff_runs(config, folder, bench, options):
-    """One signoff sim of bench at each corner, all at once, each on one core."""
+def ring_against_clock(model, wakeup):
+    """Ring figures of a point with no model bench run: the wakeup bench's clock after ready."""
+    clock = wakeup["f_clk_khz"]
+    if clock <= 0:
+        raise BenchError("the wakeup run measured no clock after ready")
+    return {"f_ring_khz": clock, "vco_error_pct": abs(model["f_ring_khz"] - clock) / clock * 100}
+
+
+def signoff_runs(config, folder, bench, points):
+    """One signoff sim of bench at each (label, corner, options), all at once, each on one core."""
     runs = []
-    for corner in CORNERS:
-        out = folder / bench / corner
+    for label, corner, options in points:
+        out = folder / bench / label
         command = (["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out),
-                    "-j", "1"] + options.get(corner, []))
-        log = open(folder / f"{bench}_{corner}.log", "w")
-        runs.append((corner, subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT), log))
-    for corner, process, log in runs:
+                    "-j", "1"] + options)
+        log = open(folder / f"{bench}_{label}.log", "w")
+        runs.append((subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT), log))
+    for process, log in runs:
         process.wait()
         log.close()
 
 
-def run_folder(folder, bench, corner):
-    """The one run folder of a bench at a corner, whatever --at added to its name."""
-    found = sorted((folder / bench / corner / "spec" / bench).glob(f"{corner}*"))
+def run_folder(folder, bench, label, corner):
+    """The one run folder of a bench at a point, whatever --at added to its name."""
+    found = sorted((folder / bench / label / "spec" / bench).glob(f"{corner}*"))
     if len(found) != 1:
-        raise BenchError(f"expected one {bench} run at {corner}, found {len(found)}")
+        raise BenchError(f"expected one {bench} run at {label}, found {len(found)}")
     return found[0]
+
+
+def vddh_label(vddh):
+    return f"tt_{vddh:g}V".replace(".", "v")
 
 
 def main():
@@ -112,12 +132,15 @@ def main():
         # ---- transistor runs
         # The wakeup bench gets the model bench's own VDDL, so that the slow
         # corner runs once and not also at its VDDL crossing.
-        signoff_runs(arguments.config, folder, "model", {})
-        vddl = {corner: read_parameters(run_folder(folder, "model", corner)
+        signoff_runs(arguments.config, folder, "model",
+                     [(corner, corner, []) for corner in CORNERS])
+        vddl = {corner: read_parameters(run_folder(folder, "model", corner, corner)
                                         / "model_params.txt")["vddl_ref"]
                 for corner in CORNERS}
-        signoff_runs(arguments.config, folder, "wakeup",
-                     {corner: ["--at", f"vddl={vddl[corner]:g}"] for corner in CORNERS})
+        points = [(corner, corner, ["--at", f"vddl={vddl[corner]:g}"]) for corner in CORNERS]
+        points += [(vddh_label(vddh), "tt", ["--at", f"vdd={vddh:g},vddl={vddl['tt']:g}"])
+                   for vddh in VDDH_POINTS]
+        signoff_runs(arguments.config, folder, "wakeup", points)
 
         # ---- model wake-up at each corner
         simulation = folder / "wakeup_tb.vvp"
@@ -129,13 +152,22 @@ def main():
 
         rows = []
         for corner in CORNERS:
-            model_run = run_folder(folder, "model", corner)
-            wakeup_run = run_folder(folder, "wakeup", corner)
+            model_run = run_folder(folder, "model", corner, corner)
+            wakeup_run = run_folder(folder, "wakeup", corner, corner)
             model = run_model(simulation, model_run / "model_params.txt",
                               folder / f"model_wakeup_{corner}.log")
             ring = read_log(model_run / "command.log", RING_FIGURES)
             wakeup = read_log(wakeup_run / "run.log", WAKEUP_FIGURES)
             rows.append((corner, model, ring, wakeup))
+
+        # ---- typical parameters at other VDDH
+        typical = run_folder(folder, "model", "tt", "tt") / "model_params.txt"
+        for vddh in VDDH_POINTS:
+            label = vddh_label(vddh)
+            wakeup_run = run_folder(folder, "wakeup", label, "tt")
+            model = run_model(simulation, typical, folder / f"model_wakeup_{label}.log", vddh)
+            wakeup = read_log(wakeup_run / "run.log", WAKEUP_FIGURES + WAKEUP_CLOCK)
+            rows.append((label, model, ring_against_clock(model, wakeup), wakeup))
     except (BenchError, OSError, subprocess.TimeoutExpired) as error:
         print(f"model check: {error}", file=sys.stderr)
         return 1

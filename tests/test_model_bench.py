@@ -289,3 +289,21 @@ def test_summary_row_compares_with_the_transistors():
     wakeup = {"t_ready_us": 100.0, "vref_rdy": 0.98, "vref_error_at_ready_pct": 0.01}
     row = model_check.summary([("slow", model, ring, wakeup)], "m", "w").splitlines()[-1].split()
     assert row == ["slow", "110.0", "100.0", "+10.00", "0.9700", "0.9800", "80.00", "79.60", "0.50"]
+
+
+def test_ring_at_another_vddh_is_judged_against_the_clock():
+    ring = model_check.ring_against_clock({"f_ring_khz": 84.0}, {"f_clk_khz": 80.0})
+    assert ring["f_ring_khz"] == 80.0
+    assert ring["vco_error_pct"] == pytest.approx(5.0)
+    ring = model_check.ring_against_clock({"f_ring_khz": 76.0}, {"f_clk_khz": 80.0})
+    assert ring["vco_error_pct"] == pytest.approx(5.0)
+
+
+def test_ring_without_a_clock_after_ready_fails():
+    with pytest.raises(bench.BenchError):
+        model_check.ring_against_clock({"f_ring_khz": 80.0}, {"f_clk_khz": 0.0})
+
+
+def test_vddh_points_get_their_own_run_folders():
+    assert model_check.vddh_label(1.6) == "tt_1v6V"
+    assert model_check.vddh_label(3.3) == "tt_3v3V"
