@@ -33,7 +33,7 @@ build/netlist/%.spice: xschem/%.sch
 
 # ---- sequencer ---------------------------------------------------------------
 
-COUNT    ?= 5
+COUNT    ?= 3
 STDCELLS := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQUENCE := build/sequencer
 

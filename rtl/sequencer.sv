@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------------
 
 module sequencer #(
-    parameter int COUNT = 5
+    parameter int COUNT = 3
 ) (
     input  logic clk_ring,
     input  logic run_l,
