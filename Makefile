@@ -16,10 +16,25 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 all: netlists sequencer layout
 
 # ---- set-up ------------------------------------------------------------------
-# The Python packages of the scripts, the tests and the main job's plot
+# The Python packages of the scripts, the tests and the main job's plot go in a
+# virtual environment, because a distribution's own python3 refuses pip
+# (PEP 668). It lies outside build/ so that `make clean` keeps it. Its bin is
+# put first on PATH for every recipe, signoff's command benches included, and
+# PYTHON_EXE is taken from the PATH before that, as the venv has no klayout.
 
-setup:
-	python3 -m pip install -q -r requirements.txt
+VENV := $(CURDIR)/.venv
+
+ifndef PYTHON_EXE
+PYTHON_EXE := $(or $(shell command -v python3),python3)
+endif
+export PYTHON_EXE
+export PATH := $(VENV)/bin:$(PATH)
+
+setup: $(VENV)/bin/python3
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+
+$(VENV)/bin/python3:
+	python3 -m venv $(VENV)
 
 # ---- leaf netlists -----------------------------------------------------------
 
@@ -66,7 +81,6 @@ flow: $(SEQUENCE)/sequencer.v
 # ---- reference core layout ---------------------------------------------------
 
 MAGICRC    := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE ?= python3
 
 .PHONY: layout layout-plot
 
