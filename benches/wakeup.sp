@@ -15,16 +15,36 @@ ven    en_in 0 pwl(0 0 2u {vdd} 10u {vdd} 10.02u 0)
 .include $ROOT/spice/trickle_refclock.spice
 .include $ROOT/benches/macro_loads.inc
 
+.csparam ready_trip = {vdd/2}
+.csparam ring_trip = {vddl/2}
+
 .control
 save v(vddh) v(vddl) v(en) v(vref) v(clk) v(ready) v(xdut.clk_ring)
+
+* ---- run to ready, then eight ring periods --------------------------------------------
+* The run pauses when ready rises and ends eight ring periods later, which holds the
+* sixth clk edge and the 20 us average of vref. The pause breakpoint is deleted before
+* resuming, because ngspice would otherwise stop again on the same condition at once.
+stop when v(ready) > $&ready_trip
 tran 100n 420u
+let t_paused = time[length(time) - 1]
+let t_ring2 = -1
+let t_ring4 = -1
+meas tran t_ring2 when v(xdut.clk_ring)=$&ring_trip rise=2
+meas tran t_ring4 when v(xdut.clk_ring)=$&ring_trip rise=4
+delete all
+if t_ring4 gt t_ring2
+  let t_stop = t_paused + 4*(t_ring4 - t_ring2)
+  stop when time > $&t_stop
+end
+resume
 
 * ---- levels ---------------------------------------------------------------------------
 let vh = vecmax(v(vddh))
 let vl = vecmax(v(vddl))
 let half_h = vh/2
 let half_l = vl/2
-let tend = 420e-6
+let tend = time[length(time) - 1]
 let tavg = tend - 20e-6
 
 * ---- edges (a failed measure leaves the -1 in place) --------------------------------
