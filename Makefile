@@ -189,6 +189,56 @@ clean:
 crossings: all build/extracted/refcore.spice
 	scripts/crossings.sh $(or $(JOBS),8) $(or $(RUNS),.)
 
+# ---- wake-up time under mismatch ---------------------------------------------------
+# Outside CI: the whole macro at ss, 0 C, VDDH 1.6 V and VDDL 1.32 V, refcore
+# extracted, over fixed-seed mismatch samples on three cores. signoff draws
+# mismatch only for a row with samples, so the rows go in a configuration of
+# their own under build/ that includes the macro's.
+
+MISMATCH_RUN := build/ready_mismatch
+SAMPLES      ?= 10
+
+define MISMATCH_ROWS
+include = "$(CONFIG)"
+
+[[spec]]
+name      = "ready_time_mean"
+figure    = "wakeup.t_ready_us"
+samples   = $(SAMPLES)
+statistic = "mean"
+unit      = "us"
+stretch   = true
+about     = "Enable to ready, mean of the samples"
+
+[[spec]]
+name      = "ready_time_sigma"
+figure    = "wakeup.t_ready_us"
+samples   = $(SAMPLES)
+statistic = "sigma"
+unit      = "us"
+stretch   = true
+about     = "Enable to ready, sigma of the samples"
+
+[[spec]]
+name      = "ready_time_3sigma"
+figure    = "wakeup.t_ready_us"
+samples   = $(SAMPLES)
+statistic = "3sigma"
+max       = 250
+unit      = "us"
+about     = "Enable to ready, mean less and plus three sigma"
+endef
+export MISMATCH_ROWS
+
+.PHONY: ready-mismatch
+
+ready-mismatch: all
+	@mkdir -p $(MISMATCH_RUN)
+	@printf '%s\n' "$$MISMATCH_ROWS" > $(MISMATCH_RUN)/ready_mismatch.toml
+	signoff sim $(MISMATCH_RUN)/ready_mismatch.toml wakeup --corner slow --at vddl=1.32 \
+	  --samples $(SAMPLES) -j $(or $(JOBS),3) --out $(MISMATCH_RUN)/run
+	@grep -E 'ready_time_(mean|sigma|3sigma)' $(MISMATCH_RUN)/run/spec/table.md
+
 # ---- model against transistors --------------------------------------------------
 # Outside CI: the model and wakeup benches at tt, slow and fast on three cores,
 # and the model's own wake-up from each corner's parameters, in one table.
