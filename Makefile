@@ -237,7 +237,7 @@ ready-mismatch: all
 	@printf '%s\n' "$$MISMATCH_ROWS" > $(MISMATCH_RUN)/ready_mismatch.toml
 	signoff sim $(MISMATCH_RUN)/ready_mismatch.toml wakeup --corner slow --at vddl=1.32 \
 	  --samples $(SAMPLES) -j $(or $(JOBS),3) --out $(MISMATCH_RUN)/run
-	@grep -E 'ready_time_(mean|sigma|3sigma)' $(MISMATCH_RUN)/run/spec/table.md
+	@grep -E '^ready_time_(mean|sigma|3sigma),' $(MISMATCH_RUN)/run/spec/values.csv
 
 # ---- model against transistors --------------------------------------------------
 # Outside CI: the model and wakeup benches at tt, slow and fast on three cores,
