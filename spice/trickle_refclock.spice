@@ -16,8 +16,8 @@ xvco       ibias run_l VDDL VDDH VSS clk_ring vco
 xsequencer clk_ring run_l ready_l clk_l VDDL VSS sequencer
 
 * ---- outputs to the harvester rail ---------------------------------------------
-xls_clk    clk_l run_h VDDL VDDH VSS clk ls_up
-xls_ready  ready_l run_h VDDL VDDH VSS ready ls_up
+xls_clk    clk_l run_h VDDL VDDH VSS clk pg ls_up
+xls_ready  ready_l run_h VDDL VDDH VSS ready pg ls_up
 
 * ---- estimated wiring between blocks --------------------------------------------
 * The enable nets and ibias run across the macro, so they carry the longest wire.

@@ -18,8 +18,12 @@ vrun    run_b VSS 0
 xmrun_p run_h run_b VDDH VDDH sg13_hv_pmos w=4u l=0.5u ng=1 m=1
 xmrun_n run_h run_b VSS  VSS  sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 
+* ---- core mirror gate, about 15 nA in a 4/20 diode ---------------------------
+ipg     pg VSS 15n
+xmpg    pg pg VDDH VDDH sg13_hv_pmos w=4u l=20u ng=1 m=1
+
 * ---- shifter and its load ----------------------------------------------------
-xdut    in_l run_h VDDL VDDH VSS out_h ls_up
+xdut    in_l run_h VDDL VDDH VSS out_h pg ls_up
 xmld_p  load out_h VDDH VDDH sg13_hv_pmos w=4u l=0.5u ng=1 m=1
 xmld_n  load out_h VSS  VSS  sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 xcld    out_h VSS cap_cmim w=8.165u l=8.165u m=1
