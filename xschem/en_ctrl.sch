@@ -14,9 +14,9 @@ C {devices/ipin.sym} 0 -340 0 0 {name=p9 lab=pg}
 C {devices/iopin.sym} 0 -300 0 1 {name=p3 lab=VDDL}
 C {devices/iopin.sym} 0 -260 0 1 {name=p4 lab=VDDH}
 C {devices/iopin.sym} 0 600 0 1 {name=p5 lab=VSS}
-C {devices/opin.sym} 2680 700 0 0 {name=p6 lab=en_h}
-C {devices/opin.sym} 2680 660 0 0 {name=p7 lab=pd_h}
-C {devices/opin.sym} 2680 100 0 0 {name=p8 lab=run_h}
+C {devices/opin.sym} 3140 700 0 0 {name=p6 lab=en_h}
+C {devices/opin.sym} 3140 660 0 0 {name=p7 lab=pd_h}
+C {devices/opin.sym} 3140 100 0 0 {name=p8 lab=run_h}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -180 0 0 {name=MP1
 l=0.5u
 w=1u
@@ -157,71 +157,38 @@ model=cparasitic C=8f
 spiceprefix=X
 }
 T {pd_h wire} 1050 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -180 0 0 {name=MPF1
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -180 0 0 {name=MPA
 l=20u
-w=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-T {0.5/20: copy of the 4/20 core mirror,
-about 2 nA at any VDDH} 1400 -85 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -180 0 0 {name=MPFC
-l=0.5u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-T {0.5/0.5:
-fl high in
-power-down} 1520 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 100 0 0 {name=MNF
-l=10u
-w=0.5u
+T {0.3/20: copy of the
+core mirror, 2 nA} 1170 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 0 0 0 {name=MR
+l=40u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {0.5/10: trips near VDDL 0.5 V
-against the copy, at any VDDH} 1400 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 260 0 0 {name=MNFE
-l=2u
-w=0.5u
+T {0.3/40: ratio to
+MNS sets the trip} 1170 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 160 0 0 {name=MD
+l=40u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {0.5/2: flag path open
-in power-down} 1400 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1620 -150 0 0 {name=C5
-model=cap_cmim
-w=5e-6
-l=5e-6
-m=1
-spiceprefix=X
-}
-T {5x5 to VDDH,
-fl follows the
-ramp until the
-core conducts} 1635 -210 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1440 -180 0 0 {name=l4 sig_type=std_logic lab=en_h}
-C {devices/lab_pin.sym} 1320 260 0 0 {name=l5 sig_type=std_logic lab=en_h}
-C {devices/lab_wire.sym} 1420 -100 0 0 {name=l6 sig_type=std_logic lab=fl}
-C {devices/lab_wire.sym} 1380 180 3 0 {name=l7 sig_type=std_logic lab=fm}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1780 -180 0 0 {name=MP6
-l=0.5u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 400 0 0 {name=MN6
+T {0.3/40: moderate
+inversion, R drifts
+little with T} 1170 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 60 0 0 {name=MCG
 l=0.6u
 w=0.5u
 ng=1
@@ -229,56 +196,102 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 2060 -180 0 0 {name=MP7
-l=0.5u
-w=1u
+T {0.5/0.6:
+G to VSS
+in power-down} 1420 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 60 -300 0 0 {name=l18 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} 1440 60 0 0 {name=l19 sig_type=std_logic lab=pd_h}
+C {devices/lab_wire.sym} 1440 -90 0 0 {name=l6 sig_type=std_logic lab=G}
+C {devices/lab_wire.sym} 1320 120 3 0 {name=l7 sig_type=std_logic lab=R}
+C {sg13g2_pr/cap_cpara.sym} 1260 400 0 0 {name=C5
+model=cparasitic C=2f
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -180 0 0 {name=MPB1
+l=40u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -180 0 0 {name=MP8
-l=0.5u
-w=1u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -80 0 0 {name=MPB2
+l=40u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 2360 -180 0 0 {name=MP9
-l=0.5u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2060 100 0 0 {name=MN7
+T {two 0.3/40: 0.3 nA pull-up,
+small against MNS below the trip} 1680 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1640 80 0 0 {name=MNS
 l=0.6u
-w=1u
+w=5u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 2060 240 0 0 {name=MN8
-l=0.6u
-w=1u
+T {5/0.6: wide against MR for
+the PTAT term, L for G at VDDH} 1680 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -180 0 0 {name=MPPC
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {0.5/0.5: P high
+in power-down} 1840 -230 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 1660 -130 3 0 {name=l27 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 1600 -180 0 0 {name=l20 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1600 80 0 0 {name=l21 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 1660 160 0 0 {name=l22 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} 1668 200 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1760 -180 0 0 {name=l4 sig_type=std_logic lab=en_h}
+C {devices/lab_wire.sym} 1740 0 0 0 {name=l24 sig_type=std_logic lab=P}
+C {sg13g2_pr/cap_cpara.sym} 1740 260 0 0 {name=C6
+model=cparasitic C=2f
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -180 0 0 {name=MPQ
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {0.5/0.5: on with
+P at VDDL} 1860 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1960 160 0 0 {name=MNQ
+l=40u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 2060 380 0 0 {name=MN9
-l=0.6u
-w=1u
+T {0.3/40: copy of
+MD, 2 nA sink} 2000 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -180 0 0 {name=MPQC
+l=0.5u
+w=0.5u
 ng=1
 m=1
-model=sg13_hv_nmos
+model=sg13_hv_pmos
 spiceprefix=X
 }
-T {1/0.6: NAND stack} 2100 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2460 -180 0 0 {name=MP10
+C {devices/lab_pin.sym} 1920 160 0 0 {name=l25 sig_type=std_logic lab=R}
+C {devices/lab_pin.sym} 2060 -180 0 0 {name=l5 sig_type=std_logic lab=en_h}
+C {devices/lab_wire.sym} 2060 40 0 0 {name=l26 sig_type=std_logic lab=Q}
+C {sg13g2_pr/cap_cpara.sym} 2160 260 0 0 {name=C7
+model=cparasitic C=1f
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2240 -180 0 0 {name=MP6
 l=0.5u
 w=1u
 ng=1
@@ -286,7 +299,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 2460 400 0 0 {name=MN10
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 400 0 0 {name=MN6
 l=0.6u
 w=0.5u
 ng=1
@@ -294,17 +307,82 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 -180 0 0 {name=l8 sig_type=std_logic lab=en_h}
-C {devices/lab_pin.sym} 2320 -180 0 0 {name=l9 sig_type=std_logic lab=vddl_ok}
-C {devices/lab_wire.sym} 1820 300 0 0 {name=l10 sig_type=std_logic lab=vddl_ok}
-C {devices/lab_wire.sym} 2300 -100 0 0 {name=l11 sig_type=std_logic lab=rn}
-C {devices/lab_wire.sym} 2080 180 3 0 {name=l12 sig_type=std_logic lab=r1}
-C {devices/lab_wire.sym} 2080 320 3 0 {name=l13 sig_type=std_logic lab=r2}
-C {sg13g2_pr/cap_cpara.sym} 2560 180 0 0 {name=C3
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 -180 0 0 {name=MP7
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2660 -180 0 0 {name=MP8
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2820 -180 0 0 {name=MP9
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 100 0 0 {name=MN7
+l=0.6u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 240 0 0 {name=MN8
+l=0.6u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 380 0 0 {name=MN9
+l=0.6u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {1/0.6: NAND stack} 2560 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2920 -180 0 0 {name=MP10
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2920 400 0 0 {name=MN10
+l=0.6u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2480 -180 0 0 {name=l8 sig_type=std_logic lab=en_h}
+C {devices/lab_pin.sym} 2780 -180 0 0 {name=l9 sig_type=std_logic lab=vddl_ok}
+C {devices/lab_wire.sym} 2280 300 0 0 {name=l10 sig_type=std_logic lab=vddl_ok}
+C {devices/lab_wire.sym} 2760 -100 0 0 {name=l11 sig_type=std_logic lab=rn}
+C {devices/lab_wire.sym} 2540 180 3 0 {name=l12 sig_type=std_logic lab=r1}
+C {devices/lab_wire.sym} 2540 320 3 0 {name=l13 sig_type=std_logic lab=r2}
+C {sg13g2_pr/cap_cpara.sym} 3020 180 0 0 {name=C3
 model=cparasitic C=4f
 spiceprefix=X
 }
-T {run_h wire} 2570 230 0 0 0.2 0.2 {}
+T {run_h wire} 3030 230 0 0 0.2 0.2 {}
 N 0 160 100 160 {}
 N 100 160 160 160 {}
 N 160 -180 180 -180 {}
@@ -333,34 +411,60 @@ N 960 -210 960 -180 {}
 N 960 -90 968 -90 {}
 N 968 -230 968 -90 {}
 N 960 -230 968 -230 {}
-N 1380 -260 1380 -210 {}
-N 1380 -210 1380 -180 {}
-N 1500 -260 1500 -210 {}
-N 1500 -210 1500 -180 {}
-N 1620 -260 1620 -180 {}
-N 1800 -260 1800 -210 {}
-N 1800 -210 1800 -180 {}
-N 2080 -260 2080 -210 {}
-N 2080 -210 2080 -180 {}
-N 2220 -260 2220 -210 {}
-N 2220 -210 2220 -180 {}
-N 2380 -260 2380 -210 {}
-N 2380 -210 2380 -180 {}
-N 2480 -260 2480 -210 {}
-N 2480 -210 2480 -180 {}
+N 1380 -260 1380 -230 {}
+N 1380 -230 1380 -210 {}
+N 1380 -180 1388 -180 {}
+N 1388 -230 1388 -180 {}
+N 1380 -230 1388 -230 {}
+N 1660 -260 1660 -240 {}
+N 1660 -240 1660 -230 {}
+N 1660 -230 1660 -210 {}
+N 1660 -180 1668 -180 {}
+N 1668 -230 1668 -180 {}
+N 1660 -230 1668 -230 {}
+N 1660 -80 1676 -80 {}
+N 1676 -240 1676 -80 {}
+N 1660 -240 1676 -240 {}
+N 1820 -260 1820 -230 {}
+N 1820 -230 1820 -210 {}
+N 1820 -180 1828 -180 {}
+N 1828 -230 1828 -180 {}
+N 1820 -230 1828 -230 {}
+N 1980 -260 1980 -230 {}
+N 1980 -230 1980 -210 {}
+N 1980 -180 1988 -180 {}
+N 1988 -230 1988 -180 {}
+N 1980 -230 1988 -230 {}
+N 2120 -260 2120 -230 {}
+N 2120 -230 2120 -210 {}
+N 2120 -180 2128 -180 {}
+N 2128 -230 2128 -180 {}
+N 2120 -230 2128 -230 {}
+N 2260 -260 2260 -210 {}
+N 2260 -210 2260 -180 {}
+N 2540 -260 2540 -210 {}
+N 2540 -210 2540 -180 {}
+N 2680 -260 2680 -210 {}
+N 2680 -210 2680 -180 {}
+N 2840 -260 2840 -210 {}
+N 2840 -210 2840 -180 {}
+N 2940 -260 2940 -210 {}
+N 2940 -210 2940 -180 {}
 N 0 -260 220 -260 {}
 N 220 -260 388 -260 {}
 N 388 -260 540 -260 {}
 N 540 -260 700 -260 {}
 N 700 -260 960 -260 {}
 N 960 -260 1380 -260 {}
-N 1380 -260 1500 -260 {}
-N 1500 -260 1620 -260 {}
-N 1620 -260 1800 -260 {}
-N 1800 -260 2080 -260 {}
-N 2080 -260 2220 -260 {}
-N 2220 -260 2380 -260 {}
-N 2380 -260 2480 -260 {}
+N 1380 -260 1660 -260 {}
+N 1660 -260 1820 -260 {}
+N 1820 -260 1980 -260 {}
+N 1980 -260 2120 -260 {}
+N 2120 -260 2260 -260 {}
+N 2260 -260 2540 -260 {}
+N 2540 -260 2680 -260 {}
+N 2680 -260 2840 -260 {}
+N 2840 -260 2940 -260 {}
 N 220 -150 220 -120 {}
 N 220 -120 220 -90 {}
 N 220 -120 380 -120 {}
@@ -403,25 +507,41 @@ N 780 510 780 600 {}
 N 1160 400 1160 430 {}
 N 1160 430 1160 600 {}
 N 1040 510 1040 600 {}
-N 1380 260 1380 290 {}
-N 1380 290 1380 330 {}
+N 1380 0 1396 0 {}
+N 1396 0 1396 160 {}
+N 1396 160 1396 330 {}
+N 1380 160 1396 160 {}
+N 1380 190 1380 330 {}
 N 1380 330 1380 600 {}
-N 1380 100 1388 100 {}
-N 1388 100 1388 330 {}
-N 1380 330 1388 330 {}
-N 1800 400 1800 430 {}
-N 1800 430 1800 600 {}
-N 2080 380 2080 410 {}
-N 2080 410 2080 450 {}
-N 2080 450 2080 600 {}
-N 2080 100 2088 100 {}
-N 2088 100 2088 240 {}
-N 2088 240 2088 450 {}
-N 2080 450 2088 450 {}
-N 2080 240 2088 240 {}
-N 2480 400 2480 430 {}
-N 2480 430 2480 600 {}
-N 2560 210 2560 600 {}
+N 1380 330 1396 330 {}
+N 1500 90 1500 120 {}
+N 1500 120 1500 600 {}
+N 1500 60 1508 60 {}
+N 1508 60 1508 120 {}
+N 1500 120 1508 120 {}
+N 1260 430 1260 600 {}
+N 1660 80 1668 80 {}
+N 1668 80 1668 200 {}
+N 1740 290 1740 600 {}
+N 1980 190 1980 220 {}
+N 1980 220 1980 600 {}
+N 1980 160 1988 160 {}
+N 1988 160 1988 220 {}
+N 1980 220 1988 220 {}
+N 2160 290 2160 600 {}
+N 2260 400 2260 430 {}
+N 2260 430 2260 600 {}
+N 2540 380 2540 410 {}
+N 2540 410 2540 450 {}
+N 2540 450 2540 600 {}
+N 2540 100 2548 100 {}
+N 2548 100 2548 240 {}
+N 2548 240 2548 450 {}
+N 2540 450 2548 450 {}
+N 2540 240 2548 240 {}
+N 2940 400 2940 430 {}
+N 2940 430 2940 600 {}
+N 3020 210 3020 600 {}
 N 0 600 100 600 {}
 N 100 600 220 600 {}
 N 220 600 380 600 {}
@@ -432,34 +552,39 @@ N 700 600 780 600 {}
 N 780 600 960 600 {}
 N 960 600 1040 600 {}
 N 1040 600 1160 600 {}
-N 1160 600 1380 600 {}
-N 1380 600 1800 600 {}
-N 1800 600 2080 600 {}
-N 2080 600 2480 600 {}
-N 2480 600 2560 600 {}
+N 1160 600 1260 600 {}
+N 1260 600 1380 600 {}
+N 1380 600 1500 600 {}
+N 1500 600 1740 600 {}
+N 1740 600 1980 600 {}
+N 1980 600 2160 600 {}
+N 2160 600 2260 600 {}
+N 2260 600 2540 600 {}
+N 2540 600 2940 600 {}
+N 2940 600 3020 600 {}
 N 700 -150 700 300 {}
 N 700 300 700 370 {}
 N 700 300 740 300 {}
 N 740 300 780 300 {}
 N 780 300 900 300 {}
 N 740 300 740 700 {}
-N 740 700 2680 700 {}
+N 740 700 3140 700 {}
 N 780 300 780 450 {}
 N 900 -180 920 -180 {}
 N 900 300 900 400 {}
 N 900 400 920 400 {}
-N 1440 -180 1460 -180 {}
-N 1320 260 1340 260 {}
-N 2020 -180 2040 -180 {}
-N 2020 -180 2020 100 {}
-N 2020 100 2040 100 {}
+N 1760 -180 1780 -180 {}
+N 2060 -180 2080 -180 {}
+N 2480 -180 2500 -180 {}
+N 2480 -180 2480 100 {}
+N 2480 100 2500 100 {}
 N 900 -90 920 -90 {}
 N 1100 400 1120 400 {}
-N 2480 -150 2480 100 {}
-N 2480 100 2480 370 {}
-N 2480 100 2560 100 {}
-N 2560 100 2680 100 {}
-N 2560 100 2560 150 {}
+N 2940 -150 2940 100 {}
+N 2940 100 2940 370 {}
+N 2940 100 3020 100 {}
+N 3020 100 3140 100 {}
+N 3020 100 3020 150 {}
 N 960 -150 960 -120 {}
 N 960 -60 960 300 {}
 N 960 300 960 370 {}
@@ -468,47 +593,75 @@ N 1000 300 1040 300 {}
 N 1040 300 1160 300 {}
 N 1160 300 1160 370 {}
 N 1000 300 1000 660 {}
-N 1000 660 2680 660 {}
+N 1000 660 3140 660 {}
 N 1040 300 1040 450 {}
+N 1440 60 1460 60 {}
 N 0 -340 1320 -340 {}
 N 1320 -340 1320 -180 {}
 N 1320 -180 1340 -180 {}
-N 0 -300 1300 -300 {}
-N 1300 -300 1300 100 {}
-N 1300 100 1340 100 {}
-N 1380 -150 1380 -100 {}
-N 1380 -100 1380 70 {}
-N 1380 -100 1500 -100 {}
-N 1500 -100 1620 -100 {}
-N 1620 -100 1740 -100 {}
-N 1500 -150 1500 -100 {}
-N 1620 -120 1620 -100 {}
-N 1740 -180 1760 -180 {}
-N 1740 -180 1740 -100 {}
-N 1740 -100 1740 400 {}
-N 1740 400 1760 400 {}
-N 1380 130 1380 230 {}
-N 1800 -150 1800 300 {}
-N 1800 300 1800 370 {}
-N 1800 300 1940 300 {}
-N 1940 300 1940 380 {}
-N 1940 380 2040 380 {}
-N 2320 -180 2340 -180 {}
-N 2080 -150 2080 -100 {}
-N 2220 -150 2220 -100 {}
-N 2380 -150 2380 -100 {}
-N 2080 -100 2220 -100 {}
-N 2220 -100 2380 -100 {}
-N 2380 -100 2420 -100 {}
-N 2080 -100 2080 70 {}
-N 2420 -180 2440 -180 {}
-N 2420 -180 2420 -100 {}
-N 2420 -100 2420 400 {}
-N 2420 400 2440 400 {}
-N 2080 130 2080 210 {}
-N 2080 270 2080 350 {}
-N 0 -380 1960 -380 {}
-N 1960 -380 2180 -380 {}
-N 2180 -380 2180 -180 {}
-N 1960 -380 1960 240 {}
-N 1960 240 2040 240 {}
+N 1600 -180 1620 -180 {}
+N 1600 -180 1600 -80 {}
+N 1600 -80 1620 -80 {}
+N 0 -300 60 -300 {}
+N 1660 110 1660 160 {}
+N 1380 -150 1380 -90 {}
+N 1380 -90 1380 -30 {}
+N 1320 0 1340 0 {}
+N 1320 -90 1320 0 {}
+N 1320 -90 1380 -90 {}
+N 1380 -90 1500 -90 {}
+N 1500 -90 1500 30 {}
+N 1600 80 1620 80 {}
+N 1380 30 1380 80 {}
+N 1380 80 1380 130 {}
+N 1320 160 1340 160 {}
+N 1320 80 1320 160 {}
+N 1320 80 1380 80 {}
+N 1260 80 1260 370 {}
+N 1260 80 1320 80 {}
+N 1920 160 1940 160 {}
+N 1660 -150 1660 -110 {}
+N 1660 -50 1660 0 {}
+N 1660 0 1660 50 {}
+N 1660 0 1740 0 {}
+N 1740 0 1820 0 {}
+N 1820 0 1900 0 {}
+N 1820 -150 1820 0 {}
+N 1740 0 1740 230 {}
+N 1900 -180 1900 0 {}
+N 1900 -180 1940 -180 {}
+N 1980 -150 1980 40 {}
+N 1980 40 1980 130 {}
+N 1980 40 2120 40 {}
+N 2120 40 2160 40 {}
+N 2160 40 2200 40 {}
+N 2120 -150 2120 40 {}
+N 2160 40 2160 230 {}
+N 2200 -180 2220 -180 {}
+N 2200 -180 2200 40 {}
+N 2200 40 2200 400 {}
+N 2200 400 2220 400 {}
+N 2260 -150 2260 300 {}
+N 2260 300 2260 370 {}
+N 2260 300 2400 300 {}
+N 2400 300 2400 380 {}
+N 2400 380 2500 380 {}
+N 2780 -180 2800 -180 {}
+N 2540 -150 2540 -100 {}
+N 2680 -150 2680 -100 {}
+N 2840 -150 2840 -100 {}
+N 2540 -100 2680 -100 {}
+N 2680 -100 2840 -100 {}
+N 2840 -100 2880 -100 {}
+N 2540 -100 2540 70 {}
+N 2880 -180 2900 -180 {}
+N 2880 -180 2880 -100 {}
+N 2880 -100 2880 400 {}
+N 2880 400 2900 400 {}
+N 2540 130 2540 210 {}
+N 2540 270 2540 350 {}
+N 0 -380 2420 -380 {}
+N 2420 -380 2640 -380 {}
+N 2640 -380 2640 -180 {}
+N 2420 -380 2420 240 {}
+N 2420 240 2500 240 {}
