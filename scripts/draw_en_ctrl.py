@@ -118,11 +118,10 @@ s.wire("pd_h", (1000, 300), (1000, 660), (XR, 660))
 wire_load("C2", "pd_h", 1040, 480, 300, "8f", "pd_h wire", (1050, 530))
 
 # ---- VDDL-present flag -----------------------------------------------------------
-# MNS has its source on VDDL and its gate at G, one MR drop above R. It carries
-# the pull-up current of P once VDDL falls to R plus the PTAT term of the MNS to
-# MR size and current ratio, about 0.85 V. Below that it pulls P down to VDDL
-# with a current that grows tenfold every 80 mV, so the flag falls within
-# 0.3 us, and MPQ turns VDDL-low into a full swing on Q.
+# MNS has its source on VDDL and its gate one MR drop above R, so it overtakes
+# the pull-up of P once VDDL falls to R plus the PTAT term of the MNS to MR
+# ratio. Below that its current grows tenfold every 80 mV, so P drops at once
+# and MPQ gives a full swing on Q, with no node slewing on nA.
 s.mos("p", "MPA", 1360, -180, "0.3u", "20u", "G", "pg", "VDDH", "VDDH")
 s.text(1170, -150, "0.3/20: copy of the\ncore mirror, 2 nA")
 s.mos("n", "MR", 1360, 0, "0.3u", "40u", "G", "G", "R", "VSS")
