@@ -130,9 +130,9 @@ wakeup: setup all
 # Crossings outside the lock's corners, run once and recorded in the review table.
 REVIEW_TT := tt 2.0 1.2 27
 
-.PHONY: review review-r1 review-r3 review-r5 review-r9 review-r12 review-ls-up wakeup
+.PHONY: review review-r1 review-r3 review-r5 review-r9 review-r12 review-r28 review-ls-up wakeup
 
-review: review-r1 review-r3 review-r5 review-r9 review-r12 review-ls-up
+review: review-r1 review-r3 review-r5 review-r9 review-r12 review-r28 review-ls-up
 
 review-r1: all
 	scripts/review_run.sh benches/review/r1_vddl_late.sp r1_vddl_late $(REVIEW_TT)
@@ -153,6 +153,16 @@ review-r12: all build/extracted/refcore.spice
 	REFCORE=extracted scripts/review_run.sh benches/review/r12_powerdown_order.sp r12_tt tt 2.0 1.2 27
 	REFCORE=extracted scripts/review_run.sh benches/review/r12_powerdown_order.sp r12_slow ss 1.6 1.08 0
 	REFCORE=extracted scripts/review_run.sh benches/review/r12_powerdown_order.sp r12_fast ff 3.3 1.32 70
+
+# Logic rail outages and ramps on the extracted core. The trip levels of the
+# datasheet come from the ramp runs.
+review-r28: all build/extracted/refcore.spice
+	REFCORE=extracted scripts/review_run.sh benches/review/r28_vddl_dips.sp r28_dips_tt tt 2.0 1.2 27
+	REFCORE=extracted scripts/review_run.sh benches/review/r28_vddl_dip.sp r28_dip_slow ss 1.6 1.08 0
+	REFCORE=extracted scripts/review_run.sh benches/review/r28_vddl_dip.sp r28_dip_fast ff 3.3 1.32 70
+	REFCORE=extracted scripts/review_run.sh benches/review/r28_vddl_ramp.sp r28_ramp_tt tt 2.0 1.2 27
+	REFCORE=extracted scripts/review_run.sh benches/review/r28_vddl_ramp.sp r28_ramp_slow ss 1.6 1.08 0
+	REFCORE=extracted scripts/review_run.sh benches/review/r28_vddl_ramp.sp r28_ramp_fast ff 3.3 1.32 70
 
 review-ls-up: all
 	scripts/review_run.sh benches/review/ls_up_r4.sp ls_up_r4_ss ss 3.3 1.08 0
