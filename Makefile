@@ -155,7 +155,7 @@ review-r12: all build/extracted/refcore.spice
 	REFCORE=extracted scripts/review_run.sh benches/review/r12_powerdown_order.sp r12_fast ff 3.3 1.32 70
 
 # Logic rail outages and ramps on the extracted core. The trip levels of the
-# datasheet come from the ramp runs.
+# datasheet come from the r28_flag_trip runs.
 review-r28: all build/extracted/refcore.spice
 	REFCORE=extracted scripts/review_run.sh benches/review/r28_vddl_dips.sp r28_dips_tt tt 2.0 1.2 27
 	REFCORE=extracted scripts/review_run.sh benches/review/r28_vddl_dip.sp r28_dip_slow ss 1.6 1.08 0
@@ -163,6 +163,10 @@ review-r28: all build/extracted/refcore.spice
 	REFCORE=extracted scripts/review_run.sh benches/review/r28_vddl_ramp.sp r28_ramp_tt tt 2.0 1.2 27
 	REFCORE=extracted scripts/review_run.sh benches/review/r28_vddl_ramp.sp r28_ramp_slow ss 1.6 1.08 0
 	REFCORE=extracted scripts/review_run.sh benches/review/r28_vddl_ramp.sp r28_ramp_fast ff 3.3 1.32 70
+	REFCORE=extracted scripts/review_run.sh benches/review/r28_flag_trip.sp r28_trip_tt tt 2.0 1.2 27
+	REFCORE=extracted scripts/review_run.sh benches/review/r28_flag_trip.sp r28_trip_slow ss 1.6 1.08 0
+	REFCORE=extracted scripts/review_run.sh benches/review/r28_flag_trip.sp r28_trip_fast ff 3.3 1.32 70
+	scripts/review_run.sh benches/review/ls_up_r28.sp ls_up_r28_tt tt 2.0 1.2 27
 
 review-ls-up: all
 	scripts/review_run.sh benches/review/ls_up_r4.sp ls_up_r4_ss ss 3.3 1.08 0

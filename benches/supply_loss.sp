@@ -3,7 +3,7 @@
 
 * VDDL drops to 0 V for 10 us at t_out. VDDH, the loads and the enable driver
 * sag together to 1.2 V for 20 us at t_sag, because they share the one rail.
-.param t_out = 170u  t_sag = 320u  sag = 1.2
+.param t_out = 220u  t_sag = 380u  sag = 1.2
 
 * ---- supplies ---------------------------------------------------------------------
 vvddh   vddh   0 pwl(0 0 2u {vdd} {t_sag} {vdd} {t_sag+1u} {sag} {t_sag+21u} {sag} {t_sag+22u} {vdd})
@@ -59,13 +59,19 @@ let windows_from[0] = t_run0
 let windows_to[0] = t_rdy0
 
 * ---- outage of VDDL ----------------------------------------------------------------
+* run_l can follow VDDL up for a moment as the rail returns, so its release is
+* taken after VDDL is back in range.
 let t_cross = -1
 let t_ready_low = -1
 let t_run1 = -1
 let t_rdy1 = -1
 meas tran t_cross when v(vddl)=$&vtrip_top fall=1 td=$&out_start
 meas tran t_ready_low when v(ready)=$&tenth_h fall=1 td=$&out_start
-meas tran t_run1 when v(xdut.run_l)=$&half_l rise=1 td=$&out_start
+let t_back = -1
+meas tran t_back when v(vddl)=$&vtrip_top rise=1 td=$&out_start
+if t_back gt out_start
+  meas tran t_run1 when v(xdut.run_l)=$&half_l rise=1 td=$&t_back
+end
 meas tran t_rdy1 when v(ready)=$&half_h rise=1 td=$&out_start
 let windows_from[1] = t_run1
 let windows_to[1] = t_rdy1

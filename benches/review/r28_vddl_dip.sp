@@ -21,6 +21,7 @@ ven     en_in  0 pwl(0 0 2u {vdd} 10u {vdd} 10.02u 0)
 .csparam half_l  = {vddl/2}
 .csparam tenth_l = {vddl/10}
 .csparam t_end   = {t1 + 250u}
+.csparam dip_start = {t1}
 
 * Delays run from VDDL passing the top of the stated trip window, the
 * earliest point at which the flag may fall.
@@ -30,7 +31,6 @@ ven     en_in  0 pwl(0 0 2u {vdd} 10u {vdd} 10.02u 0)
 save v(vddl) v(clk) v(ready) v(xdut.run_l) v(xdut.ready_l) v(xdut.clk_l) v(xdut.clk_ring)
 save v(xdut.xen_ctrl.vddl_ok)
 tran 100n $&t_end
-compose starts values 300e-6
 
 * ---- first wake-up gives the reference count ----------------------------------
 let t_run0 = -1
@@ -62,7 +62,7 @@ end
 * ---- the dip --------------------------------------------------------------------
 let dip = 0
 while dip lt 1
-  let t_start = starts[dip]
+  let t_start = dip_start
   let t_cross = -1
   let t_flag = -1
   let t_ready_low = -1
@@ -73,8 +73,15 @@ while dip lt 1
   meas tran t_flag when v(xdut.xen_ctrl.vddl_ok)=$&half_h fall=1 td=$&t_start
   meas tran t_ready_low when v(ready)=$&tenth_h fall=1 td=$&t_start
   meas tran t_back when v(vddl)=$&vtrip_top rise=1 td=$&t_start
-  meas tran t_run when v(xdut.run_l)=$&half_l rise=1 td=$&t_start
   meas tran t_ready when v(ready)=$&half_h rise=1 td=$&t_start
+
+* run_l can follow VDDL up for a moment as the rail returns, so the release
+* is taken after VDDL is back in range, and run_l must be low there.
+  let run_at_back = 1e3
+  if t_back gt t_start
+    meas tran t_run when v(xdut.run_l)=$&half_l rise=1 td=$&t_back
+    meas tran run_at_back find v(xdut.run_l) at=$&t_back
+  end
 
   let fall_us = 1e3
   let run_after_us = -1e3
@@ -134,6 +141,9 @@ while dip lt 1
     let r28_ok = 0
   end
   if seq_at_run gt tenth_l
+    let r28_ok = 0
+  end
+  if run_at_back gt tenth_l
     let r28_ok = 0
   end
   if count ne count_first

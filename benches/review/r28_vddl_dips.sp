@@ -78,8 +78,15 @@ while dip lt 4
   meas tran t_flag when v(xdut.xen_ctrl.vddl_ok)=$&half_h fall=1 td=$&t_start
   meas tran t_ready_low when v(ready)=$&tenth_h fall=1 td=$&t_start
   meas tran t_back when v(vddl)=$&vtrip_top rise=1 td=$&t_start
-  meas tran t_run when v(xdut.run_l)=$&half_l rise=1 td=$&t_start
   meas tran t_ready when v(ready)=$&half_h rise=1 td=$&t_start
+
+* run_l can follow VDDL up for a moment as the rail returns, so the release
+* is taken after VDDL is back in range, and run_l must be low there.
+  let run_at_back = 1e3
+  if t_back gt t_start
+    meas tran t_run when v(xdut.run_l)=$&half_l rise=1 td=$&t_back
+    meas tran run_at_back find v(xdut.run_l) at=$&t_back
+  end
 
   let fall_us = 1e3
   let run_after_us = -1e3
@@ -139,6 +146,9 @@ while dip lt 4
     let r28_ok = 0
   end
   if seq_at_run gt tenth_l
+    let r28_ok = 0
+  end
+  if run_at_back gt tenth_l
     let r28_ok = 0
   end
   if count ne count_first
