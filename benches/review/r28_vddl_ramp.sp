@@ -74,8 +74,14 @@ if t_ready gt t_run_l
 end
 
 * ---- verdict ---------------------------------------------------------------------------
+* run_h and the flag cross mid-rail some ns apart, so run_h is judged by the
+* level of VDDL at its edge.
 let r28_ramp_ok = 1
-if t_run_h lt t_flag_up
+let trip_floor = trip_rise - 0.01
+if t_flag_up le 20e-6
+  let r28_ramp_ok = 0
+end
+if vddl_at_run_h lt trip_floor
   let r28_ramp_ok = 0
 end
 if seq_at_run gt tenth_l
