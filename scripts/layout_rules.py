@@ -14,6 +14,8 @@ import klayout.db as db
 
 # GDS numbers as the kit's KLayout layer properties give them (Activ.drawing 1/0)
 ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 NWELL = (31, 0)
@@ -26,14 +28,29 @@ METALS = {
     "metal3": (30, 0),
     "metal4": (50, 0),
     "metal5": (67, 0),
+    "topmetal1": (126, 0),
     "topmetal2": (134, 0),
 }
 
-REQUIRED = {"Activ": ACTIV, "Metal1": METALS["metal1"]}
+# The via above each metal, bottom to top
+VIAS = {
+    "metal1": (19, 0),
+    "metal2": (29, 0),
+    "metal3": (49, 0),
+    "metal4": (66, 0),
+    "metal5": (125, 0),
+    "topmetal1": (133, 0),
+}
+
+PIN_DATATYPE = 2
+TEXT_DATATYPE = 25
+
+REQUIRED = {"Activ": ACTIV, "pSD": PSD, "Cont": CONT, "Metal1": METALS["metal1"]}
 
 # ---- rules -------------------------------------------------------------------
 
 LU_B_REACH_UM = 20.0
+GROUND = "VSS"
 
 # name, layer, wider than (um), parallel run above (um), minimum space (um)
 WIDE_RULES = [
@@ -114,14 +131,88 @@ def disc(radius):
     return db.Polygon(points)
 
 
+def metal(layout, cell, name):
+    """A metal's drawn and pin shapes."""
+    number, _ = METALS[name]
+    return region(layout, cell, (number, 0)) + region(layout, cell, (number, PIN_DATATYPE))
+
+
+def ground_points(layout, cell):
+    """Metal name and place of every label GROUND on a metal's text or pin layer."""
+    points = []
+    for name, (number, _) in METALS.items():
+        for datatype in (TEXT_DATATYPE, PIN_DATATYPE):
+            index = layout.find_layer(number, datatype)
+            if index is None:
+                continue
+            for text in db.Texts(cell.begin_shapes_rec(index)).each():
+                if text.string == GROUND:
+                    points.append((name, text.position()))
+    return points
+
+
+def tied_taps(layout, cell, taps):
+    """The taps whose contacts reach a metal labelled GROUND through the via stack.
+
+    Device diffusion and gate poly conduct as well, so that a path through a
+    contacted diffusion or a poly jumper is followed. The MIM dielectric is left
+    out, so a capacitor's plates stay apart.
+    """
+    gatpoly = region(layout, cell, GATPOLY)
+    layers = {
+        "tap": taps,
+        "diffusion": region(layout, cell, ACTIV) - taps - gatpoly,
+        "poly": gatpoly,
+        "cont": region(layout, cell, CONT),
+    }
+    for name in METALS:
+        layers[name] = metal(layout, cell, name)
+    for name, via in VIAS.items():
+        layers[f"via_{name}"] = region(layout, cell, via)
+
+    extractor = db.LayoutToNetlist(cell.name, layout.dbu)
+    for name, shapes in layers.items():
+        extractor.register(shapes, name)
+
+    # Conducting layers and the cuts between them
+    for name in ["tap", "diffusion", "poly"] + list(METALS):
+        extractor.connect(layers[name])
+    for lower in ("tap", "diffusion", "poly"):
+        extractor.connect(layers[lower], layers["cont"])
+    extractor.connect(layers["cont"], layers["metal1"])
+    names = list(METALS)
+    for lower, upper in zip(names, names[1:]):
+        extractor.connect(layers[lower], layers[f"via_{lower}"])
+        extractor.connect(layers[f"via_{lower}"], layers[upper])
+    extractor.extract_netlist()
+
+    # Taps on a net that holds a GROUND label
+    points = ground_points(layout, cell)
+    if not points:
+        raise InputError(f"cell {cell.name} has no label {GROUND} on a metal, so no tap can be shown tied")
+    tied = db.Region()
+    grounds = 0
+    for name, point in points:
+        net = extractor.probe_net(layers[name], point)
+        if net is None:
+            continue
+        grounds += 1
+        tied += extractor.shapes_of_net(net, layers["tap"], True)
+    if grounds == 0:
+        raise InputError(f"no label {GROUND} of cell {cell.name} lies on its metal, so no tap can be shown tied")
+    return taps.interacting(tied)
+
+
 def latch_up(layout, cell):
-    """N+ area outside a well farther than the reach from every substrate tie.
+    """N+ area outside a well farther than the reach from every tied substrate tap.
 
     The derivations are those of the kit's KLayout DRC deck (section General
     Derivations, used by rule LU.b of its latch-up table 7.2): pwell is the
     cell's extent outside NWell, PWell:block and the DigiSub boundary, N+ is
-    Activ not covered by pSD or nSD:block, and a substrate tie is Activ under
-    pSD in pwell.
+    Activ not covered by pSD or nSD:block, and a substrate tap is Activ under
+    pSD in pwell and not under GatPoly. A tap ties the substrate only where it
+    is joined by metal to a net labelled GROUND, because an unwired ring
+    merely touches the substrate.
     """
     dbu = layout.dbu
     activ = region(layout, cell, ACTIV)
@@ -132,11 +223,12 @@ def latch_up(layout, cell):
     pwell = extent - region(layout, cell, NWELL) - region(layout, cell, PWELL_BLOCK) - digisub_gap
 
     nplus = (activ - (psd + region(layout, cell, NSD_BLOCK))) & pwell
-    ties = (activ & psd) & pwell
+    taps = ((activ & psd) & pwell) - region(layout, cell, GATPOLY)
+    ties = tied_taps(layout, cell, taps)
 
     reach = ties.minkowski_sum(disc(LU_B_REACH_UM / dbu)).merged() if not ties.is_empty() else db.Region()
     far = (nplus - reach).merged()
-    return {"nplus": nplus.count(), "ties": ties.count(), "violations": far}
+    return {"nplus": nplus.count(), "taps": taps.count(), "ties": ties.count(), "violations": far}
 
 
 # ---- wide-line spacing -------------------------------------------------------
@@ -178,6 +270,7 @@ def measure(path, top_name, netlist=None):
     figures = {}
     lu_b = latch_up(layout, cell)
     figures["lu_b_nplus_areas"] = lu_b["nplus"]
+    figures["lu_b_substrate_taps"] = lu_b["taps"]
     figures["lu_b_substrate_ties"] = lu_b["ties"]
     figures["lu_b_violations"] = lu_b["violations"].count()
     report_places("LU.b", lu_b["violations"], layout.dbu)

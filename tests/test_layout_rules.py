@@ -13,20 +13,41 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "layout_rules.py"
 
 ACTIV = (1, 0)
+CONT = (6, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 METAL1 = (8, 0)
+VIA1 = (19, 0)
 METAL2 = (10, 0)
 METAL5 = (67, 0)
 TOPMETAL2 = (134, 0)
+METAL1_TEXT = (8, 25)
+METAL2_TEXT = (10, 25)
 
-# A tie and a short Metal1 stub far from everything else, so that every case
-# holds the layers the script insists on.
-BASE = [
-    (ACTIV, -200, -200, -199, -199),
-    (PSD, -200.1, -200.1, -198.9, -198.9),
-    (METAL1, -200, -200, -199, -199.8),
-]
+
+class Label(tuple):
+    """A text (name, layer, x, y) among the boxes of a case."""
+
+
+def label(name, layer, x, y):
+    return Label((name, layer, x, y))
+
+
+def tie(x, y):
+    """A 1 um p+ tap, contacted and strapped on Metal1 to a VSS label."""
+    return [
+        (ACTIV, x, y, x + 1, y + 1),
+        (PSD, x - 0.1, y - 0.1, x + 1.1, y + 1.1),
+        (CONT, x + 0.42, y + 0.42, x + 0.58, y + 0.58),
+        (METAL1, x + 0.2, y + 0.2, x + 0.8, y + 0.8),
+        label("VSS", METAL1_TEXT, x + 0.5, y + 0.5),
+    ]
+
+
+# A tie far from everything else, so that every case holds the layers the
+# script insists on and a VSS net.
+BASE = tie(-200, -200)
+BARE = [shape for shape in BASE if not isinstance(shape, Label)]
 
 
 # ---- GDS writer --------------------------------------------------------------
@@ -60,7 +81,9 @@ def draw(path, shapes, cell="top", labels=()):
     data += record(0x01, 0x02, stamp) + record(0x02, 0x06, text("cases"))
     data += record(0x03, 0x05, real8(1e-3) + real8(1e-9))
     data += record(0x05, 0x02, stamp) + record(0x06, 0x06, text(cell))
-    for (layer, datatype), x1, y1, x2, y2 in shapes:
+    boxes = [shape for shape in shapes if not isinstance(shape, Label)]
+    labels = list(labels) + [shape for shape in shapes if isinstance(shape, Label)]
+    for (layer, datatype), x1, y1, x2, y2 in boxes:
         x1, y1, x2, y2 = (round(v * 1000) for v in (x1, y1, x2, y2))
         points = [x1, y1, x2, y1, x2, y2, x1, y2, x1, y1]
         data += record(0x08, 0x00)
@@ -103,10 +126,6 @@ def figures(python_exe, tmp_path, shapes):
         name, value = line.split(" = ")
         values[name] = int(value)
     return values
-
-
-def tie(x, y):
-    return [(ACTIV, x, y, x + 1, y + 1), (PSD, x - 0.1, y - 0.1, x + 1.1, y + 1.1)]
 
 
 def nplus(x1, y1, x2, y2):
@@ -153,6 +172,71 @@ def test_pplus_in_a_well_is_no_tie(python_exe, tmp_path):
     values = figures(python_exe, tmp_path, shapes)
     assert values["lu_b_substrate_ties"] == 1
     assert values["lu_b_violations"] == 1
+
+
+# ---- tap wiring --------------------------------------------------------------
+
+def ring(x1, y1, x2, y2, contacts=True):
+    """A 0.3 um p+ tap ring with a Metal1 strap on its top side, the strap left unlabelled."""
+    shapes = []
+    for box in [(x1, y1, x2, y1 + 0.3), (x1, y2 - 0.3, x2, y2),
+                (x1, y1, x1 + 0.3, y2), (x2 - 0.3, y1, x2, y2)]:
+        shapes.append((ACTIV,) + box)
+        shapes.append((PSD, box[0] - 0.1, box[1] - 0.1, box[2] + 0.1, box[3] + 0.1))
+    shapes.append((METAL1, x1, y2 - 0.3, x2, y2))
+    if contacts:
+        shapes += [(CONT, x + 0.07, y2 - 0.23, x + 0.23, y2 - 0.07) for x in (x1, (x1 + x2) / 2, x2 - 0.3)]
+    return shapes
+
+
+# A ring round an N+ area that lies 30 um from the nearest other tap
+RING = ring(0, 0, 10, 5)
+INSIDE = nplus(4, 2, 6, 3)
+STRAP = (5, 4.85)
+
+
+def test_floating_ring_is_no_tie(python_exe, tmp_path):
+    values = figures(python_exe, tmp_path, RING + INSIDE)
+    assert values["lu_b_violations"] == 1
+    assert values["lu_b_substrate_taps"] == 2
+    assert values["lu_b_substrate_ties"] == 1
+
+
+def test_ring_labelled_vss_is_a_tie(python_exe, tmp_path):
+    values = figures(python_exe, tmp_path, RING + INSIDE + [label("VSS", METAL1_TEXT, *STRAP)])
+    assert values["lu_b_violations"] == 0
+    assert values["lu_b_substrate_ties"] == 2
+
+
+def test_ring_labelled_another_net_is_no_tie(python_exe, tmp_path):
+    values = figures(python_exe, tmp_path, RING + INSIDE + [label("VDD", METAL1_TEXT, *STRAP)])
+    assert values["lu_b_violations"] == 1
+
+
+def test_strap_without_contacts_is_no_tie(python_exe, tmp_path):
+    shapes = ring(0, 0, 10, 5, contacts=False) + INSIDE + [label("VSS", METAL1_TEXT, *STRAP)]
+    assert figures(python_exe, tmp_path, shapes)["lu_b_violations"] == 1
+
+
+@pytest.mark.parametrize("via, expected", [(True, 0), (False, 1)])
+def test_ring_reaches_vss_through_a_via(python_exe, tmp_path, via, expected):
+    # Metal2 runs 40 um to a VSS label, so only the via joins the ring to it
+    shapes = RING + INSIDE + [(METAL2, 4.8, 4.7, 45, 4.9), label("VSS", METAL2_TEXT, 44.5, 4.8)]
+    if via:
+        shapes.append((VIA1, 4.85, 4.75, 5.05, 4.95))
+    assert figures(python_exe, tmp_path, shapes)["lu_b_violations"] == expected
+
+
+@pytest.mark.parametrize("tied_side", ["left", "right"])
+def test_only_the_area_beside_the_floating_ring_fails(python_exe, tmp_path, tied_side):
+    left = ring(0, 0, 10, 5) + nplus(4, 2, 6, 3)
+    right = ring(100, 0, 110, 5) + nplus(104, 2, 106, 3)
+    strap = (5, 4.85) if tied_side == "left" else (105, 4.85)
+    result = run(python_exe, draw(tmp_path / "case.gds", BASE + left + right + [label("VSS", METAL1_TEXT, *strap)]))
+    assert result.returncode == 0, result.stderr
+    assert "lu_b_violations = 1" in result.stdout
+    floating = "(104.000, 2.000)" if tied_side == "left" else "(4.000, 2.000)"
+    assert floating in result.stderr
 
 
 # ---- wide-line spacing -------------------------------------------------------
@@ -255,9 +339,24 @@ def test_unknown_cell_fails(python_exe, tmp_path):
     assert "no cell named refcore" in result.stderr
 
 
-@pytest.mark.parametrize("drop", [ACTIV, METAL1])
+def test_layout_without_a_vss_label_fails(python_exe, tmp_path):
+    shapes = BARE + RING + INSIDE
+    result = run(python_exe, draw(tmp_path / "case.gds", shapes))
+    assert result.returncode != 0
+    assert "no label VSS" in result.stderr
+    assert "violations" not in result.stdout
+
+
+def test_vss_label_off_its_metal_fails(python_exe, tmp_path):
+    shapes = BARE + [label("VSS", METAL2_TEXT, -199.5, -199.5)]
+    result = run(python_exe, draw(tmp_path / "case.gds", shapes))
+    assert result.returncode != 0
+    assert "lies on its metal" in result.stderr
+
+
+@pytest.mark.parametrize("drop", [ACTIV, PSD, CONT, METAL1])
 def test_layout_without_a_needed_layer_fails(python_exe, tmp_path, drop):
-    shapes = [shape for shape in BASE + pair(METAL2, 0.5, 0.2, 0.3) if shape[0] != drop]
+    shapes = [shape for shape in BASE + pair(METAL2, 0.5, 0.2, 0.3) if isinstance(shape, Label) or shape[0] != drop]
     result = run(python_exe, draw(tmp_path / "case.gds", shapes))
     assert result.returncode != 0
     assert "can't be judged" in result.stderr
@@ -265,7 +364,7 @@ def test_layout_without_a_needed_layer_fails(python_exe, tmp_path, drop):
 
 # ---- netlist ports -----------------------------------------------------------
 
-PORT_LABELS = [("VDD", (8, 25), -199.5, -199.5), ("VSS", (8, 25), -199.5, -199.9)]
+PORT_LABELS = [("VDD", METAL1_TEXT, -199.5, -199.5), ("VSS", METAL1_TEXT, -199.3, -199.3)]
 
 
 def netlist(tmp_path, text_lines):
@@ -275,7 +374,7 @@ def netlist(tmp_path, text_lines):
 
 
 def test_ports_of_the_netlist_labelled(python_exe, tmp_path):
-    gds = draw(tmp_path / "case.gds", BASE, labels=PORT_LABELS)
+    gds = draw(tmp_path / "case.gds", BARE, labels=PORT_LABELS)
     spice = netlist(tmp_path, ["* case", ".subckt top VDD", "+ VSS", "M1 VDD VSS VSS VSS nmos w=1u l=1u", ".ends"])
     result = run(python_exe, gds, netlist=spice)
     assert result.returncode == 0, result.stderr
@@ -283,7 +382,7 @@ def test_ports_of_the_netlist_labelled(python_exe, tmp_path):
 
 
 def test_unlabelled_port_fails(python_exe, tmp_path):
-    gds = draw(tmp_path / "case.gds", BASE, labels=PORT_LABELS[:1])
+    gds = draw(tmp_path / "case.gds", BARE, labels=PORT_LABELS[:1])
     spice = netlist(tmp_path, [".subckt top VDD VSS", ".ends"])
     result = run(python_exe, gds, netlist=spice)
     assert result.returncode != 0
@@ -292,7 +391,7 @@ def test_unlabelled_port_fails(python_exe, tmp_path):
 
 
 def test_netlist_of_another_cell_fails(python_exe, tmp_path):
-    gds = draw(tmp_path / "case.gds", BASE, labels=PORT_LABELS)
+    gds = draw(tmp_path / "case.gds", BARE, labels=PORT_LABELS)
     spice = netlist(tmp_path, [".subckt other VDD VSS", ".ends"])
     result = run(python_exe, gds, netlist=spice)
     assert result.returncode != 0
@@ -300,7 +399,7 @@ def test_netlist_of_another_cell_fails(python_exe, tmp_path):
 
 
 def test_missing_netlist_fails(python_exe, tmp_path):
-    gds = draw(tmp_path / "case.gds", BASE, labels=PORT_LABELS)
+    gds = draw(tmp_path / "case.gds", BARE, labels=PORT_LABELS)
     result = run(python_exe, gds, netlist=tmp_path / "absent.spice")
     assert result.returncode != 0
     assert "no such file" in result.stderr
