@@ -112,7 +112,8 @@ proc place {name type w l x y} {
 
 # Pins are found from the generator's fixed offsets: source and drain contacts
 # 0.19 um outside the gate, gate contact 0.22 um above the channel, and the
-# well ring contact 0.59 um above it.
+# guard ring's corner 0.59 um above it. Every ring is wired to its rail, the
+# NMOS rings to VSS, because an unwired tap ring does not tie the substrate.
 set serial 0
 set regions {}
 set y 0.0
@@ -133,10 +134,9 @@ foreach row $rows {
             set yb [expr {$cy - $w / 2.0 - 0.22}]
             rect m1 [expr {$cx - 0.13}] [expr {$yb - 0.08}] [expr {$cx + 0.13}] [expr {$yb + 0.15}]
         }
-        if {$type eq "p"} {
-            lappend rowpins [list VDDH [expr {$cx - $l / 2.0 - 0.7}] \
-                [expr {$cy + $w / 2.0 + 0.59}] ring]
-        }
+        set rail [expr {$type eq "p" ? "VDDH" : "VSS"}]
+        lappend rowpins [list $rail [expr {$cx - $l / 2.0 - 0.7}] \
+            [expr {$cy + $w / 2.0 + 0.59}] ring]
         set x $x2
         if {$y2 > $top} {set top $y2}
     }
