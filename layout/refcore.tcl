@@ -41,6 +41,9 @@ proc square {layer x y half} {
 proc dn {w l} { return [list dummy n $w $l VSS VSS VSS] }
 proc dp {w l} { return [list dummy p $w $l VDDH VDDH VDDH] }
 
+# An NMOS tap ring and a PMOS well that meet in a row need 0.62 um (NW.f1)
+proc gap {w} { return [list gap - $w] }
+
 set rows {}
 
 # NMOS, bottom to top
@@ -50,7 +53,7 @@ lappend rows [list \
     {MTR n 0.5 0.6 tm kn VSS} {MTRP n 0.5 0.6 tm pd_h VSS} {MNO n 0.5 0.6 so tm VSS} \
     {MNHC n 0.5 0.6 hr pd_h VSS} {MNHC0 n 0.5 0.6 hm pd_h VSS} \
     {MNN1 n 0.5 0.6 core_ok so VSS} {MNN2 n 0.5 0.6 core_ok hs VSS}]
-lappend rows [list {MKK5 n 0.5 50 kk4 kn kk5} {MKK6 n 0.5 50 kk5 kn kk6} {MHS n 0.5 20 hs hm VSS}]
+lappend rows [list {MKK5 n 0.5 50 kk4 kn kk5} {MKK6 n 0.5 50 kk5 kn kk6} {MHS n 0.75 20 hs hm VSS}]
 lappend rows [list {MKK3 n 0.5 50 kk2 kn kk3} {MKK4 n 0.5 50 kk3 kn kk4} {MH0 n 0.5 20 hm hm VSS}]
 lappend rows [list {MKK1 n 0.5 50 km kn kk1} {MKK2 n 0.5 50 kk1 kn kk2} {MH1 n 0.5 20 hr hr hm}]
 lappend rows [list \
@@ -58,7 +61,8 @@ lappend rows [list \
     {MNC1 n 0.5 0.6 nb pd_h VSS} {MNC2 n 0.5 0.6 c pd_h VSS} {MNC3 n 0.5 0.6 x pd_h VSS} \
     {MNCV1 n 0.5 0.6 vref pd_h VSS} {MNCV2 n 0.5 0.6 vg pd_h VSS} {MNCV3 n 0.5 0.6 g1 pd_h VSS} \
     {MNCV4 n 0.5 0.6 g2 pd_h VSS} {MNCV5 n 0.5 0.6 q1 pd_h VSS} {MNCV6 n 0.5 0.6 q2 pd_h VSS} \
-    {MNCV7 n 0.5 0.6 q3 pd_h VSS}]
+    {MNCV7 n 0.5 0.6 q3 pd_h VSS} [gap 0.7] {MPHH p 0.5 20 hh pg VDDH} {MPHD p 0.5 20 hs pg hh} \
+    {MPHHC p 0.5 0.5 hh en_h VDDH}]
 
 # Stack sinks, each two strings of two units, upper and lower units in two
 # rows mirrored about the middle so that every sink shares one centroid
@@ -124,6 +128,10 @@ foreach row $rows {
     set rowpins {}
     foreach dev $row {
         lassign $dev name type w l drain gate source
+        if {$name eq "gap"} {
+            set x [expr {$x + $w}]
+            continue
+        }
         lassign [place $name $type $w $l $x $y] x1 y1 x2 y2
         set cx [expr {($x1 + $x2) / 2.0}]
         set cy [expr {($y1 + $y2) / 2.0}]
@@ -167,8 +175,8 @@ set spined {}
 dict for {net n} $count {
     if {$n > 1 || $net in $ports || $net in $probes} {lappend spined $net}
 }
-set caps {{CS st VSS 16} {CT tm VSS 14} {CPG VDDH pg 10}}
-set capnets {st VSS tm VDDH pg}
+set caps {{CS st VSS 16} {CT tm VSS 13.7} {CPG VDDH pg 10} {CH hh VSS 12}}
+set capnets {st VSS tm VDDH pg hh}
 set spacing 0.9
 set spinex [dict create]
 set sx [expr {$right - 12.0}]

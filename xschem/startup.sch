@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------
-startup.sch         Core kick, core_ok delay and headroom replica
+startup.sch         Core kick, core_ok delay, headroom and dip sense
 ------------------------------------------------------------} -400 -400 0 0 0.4 0.4 {}
 C {devices/iopin.sym} 80 -260 0 1 {name=p1 lab=VDDH}
 C {devices/iopin.sym} 80 760 0 1 {name=p2 lab=VSS}
@@ -162,8 +162,8 @@ spiceprefix=X
 T {held while kicking} 1420 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1540 120 0 0 {name=CT
 model=cap_cmim
-w=14e-6
-l=14e-6
+w=13.7e-6
+l=13.7e-6
 m=1
 spiceprefix=X
 }
@@ -177,7 +177,7 @@ spiceprefix=X
 }
 C {devices/lab_wire.sym} 1460 20 0 0 {name=l13 sig_type=std_logic lab=tm}
 C {devices/lab_pin.sym} 1680 120 0 0 {name=l14 sig_type=std_logic lab=pd_h}
-T {core_ok delay,
+T {13.7x13.7: core_ok delay,
 core settles within 10 %} 1550 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -180 0 0 {name=MPO
 l=0.5u
@@ -265,7 +265,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 3070 -180 0 0 {name=l20 sig_type=std_logic lab=en_h}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2920 180 0 0 {name=MHS
 l=20u
-w=0.5u
+w=0.75u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -310,6 +310,53 @@ C {devices/lab_pin.sym} 3500 120 0 0 {name=l24 sig_type=std_logic lab=so}
 C {devices/opin.sym} 3720 20 0 0 {name=p6 lab=core_ok}
 T {core_ok NOR, weak pull-up
 rides out ramp glitches} 3380 -138 0 0 0.2 0.2 {}
+T {0.75/20: 3/8 I_P, twice both pull-ups} 2980 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3660 340 0 0 {name=MPHH
+l=20u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3680 290 0 1 {name=l25 sig_type=std_logic lab=VDDH}
+C {devices/lab_pin.sym} 3640 340 0 0 {name=l26 sig_type=std_logic lab=pg}
+T {0.5/20: hh follows slow VDDH moves} 3720 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3660 460 0 0 {name=MPHD
+l=20u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3640 460 0 0 {name=l27 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 3700 460 0 1 {name=l28 sig_type=std_logic lab=VDDH}
+C {devices/lab_pin.sym} 3680 520 0 0 {name=l29 sig_type=std_logic lab=hs}
+T {0.5/20: opens as VDDH falls below hh} 3720 490 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 3740 400 0 0 {name=l30 sig_type=std_logic lab=hh}
+C {sg13g2_pr/cap_cmim.sym} 3800 430 0 0 {name=CH
+model=cap_cmim
+w=12e-6
+l=12e-6
+m=1
+spiceprefix=X
+}
+T {12x12: holds hh through a 1 us fall} 3830 440 0 0 0.2 0.2 {}
+T {VDDH dip sense: a fast fall pulls hs up
+from the charge held on CH} 3580 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4280 340 0 0 {name=MPHHC
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4300 290 0 1 {name=l31 sig_type=std_logic lab=VDDH}
+C {devices/lab_pin.sym} 4260 340 0 0 {name=l32 sig_type=std_logic lab=en_h}
+C {devices/lab_pin.sym} 4300 400 0 1 {name=l33 sig_type=std_logic lab=hh}
+T {power-down clamp of hh} 4340 330 0 0 0.2 0.2 {}
 N 220 -210 220 -180 {}
 N 220 -260 220 -210 {}
 N 180 -180 180 -110 {}
@@ -507,3 +554,15 @@ N 2720 760 2940 760 {}
 N 2940 760 3340 760 {}
 N 3340 760 3580 760 {}
 N 3580 760 3620 760 {}
+N 3680 290 3680 310 {}
+N 3680 310 3680 340 {}
+N 3680 370 3680 400 {}
+N 3680 400 3680 430 {}
+N 3680 400 3800 400 {}
+N 3680 460 3700 460 {}
+N 3680 490 3680 520 {}
+N 3800 460 3800 760 {}
+N 4300 290 4300 310 {}
+N 4300 310 4300 340 {}
+N 4300 370 4300 400 {}
+N 3620 760 3800 760 {}
