@@ -158,6 +158,21 @@ review-ls-up: all
 	scripts/review_run.sh benches/review/ls_up_r4.sp ls_up_r4_ss ss 3.3 1.08 0
 	scripts/review_run.sh benches/review/ls_up_r4.sp ls_up_r4_sf sf 3.3 1.08 0
 
+# VDDH sags below its range with ready high, extracted refcore
+.PHONY: review-r39
+
+R39_TT   := $(foreach level,1v4 1v2 1v0,$(foreach time,2us 20us,$(level)_$(time)))
+R39_EDGE := 1v4_2us 1v0_20us
+
+review-r39: all build/extracted/refcore.spice
+	for sag in $(R39_TT); do \
+	  REFCORE=extracted scripts/review_run.sh benches/review/r39_sag_$$sag.sp r39_tt_$$sag tt 2.0 1.2 27 || exit 1; \
+	done
+	for sag in $(R39_EDGE); do \
+	  REFCORE=extracted scripts/review_run.sh benches/review/r39_sag_$$sag.sp r39_slow_$$sag ss 1.6 1.08 0 || exit 1; \
+	  REFCORE=extracted scripts/review_run.sh benches/review/r39_sag_$$sag.sp r39_fast_$$sag ff 3.3 1.32 70 || exit 1; \
+	done
+
 # ---- signoff -----------------------------------------------------------------
 
 signoff: all
