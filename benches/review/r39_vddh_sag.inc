@@ -3,10 +3,11 @@
 * ----------------------------------------------------------------------------
 
 * The including deck sets sag_level (V) and sag_time (s). The sag starts at
-* 260 us, after ready at every corner, with 1 us edges.
+* 260 us, after ready at every corner, with 1 us edges. The run ends once a
+* fresh count has had time to finish, which takes longest at the slow corner.
 .param t_sag = 260u
 .param t_back = {t_sag + 1u + sag_time}
-.param t_stop = {t_back + 1u + 190u}
+.param t_stop = {t_back + 1u + (vdd < 1.7 ? 190u : 130u)}
 
 vvddh   vddh   0 pwl(0 0 2u {vdd} {t_sag} {vdd} {t_sag+1u} {sag_level} {t_back} {sag_level} {t_back+1u} {vdd})
 vvddl   vddl   0 pwl(0 0 2u {vddl})
@@ -24,29 +25,25 @@ ven     en_in  0 pwl(0 0 2u {vdd} 10u {vdd} 10.02u 0)
 .csparam t_sag_s  = {t_sag}
 .csparam t_back_s = {t_back}
 .csparam t_stop_s = {t_stop}
-.csparam level    = {sag_level}
 
 .control
-save v(vddh) v(vref) v(clk) v(ready) v(xdut.core_ok) v(xdut.run_h) v(xdut.clk_ring)
+save v(vddh) v(vref) v(clk) v(ready) v(xdut.core_ok) v(xdut.run_h)
 tran 100n $&t_stop_s
 
 * ---- before the sag ------------------------------------------------------------
-let t_before = t_sag_s - 20u
-let t_just = t_sag_s - 100n
-let vref_ref = 0
-let ring_a = -1
-let ring_b = -1
-let t_ready_up = -1
-meas tran vref_ref avg v(vref) from=$&t_before to=$&t_just
-meas tran ring_a when v(xdut.clk_ring)=0.6 rise=1 td=$&t_before
-meas tran ring_b when v(xdut.clk_ring)=0.6 rise=2 td=$&t_before
-meas tran t_ready_up when v(ready)=$&half_h rise=1
-let period = ring_b - ring_a
-
-* ---- trip and fall -------------------------------------------------------------
 * core_ok and run_h swing with VDDH, so each is judged against half of it.
 let ok_rel = v(xdut.core_ok) - v(vddh)/2
 let run_rel = v(xdut.run_h) - v(vddh)/2
+let t_before = t_sag_s - 20u
+let t_just = t_sag_s - 100n
+let vref_ref = 0
+let t_run_up = -1
+let t_ready_up = -1
+meas tran vref_ref avg v(vref) from=$&t_before to=$&t_just
+meas tran t_run_up when run_rel=0 rise=1
+meas tran t_ready_up when v(ready)=$&half_h rise=1
+
+* ---- trip, fall and return --------------------------------------------------------
 let t_ok_low = -1
 let t_ready_low = -1
 let t_run_back = -1
@@ -64,22 +61,25 @@ end
 let window = time gt t_before
 let high = v(ready) gt half_h
 let vref_error_pct = abs(v(vref) - vref_ref) / (vref_ref + 1e-9) * 100
-let err_while_ready = vecmax(vref_error_pct * high * window)
+let error_ready = vref_error_pct * high * window
+let err_while_ready = 0
+meas tran err_while_ready max error_ready
 let err_max = vecmax(vref_error_pct * window)
 
 * ---- figures ---------------------------------------------------------------------
-* A fresh count holds ready low for COUNT cycles after run_h returns.
+* A fresh count holds ready low after run_h returns as long as the first count
+* did after run_h first rose. A sequencer left counting gives ready back at once.
 let ready_low_ns = 1e9
-let cycles_after_run = 0
+let count_ratio = 0
 if t_ready_low gt 0
   let ready_low_ns = (t_ready_low - t_sag_s) * 1e9
 end
-if (t_run_back gt 0) * (t_ready_back gt t_run_back) * (period gt 0)
-  let cycles_after_run = (t_ready_back - t_run_back) / period
+if (t_run_up gt 0) * (t_ready_up gt t_run_up) * (t_run_back gt 0) * (t_ready_back gt t_run_back)
+  let count_ratio = (t_ready_back - t_run_back) / (t_ready_up - t_run_up)
 end
 let ready_was_high = t_ready_up gt 0
 let ready_back = t_ready_back gt t_back_s
-let fresh = (t_ready_low lt 0) + (cycles_after_run ge 5)
+let fresh = (t_ready_low lt 0) + (count_ratio gt 0.9)
 let r39_ok = ready_was_high * (err_while_ready le 1) * ready_back * (fresh gt 0)
-print level vddh_trip ready_low_ns err_while_ready err_max cycles_after_run r39_ok
+print vddh_trip ready_low_ns err_while_ready err_max count_ratio r39_ok
 .endc
