@@ -40,7 +40,7 @@ let vref_ref = 0
 let t_run_up = -1
 let t_ready_up = -1
 meas tran vref_ref avg v(vref) from=$&t_before to=$&t_just
-meas tran t_run_up when run_rel=0 rise=1
+meas tran t_run_up when run_rel=0 rise=1 td=20u
 meas tran t_ready_up when v(ready)=$&half_h rise=1
 
 * ---- trip, fall and return --------------------------------------------------------
