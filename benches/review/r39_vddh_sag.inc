@@ -44,22 +44,30 @@ meas tran t_run_up when run_rel=0 rise=1 td=20u
 meas tran t_ready_up when v(ready)=$&half_h rise=1
 
 * ---- trip, fall and return --------------------------------------------------------
+* Each edge is looked for only where its signal crosses, so a sag that ready
+* rides out gives no failed measure.
+let ready_rel = v(ready) - v(vddh)/2
+let after = time gt t_sag_s
+let ok_lowest = vecmin(ok_rel * after + (1 - after))
+let ready_lowest = vecmin(ready_rel * after + (1 - after))
 let t_ok_low = -1
 let t_ready_low = -1
 let t_run_back = -1
 let t_ready_back = -1
-meas tran t_ok_low when ok_rel=0 fall=1 td=$&t_sag_s
-meas tran t_ready_low when v(ready)=$&half_h fall=1 td=$&t_sag_s
-meas tran t_run_back when run_rel=0 rise=1 td=$&t_sag_s
-meas tran t_ready_back when v(ready)=$&half_h rise=1 td=$&t_sag_s
 let vddh_trip = 0
-if t_ok_low gt 0
+if ok_lowest lt 0
+  meas tran t_ok_low when ok_rel=0 fall=1 td=$&t_sag_s
   meas tran vddh_trip find v(vddh) at=t_ok_low
+end
+if ready_lowest lt 0
+  meas tran t_ready_low when ready_rel=0 fall=1 td=$&t_sag_s
+  meas tran t_run_back when run_rel=0 rise=1 td=$&t_sag_s
+  meas tran t_ready_back when ready_rel=0 rise=1 td=$&t_sag_s
 end
 
 * ---- vref while ready is high ----------------------------------------------------
 let window = time gt t_before
-let high = v(ready) gt half_h
+let high = ready_rel gt 0
 let vref_error_pct = abs(v(vref) - vref_ref) / (vref_ref + 1e-9) * 100
 let error_ready = vref_error_pct * high * window
 let err_while_ready = 0
@@ -69,6 +77,7 @@ let err_max = vecmax(vref_error_pct * window)
 * ---- figures ---------------------------------------------------------------------
 * A fresh count holds ready low after run_h returns as long as the first count
 * did after run_h first rose. A sequencer left counting gives ready back at once.
+* A sag that ready rides out passes on vref alone.
 let ready_low_ns = 1e9
 let count_ratio = 0
 if t_ready_low gt 0
@@ -78,8 +87,8 @@ if (t_run_up gt 0) * (t_ready_up gt t_run_up) * (t_run_back gt 0) * (t_ready_bac
   let count_ratio = (t_ready_back - t_run_back) / (t_ready_up - t_run_up)
 end
 let ready_was_high = t_ready_up gt 0
-let ready_back = t_ready_back gt t_back_s
-let fresh = (t_ready_low lt 0) + (count_ratio gt 0.9)
-let r39_ok = ready_was_high * (err_while_ready le 1) * ready_back * (fresh gt 0)
+let rode_out = t_ready_low lt 0
+let restarted = (t_ready_back gt t_back_s) * (count_ratio gt 0.9)
+let r39_ok = ready_was_high * (err_while_ready le 1) * ((rode_out + restarted) gt 0)
 print vddh_trip ready_low_ns err_while_ready err_max count_ratio r39_ok
 .endc
