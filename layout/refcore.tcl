@@ -61,7 +61,8 @@ lappend rows [list \
     {MNC1 n 0.5 0.6 nb pd_h VSS} {MNC2 n 0.5 0.6 c pd_h VSS} {MNC3 n 0.5 0.6 x pd_h VSS} \
     {MNCV1 n 0.5 0.6 vref pd_h VSS} {MNCV2 n 0.5 0.6 vg pd_h VSS} {MNCV3 n 0.5 0.6 g1 pd_h VSS} \
     {MNCV4 n 0.5 0.6 g2 pd_h VSS} {MNCV5 n 0.5 0.6 q1 pd_h VSS} {MNCV6 n 0.5 0.6 q2 pd_h VSS} \
-    {MNCV7 n 0.5 0.6 q3 pd_h VSS} [gap 0.7] {MPHH p 0.5 20 hh pg VDDH} {MPHD p 0.5 20 hs pg hh} \
+    {MNCV7 n 0.5 0.6 q3 pd_h VSS} {MHD n 0.5 20 hd hm VSS} {MNN3 n 0.5 0.6 core_ok hd VSS} \
+    {MNHDC n 0.5 0.6 hd pd_h VSS} [gap 0.7] {MPHH p 0.5 20 hh pg VDDH} {MPHD p 0.5 20 hd pg hh} \
     {MPHHC p 0.5 0.5 hh en_h VDDH}]
 
 # Stack sinks, each two strings of two units, upper and lower units in two
@@ -175,7 +176,7 @@ set spined {}
 dict for {net n} $count {
     if {$n > 1 || $net in $ports || $net in $probes} {lappend spined $net}
 }
-set caps {{CS st VSS 16} {CT tm VSS 13.7} {CPG VDDH pg 10} {CH hh VSS 12}}
+set caps {{CS st VSS 16} {CT tm VSS 13.5} {CPG VDDH pg 10} {CH hh VSS 12}}
 set capnets {st VSS tm VDDH pg hh}
 set spacing 0.9
 set spinex [dict create]

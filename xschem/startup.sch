@@ -162,8 +162,8 @@ spiceprefix=X
 T {held while kicking} 1420 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1540 120 0 0 {name=CT
 model=cap_cmim
-w=13.7e-6
-l=13.7e-6
+w=13.5e-6
+l=13.5e-6
 m=1
 spiceprefix=X
 }
@@ -177,7 +177,7 @@ spiceprefix=X
 }
 C {devices/lab_wire.sym} 1460 20 0 0 {name=l13 sig_type=std_logic lab=tm}
 C {devices/lab_pin.sym} 1680 120 0 0 {name=l14 sig_type=std_logic lab=pd_h}
-T {13.7x13.7: core_ok delay,
+T {13.5x13.5: core_ok delay,
 core settles within 10 %} 1550 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -180 0 0 {name=MPO
 l=0.5u
@@ -310,7 +310,7 @@ C {devices/lab_pin.sym} 3500 120 0 0 {name=l24 sig_type=std_logic lab=so}
 C {devices/opin.sym} 3720 20 0 0 {name=p6 lab=core_ok}
 T {core_ok NOR, weak pull-up
 rides out ramp glitches} 3380 -138 0 0 0.2 0.2 {}
-T {0.75/20: 3/8 I_P, twice both pull-ups} 2980 210 0 0 0.2 0.2 {}
+T {0.75/20: 3/8 I_P, four times MPHL} 2980 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3660 340 0 0 {name=MPHH
 l=20u
 w=0.5u
@@ -332,7 +332,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 3640 460 0 0 {name=l27 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 3700 460 0 1 {name=l28 sig_type=std_logic lab=VDDH}
-C {devices/lab_pin.sym} 3680 520 0 0 {name=l29 sig_type=std_logic lab=hs}
+C {devices/lab_pin.sym} 3680 520 0 0 {name=l29 sig_type=std_logic lab=hd}
 T {0.5/20: opens as VDDH falls below hh} 3720 490 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 3740 400 0 0 {name=l30 sig_type=std_logic lab=hh}
 C {sg13g2_pr/cap_cmim.sym} 3800 430 0 0 {name=CH
@@ -343,8 +343,8 @@ m=1
 spiceprefix=X
 }
 T {12x12: holds hh through a 1 us fall} 3830 440 0 0 0.2 0.2 {}
-T {VDDH dip sense: a fast fall pulls hs up
-from the charge held on CH} 3580 600 0 0 0.2 0.2 {}
+T {VDDH dip sense: a fast fall pulls hd up
+from the charge held on CH} 3580 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4280 340 0 0 {name=MPHHC
 l=0.5u
 w=0.5u
@@ -357,6 +357,43 @@ C {devices/lab_pin.sym} 4300 290 0 1 {name=l31 sig_type=std_logic lab=VDDH}
 C {devices/lab_pin.sym} 4260 340 0 0 {name=l32 sig_type=std_logic lab=en_h}
 C {devices/lab_pin.sym} 4300 400 0 1 {name=l33 sig_type=std_logic lab=hh}
 T {power-down clamp of hh} 4340 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4000 640 0 0 {name=MHD
+l=20u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4020 610 0 1 {name=l34 sig_type=std_logic lab=hd}
+C {devices/lab_pin.sym} 3980 640 0 0 {name=l35 sig_type=std_logic lab=hm}
+C {devices/lab_pin.sym} 4020 670 0 1 {name=l36 sig_type=std_logic lab=VSS}
+T {0.5/20: 1/4 I_P, 2.7 times MPHD} 3940 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4280 640 0 0 {name=MNN3
+l=0.6u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4300 610 0 1 {name=l37 sig_type=std_logic lab=core_ok}
+C {devices/lab_pin.sym} 4260 640 0 0 {name=l38 sig_type=std_logic lab=hd}
+C {devices/lab_pin.sym} 4300 670 0 1 {name=l39 sig_type=std_logic lab=VSS}
+T {0.5/0.6: trips near Vtn
+against the weak pull-up} 4220 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4560 640 0 0 {name=MNHDC
+l=0.6u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4580 610 0 1 {name=l40 sig_type=std_logic lab=hd}
+C {devices/lab_pin.sym} 4540 640 0 0 {name=l41 sig_type=std_logic lab=pd_h}
+C {devices/lab_pin.sym} 4580 670 0 1 {name=l42 sig_type=std_logic lab=VSS}
+T {power-down clamp of hd} 4500 700 0 0 0.2 0.2 {}
 N 220 -210 220 -180 {}
 N 220 -260 220 -210 {}
 N 180 -180 180 -110 {}
@@ -566,3 +603,6 @@ N 4300 290 4300 310 {}
 N 4300 310 4300 340 {}
 N 4300 370 4300 400 {}
 N 3620 760 3800 760 {}
+N 4020 640 4020 670 {}
+N 4300 640 4300 670 {}
+N 4580 640 4580 670 {}
