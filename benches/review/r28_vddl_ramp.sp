@@ -2,7 +2,7 @@
 * ----------------------------------------------------------------------------
 
 * VDDL ramps from 0 V to its level in 1 ms, starting after en has risen, and
-* the run stops 5 us after ready.
+* the run stops 25 us after ready, past the next ring edge at every corner.
 .param t_up = 20u
 
 vvddh   vddh   0 pwl(0 0 2u {vdd})
@@ -26,7 +26,7 @@ save v(xdut.clk_ring) v(xdut.xen_ctrl.vddl_ok)
 stop when v(ready) gt $&half_h
 tran 100n 1.5m
 let t_pause = vecmax(time)
-let t_stop = t_pause + 5e-6
+let t_stop = t_pause + 25e-6
 delete all
 stop when time gt $&t_stop
 resume
