@@ -13,7 +13,7 @@ trickle-refclock is a hard macro on IHP SG13G2 for the power-management chip
 of a piezoelectric energy harvester. It contains a resistorless nanopower
 voltage reference and a local clock of about 80 kHz for the storage-capacitor
 switch, with a power-down pin and a defined wake-up. After en rises the macro
-waits until its reference core conducts with headroom, counts five cycles of
+waits until its reference core conducts with headroom, counts three cycles of
 its own ring oscillator and only then raises ready and opens the clock, so
 that ready never precedes a settled reference.
 
@@ -74,11 +74,12 @@ schematics, and the levels above them are SPICE subcircuits.
      - Source
    * - en_ctrl
      - VDDH
-     - Schmitt buffer of en, VDDL-present flag, run_h and pd_h
+     - Schmitt buffer of en, VDDL-present comparator, run_h and pd_h
      - ``xschem/en_ctrl.sch``
    * - startup
      - VDDH
-     - Kick out of the zero-current state, core_ok once the core has headroom
+     - Kick out of the zero-current state, core_ok once the core has headroom,
+       dropped by a VDDH level or dip sense
      - ``xschem/startup.sch``
    * - ptat_core
      - VDDH
@@ -103,7 +104,8 @@ schematics, and the levels above them are SPICE subcircuits.
      - ``xschem/ls_down.sch``
    * - ls_up
      - VDDH
-     - clk and ready up to VDDH, each held low unless run_h
+     - clk and ready up to VDDH, each held low unless run_h and one input
+       is high
      - ``xschem/ls_up.sch``
    * - sequencer
      - VDDL
@@ -381,10 +383,10 @@ the core. The start-up circuit kicks the core out of its zero-current state
 and turns off once the core conducts. core_ok rises when the core carries its
 current with headroom, and run_h then rises if VDDL is present. run_l releases
 the ring and the reset synchroniser, and after the two synchroniser cycles the
-counter counts five ring cycles. ready then rises, the clock gate opens on the
+counter counts three ring cycles. ready then rises, the clock gate opens on the
 next clock-low phase, and the counter's clock stops.
 
-The wake-up time is t_ready = t_core_ok + (COUNT + 2) / f with COUNT = 5. The
+The wake-up time is t_ready = t_core_ok + (COUNT + 2) / f with COUNT = 3. The
 ring is held until core_ok, so no cycle of the start-up phase is counted, and
 vref settles within 1 % before core_ok at every corner.
 
@@ -420,8 +422,8 @@ of the same run (source E). All are counted from en rising.
 .. image:: wakeup_tt.png
 
 The plot above is the tt wakeup run of the same ``signoff run`` (source E).
-en rises at 10 us. The ring starts at core_ok, ready rises after seven ring
-cycles (two of the synchroniser and five counted) and clk follows from the
+en rises at 10 us. The ring starts at core_ok, ready rises after five ring
+cycles (two of the synchroniser and three counted) and clk follows from the
 next clock-low phase. ready follows vref's 1 % settling by 119 us at tt,
 125 us at slow and 129 us at fast. At the slowest crossing of the ranges (ss,
 0 C, VDDH 1.6 V, VDDL 1.32 V), where the ring runs slowest, ready comes
@@ -646,7 +648,7 @@ that VDDL and agreed within 1.11 % (ss, 0 C, VDDL 1.32 V) and 0.57 % (ff,
 11 Sequencer
 ============
 
-The sequencer (``rtl/sequencer.sv``, COUNT = 5) is synthesised by Yosys onto
+The sequencer (``rtl/sequencer.sv``, COUNT = 3) is synthesised by Yosys onto
 sg13g2_stdcell (20 cells), and the whole-macro benches simulate that netlist
 as kit cells. Its registers are listed below.
 

@@ -422,7 +422,184 @@ latch, but Yosys refuses an ``always_latch`` that infers no latch, so the
 build failed instead of the bench. The planted fault inverts the latch enable
 instead.
 
-7 Open points
+7 Supply loss
+=============
+
+The failures below were met while making a lost logic rail and a sagging VDDH
+safe. Unless stated, the runs were whole-macro review runs on the extracted
+refcore at the typical corner.
+
+7.1 Flag too slow for a lost rail
+---------------------------------
+
+The first VDDL-present flag pulled its node up with 2.7 nA into a MIM
+capacitor and was pulled down by an NMOS gated by VDDL. In a 10 us outage the
+node reached only 0.64 V, so run_h stayed high, and on a slow VDDL ramp run_h
+rose at VDDL 0.61 V, where the kit's cells do not count. The flag is now a
+comparator. A 0.3/20 copy of pg biases a stack of two long diodes (MR on MD),
+whose top sets the gate of MNS, and VDDL drives only the source of MNS. When
+VDDL falls below the stack level plus the PTAT term of the MNS to MR ratio,
+MNS pulls node P low, and MPQ turns P into a full swing on VDDH.
+
+7.2 Flag node pushed below ground
+---------------------------------
+
+A first comparator put a long NMOS stack with its gates on VDDL next to the
+flag node. In a dip to 0 V the channel charge of the stack drove the node to
+-0.7 V, and the flag never tripped. VDDL now drives only the source of the
+small MNS, and the long devices sit on nodes that do not move with VDDL.
+
+7.3 Follower latched the lost state
+-----------------------------------
+
+An NMOS follower with its source on the comparator's common node pulled that
+node up to one VGS below its gate, and the flag stayed in the lost state after
+VDDL returned. The follower was removed. P, which falls only to VDDL, is
+turned into a full swing by MPQ (gate P, source VDDH), because VDDL is near
+mid-rail for an inverter on a 1.6 V VDDH.
+
+7.4 Hysteresis from a halved pull-up
+------------------------------------
+
+Halving P's pull-up once the flag was set moved the rising trip to 1.15 V,
+because the stack sits in moderate inversion where the level follows the
+current strongly. The hysteresis branch was removed. The 19 to 46 mV that
+remain come from P's slow rise.
+
+7.5 ls_up held its output with no input
+---------------------------------------
+
+With VDDL away, both NMOS inputs of the up-shifter were off and its latch
+kept its last state, so clk and ready could stay at VDDH. A node det is now
+pulled up by a 0.3/20 copy of pg and pulled down through in_l or in_b. A stage
+that trips near Vtn follows det and forces the output gate low. A PMOS gated
+by run_h holds det high when run_h is low, so no node floats in power-down.
+The two pg copies add about 2 to 5 nA of active current.
+
+7.6 VDDH sag moves vref before headroom is lost
+-----------------------------------------------
+
+On a slow ramp the headroom replica trips at 1.32 V (tt) and 1.48 V (slow),
+and vref stays within 1 % down to 1.09 V and 1.11 V, so a level sense is
+enough for slow sags. In a 1 us fall, however, pg lags VDDH by 26 to 44 mV,
+which moves vref by 1 % about 0.6 us after the fall begins while the core
+still has headroom. A level sense can never act in time there. A dip sense
+was added to startup: MPHD, whose source hh is held by the MIM capacitor CH,
+pulls hs up when VDDH falls faster than hh can follow.
+
+7.7 Extraction slows the dip sense
+----------------------------------
+
+On the schematic the dip sense dropped core_ok 0.45 to 0.63 us after the fall
+began, but in the extracted core ready fell only 0.85 to 1.2 us in, after
+vref had left its band. MPHD drove hs, a net that reaches six devices over the
+whole height of the core and carried 22.5 fF of wiring, 10.3 fF of it to hh
+and about 7 fF to the falling VDDH and pg. Removing that wiring from the
+extracted netlist by hand brought core_ok back to 607 ns, so the net was the
+limit. MPHD now drives its own short node hd in one row, held low by MHD
+(0.5/20 on hm) and read near Vtn by MNN3 directly on core_ok, with the clamp
+MNHDC in power-down. On the extracted core core_ok now falls 0.84 us (1.4 V)
+and 0.59 us (1.0 V) after a 1 us fall from 2.0 V begins.
+
+Three other tries gained little. A weaker recharge device MPHH only lowered
+hh, so MPHD turned on later. A wider MPHD or a larger CH gained under 20 %. A
+MIM capacitor from pg to VDDH gained about 20 ns, because the droop of vref is
+not mainly set by pg. At fast, a sag to 1.4 V in 1 us (1.9 V/us) still moves
+vref 1.31 % before ready falls.
+
+7.8 Node hh floating in power-down
+----------------------------------
+
+ngspice found the power-down operating point only through its transient
+fallback, because hh had no path when pg was pulled to VDDH. The clamp MPHHC
+(0.5/0.5, gate en_h) now ties hh to VDDH in power-down.
+
+7.9 core_ok later at the slow corner
+------------------------------------
+
+The wiring of the dip sense, and then MNN3 and its wire to core_ok, added
+capacitance to pg and to the timer node, and core_ok on a 1 us ramp at slow
+came as late as 128.4 us. The timer capacitor CT was cut from 14 to 13.5 um a
+side, which gives 126.4 us against 129.0 us before the dip sense.
+
+7.10 Well spacing beside a tied ring
+------------------------------------
+
+Wiring the NMOS rings put a PMOS well 0.62 um or less from a ring's P+ tap,
+against the NW.f1 rule. A 0.7 um gap entry in the row list of
+``layout/refcore.tcl`` keeps the space.
+
+8 Wake-up margin and CI
+=======================
+
+8.1 Untied taps counted as ties
+-------------------------------
+
+The first LU.b script counted any p+ outside a well as a substrate tie, and
+read 0 violations while 46 of refcore's 84 N+ areas were more than 20 um from
+a tap joined to VSS. The script now traces each tap's metal with KLayout's
+LayoutToNetlist and counts it only where it reaches a VSS label.
+
+8.2 Count too long for the slow corner
+--------------------------------------
+
+The core_ok timer came at 112 to 116 us at slow instead of the 60 us that
+was planned, so COUNT = 5 put ready at 223.3 us at slow, outside the 15 %
+margin. vref has settled long before core_ok at every column, so COUNT was cut
+to 3. This put ready at 192.7 us at slow and 199.3 us at ss, 0 C, 1.6 V, VDDL 1.32 V.
+
+8.3 Breakpoint stays armed after resume
+---------------------------------------
+
+The whole-macro decks pause when ready rises and then run a fixed number of
+ring periods. After the pause, ``resume`` stopped again at once, because the
+``stop when`` condition stayed armed. The decks clear it with ``delete all``
+before setting the end.
+
+8.4 Late creep of vref in the shorter decks
+-------------------------------------------
+
+With the decks ending eight ring periods after ready, vref_final at ff, 70 C,
+VDDL 1.08 V is taken at 185 to 200 us, where vref still creeps by about
+0.25 mV. vref_error_at_ready there moved from 0.016 % to 0.042 %, still far
+inside its 1 % limit. The other corners moved by about 0.001 points.
+
+8.5 CI order fixed by the rows
+------------------------------
+
+signoff starts its runs in the order of the rows, with the locked rows first,
+so the whole-macro own rows cannot be moved ahead of the locked ones. They
+were moved ahead of the own mismatch rows, and the configurations now run
+side by side.
+
+8.6 Slips in the new measurements
+---------------------------------
+
+* The first supply_loss deck put its outage at 170 us, before the first ready
+  at 178 us. The outage is now at 220 us and the sag at 380 us.
+* Two outage decks checked that ready stayed low in a window that reached
+  ready's own rising edge. The window now ends 1 us earlier.
+* At slow, run_l briefly follows VDDL as it returns and crosses mid-rail at
+  0.46 V, long before the release. The release is now read once VDDL is back
+  above 0.95 V, and run_l must be low there.
+* The VDDL ramp run judged run_h and vddl_ok at their mid-rail crossings,
+  17 ns apart, and read a failure. It now reads VDDL at run_h's edge.
+* ``make ready-mismatch`` first searched the table of its run for the row
+  names, but that table lists rows by their description. It now reads the
+  run's values file.
+
+8.7 pip refused by the system Python
+------------------------------------
+
+``make setup`` ran pip on the python3 found first on PATH, which a
+distribution marks as externally managed (PEP 668). make now creates
+``.venv`` outside ``build`` (so ``make clean`` keeps it), installs the
+packages there and puts its bin first on PATH. Scripts that need KLayout's
+module still use PYTHON_EXE, taken before the venv is put first. With
+``/usr/bin`` first on PATH the distribution's Icarus Verilog 12 is found,
+which does not compile the model, so the README asks for version 13.
+
+9 Open points
 =============
 
 MR is drawn as one 0.5/60 device. Its length has not been checked against the

@@ -12,11 +12,13 @@ trickle-refclock design review
 The plan was reviewed by reading and hand calculation before any design work,
 and a second reading added S1. A second round (R11 to R20) came from reading
 the first cut's netlists and runs, and a third (R21 to R26) from building the
-model, the logic benches and the flow. Each finding below gives the failing case,
-its severity, the fix (or the reason for none) and the test or run that covers
-it. Runs named ``make review-*`` are whole-macro runs recorded in section 2,
-and ``make crossings`` runs the blocks at the crossings of section 3. Where a
-finding is not covered yet, the table says so.
+model, the logic benches and the flow. A fourth round (R27 to R39, m7 to m9)
+came from reading the landed netlists and layout and from running cases that
+no bench ran, such as a lost logic rail and a sagging VDDH. Each finding below
+gives the failing case, its severity, the fix (or the reason for none) and the
+test or run that covers it. Runs named ``make review-*`` are whole-macro runs
+recorded in section 2, and ``make crossings`` runs the blocks at the crossings
+of section 3. Where a finding is not covered yet, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -307,6 +309,156 @@ finding is not covered yet, the table says so.
        come from one synthesis, and no logic cell is resized or removed.
        ``scripts/flow.sh`` prints the difference on every run.
      - flow bench in CI.
+   * - R27
+     - The NMOS guard rings of refcore carry Metal1 and nothing else, so 46
+       of its 84 N+ areas lie more than 20 um from a tap joined to VSS. The
+       rule script read LU.b as 0 because it counted any p+ outside a well
+       as a tie.
+     - Serious
+     - Every NMOS ring is wired to VSS in ``layout/refcore.tcl``.
+       ``scripts/layout_rules.py`` counts a tap only where KLayout's
+       LayoutToNetlist traces its metal to a VSS label, and now finds 85 of
+       85 taps tied and 0 violations.
+     - LU.b row of ``signoff/refcore.toml``, and
+       ``tests/test_layout_rules.py`` (a floating ring beside an N+ area
+       fails, the same ring wired or joined through a via passes).
+   * - R28
+     - tt, ready high, VDDL to 0 V for 10 us: the flag node reached only
+       0.64 V through its 2.7 nA pull-up, ls_up held clk and ready with
+       both inputs low, and the sequencer powered up without reset. On a
+       slow VDDL ramp run_h rose at VDDL 0.61 V.
+     - Serious
+     - The flag is a comparator of VDDL against a threshold-plus-PTAT
+       level, falling at 0.80 to 0.88 V and rising at 0.85 to 0.90 V, and
+       run_h stays low until it rises, so run_l resets the sequencer on
+       every return. ls_up forces its output low when neither input is
+       high.
+     - ``make review-r28`` at the three corners (section 2) and the own row
+       supply_loss_ok in CI.
+   * - R29
+     - Only the start-up of the self-biased loops is shown, not their
+       stability.
+     - Serious
+     - Judged by the magnitude of the loop gain as in R36. The loop bench
+       is built in the next step of the work order.
+     - Open. Listed in ``signoff/pending`` as loop-stability.
+   * - R30
+     - Mismatch of the ring was judged only at the typical corner, while
+       I_S spreads most at ss, 0 C, 1.6 V (4.4 % against 3.2 %).
+     - Serious
+     - Own row vco_mismatch_slow, 30 fixed-seed samples at the slow
+       corner, at most 0.05.
+     - vco_mismatch_slow in CI.
+   * - R31
+     - tt, VDDH stepping 1.6 to 3.3 V in 2 us with ready high: vref 8 % over
+       its settled value and core_ok low for 18 us. In 10 us ready stays
+       high while vref moves 7.3 % up and 2.9 % down.
+     - Serious
+     - vref held within 1 % with ready high for slews of at least
+       0.1 V/us, faster steps dropping ready, and the slew stated in the
+       datasheet. Built in the next step of the work order.
+     - Open. Listed in ``signoff/pending`` as vddh-slew.
+   * - R32
+     - A clean clone took 40 min 26 s, because the three whole-macro own
+       rows started last and took 11 to 14 min each.
+     - Minor
+     - The configurations run side by side, the whole-macro own rows come
+       ahead of the mismatch rows, and the wakeup and current decks end
+       eight and ten ring periods after ready rather than at 420 us.
+     - The time of ``.ci/run`` stated in the README.
+   * - R33
+     - ``make setup`` stopped with "externally-managed-environment" on a
+       distribution's own python3.
+     - Serious
+     - make creates ``.venv`` (python3-venv, installed by ``.ci/run``),
+       installs the packages there and puts its bin first on PATH for every
+       recipe and for signoff's command benches.
+     - ``.ci/run``, and ``make setup`` with ``/usr/bin`` first on PATH and
+       an empty HOME.
+   * - R34
+     - The sequencer's flow runs on a 120 x 120 um die, which with refcore's
+       11,371 um2 alone passes the 25,000 um2 of the macro.
+     - Serious
+     - A power grid of the flow's own on the low metals and a die of about
+       45 x 45 um, built in the next step with each block's area recorded
+       before the top is placed.
+     - Open. Listed in ``signoff/pending`` as macro-area.
+   * - R35
+     - With COUNT at 5, ready came at 223.3 us at slow and 232.7 us at ss,
+       0 C, 1.6 V, VDDL 1.32 V, outside 212.5 us (15 % under 250 us). The
+       spread of I_S there moves ready by about 10 us per sigma.
+     - Serious
+     - COUNT cut to 3, because vref has settled long before core_ok at
+       every column. Own rows ready_time_margin (every corner) and
+       ready_time_slow_vddl_1v32 hold 212.5 us. ``make ready-mismatch`` runs
+       the slowest crossing over ten fixed-seed samples (section 4).
+     - ready_time_margin and ready_time_slow_vddl_1v32 in CI, and
+       ``make ready-mismatch``.
+   * - R36
+     - The vref to MR gate loop is a positive-feedback loop with a return
+       ratio of +0.31 at DC that never crosses unity, so a phase-margin row
+       has no figure.
+     - Minor
+     - Both self-biased loops are judged by the magnitude of their loop
+       gain, 0.5 or less at every frequency and corner, broken in the
+       schematic leaves. Built in the next step of the work order.
+     - Open. Listed in ``signoff/pending`` as loop-stability.
+   * - R37
+     - The routed sequencer holds 17 clock-tree cells more than the netlist
+       converted to SPICE, so LVS of the assembled macro against it would
+       mismatch, and the flow empties its work folder while a build step
+       could read it.
+     - Serious
+     - The flow's final Verilog is converted to SPICE and copied out of the
+       work folder with the routed GDS at build time. Built in the next
+       step, with the macro's layout.
+     - Open. Listed in ``signoff/pending`` as macro-lvs.
+   * - R38
+     - One step holding the outage repair, ties, loops, mismatch and three
+       drawn blocks needed 75 to 100 minutes of runs before any design work.
+     - Minor
+     - Split into two steps of the work order. This step holds the outage,
+       brown-out, ties, margin and CI.
+     - None needed.
+   * - R39
+     - tt, ready high, VDDH sagging below 1.6 V for some microseconds: ready
+       stayed high while vref stood about 2 % from its settled value during
+       the sag and just after it.
+     - Serious
+     - A dip sense in startup (MPHD, its source held on CH) drives its own
+       node hd, read near Vtn by MNN3 on core_ok, so run_h falls 0.5 to
+       0.9 us after a 1 us fall begins, and the level sense on hs catches
+       slow sags. run_l then resets the sequencer, so the count restarts.
+       At tt and slow vref stays within 1 % while ready is high. At fast, a
+       sag to 1.4 V in 1 us (1.9 V/us) still moves vref 1.31 % before ready
+       falls.
+     - ``make review-r39`` (section 2) and the own row supply_loss_ok in
+       CI. The fast case is open in ``signoff/pending``.
+   * - m7
+     - Once the ring is drawn, the model bench's schematic stages no longer
+       match it, and about 1 fF more per ring node moves the frequency 4 to
+       5 %.
+     - Minor
+     - The model will take its stage timing from the extracted ring with
+       the stage nodes labelled, in the step that draws the ring.
+     - Open. Listed in ``signoff/pending`` as model-stage-cells.
+   * - m8
+     - A dip of VDDL to 0.7 V leaves ls_up's inputs driven, so the flag
+       alone must act, and the first flag needed 1.1 to 1.9 us to reach
+       mid-rail.
+     - Minor
+     - The flag's delay is measured from VDDL crossing 0.95 V, the top of
+       its trip window, and MPQ follows the comparator node near its
+       threshold.
+     - r28_dips_tt: ready falls 0.51 us after VDDL passes 0.95 V in the
+       dips to 0.7 V.
+   * - m9
+     - Only the macro configuration simulates the whole extraction, so
+       rows bound on extracted transistors must be judged there.
+     - Minor
+     - The macro configuration binds ready_time and vref_settled_at_ready
+       with the specification's limits, on the extracted refcore.
+     - ready_time and vref_settled_at_ready at every corner in CI.
 
 2 Review runs
 =============
@@ -393,6 +545,54 @@ except where the last column says otherwise.
        are low at 6.7, 10.8 and 4.0 ns, vref leaves its band at 102.4, 210.9
        and 37.8 ns (margins +95.7, +200.1, +33.8 ns, r12_ok = 1).
      - R12
+   * - r28_dips_tt
+     - review-r28
+     - Extracted refcore, COUNT 3. VDDL dips to 0 V for 1 us and 10 us and
+       to 0.7 V for 1 us and 10 us while ready is high (1 us edges). ready
+       and clk fall 0.24 us (dips to 0 V) and 0.51 us (dips to 0.7 V) after
+       VDDL passes 0.95 V and stay under 4 uV until the count is redone.
+       run_l is released 10.4 to 11.4 us after VDDL is back above 0.95 V,
+       with the sequencer's outputs low, and every recovery counts the same
+       five clock edges as the first wake-up (r28_ok = 1).
+     - R28, m8
+   * - r28_dip_slow, r28_dip_fast
+     - review-r28
+     - Extracted refcore, COUNT 5, before the merge with the count change.
+       VDDL to 0 V for 10 us: ready and clk fall 0.25 us (slow) and 0.28 us
+       (fast) after VDDL passes 0.95 V, run_l is released 4.3 and 31.6 us
+       after VDDL returns, and the recovery counts the same seven edges as
+       the first wake-up (r28_ok = 1).
+     - R28
+   * - r28_ramp_tt, r28_ramp_slow, r28_ramp_fast
+     - review-r28
+     - Extracted refcore, COUNT 3. VDDL ramps from 0 V in 1 ms with en high.
+       The flag and run_h rise at VDDL 0.902 V (tt), 0.899 V (slow) and
+       0.866 V (fast), the sequencer is in reset when run_l is released,
+       and five edges are counted before ready (r28_ramp_ok = 1).
+     - R28
+   * - r28_trip_tt, r28_trip_slow, r28_trip_fast
+     - review-r28
+     - Extracted refcore. VDDL ramps down and up at about 1 mV/us. The flag
+       falls at 0.864, 0.875 and 0.802 V and rises at 0.894, 0.894 and
+       0.848 V (tt, slow, fast), and en_ctrl draws 2.03, 1.32 and 2.09 nA
+       from VDDH with VDDL present.
+     - R28
+   * - r12_tt, r12_slow, r12_fast (third run)
+     - review-r12
+     - Run again on the extracted refcore with the new flag and ls_up. ready
+       and clk are low at 6.8, 10.9 and 4.1 ns after en falls, and vref
+       leaves its band at 106.3, 219.9 and 38.9 ns (margins +99.5, +209.0,
+       +34.8 ns, r12_ok = 1).
+     - R12
+   * - r1_vddl_late, r3_en_droop, r5_en_fall_clk_high (third run)
+     - review-r1, review-r3, review-r5
+     - Schematic refcore, new flag and ls_up, COUNT 3. VDDL 52 us late:
+       ready rises 93.7 us after VDDL, clk and ready under 38 mV before
+       (r1_late_ok = 1). en droop to 1.0 V for 100 ns: ready stays at
+       2.0 V and vref within 0.019 % (r3_ok = 1). en falling in a
+       clock-high phase at 178.0 us: clk and ready stay under 10 uV until the
+       second ready at 354.7 us (r5_ok = 1).
+     - R1, R3, R5
 
 3 Crossings
 ===========
@@ -405,6 +605,51 @@ moved use ``signoff sim`` with ``--at``, and the others (sf, fs and passives
 against transistors) use ``scripts/review_run.sh`` with REFCORE=extracted.
 Every run met its rows. Times of the wake-up runs are from en rising. The
 earlier round, before those two changes, also passed every run.
+
+The table below was made with COUNT at 5, before the count was cut to 3 and
+before the new flag, ls_up and dip sense. The wake-up columns that bind the
+margin were run again with COUNT at 3 (``signoff sim`` of the wakeup bench,
+extracted refcore, before the flag and dip-sense changes), and every one met
+ready_time, ready_time_margin and vref_settled_at_ready.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 17 17
+
+   * - Column, COUNT 3
+     - ready
+     - vref settled
+     - Clock
+     - Margin after settling
+   * - slow (ss, 1.6 V, 0 C, VDDL 1.08 V)
+     - 192.7 us
+     - 97.8 us
+     - 65.5 kHz
+     - 97.0 %
+   * - ss, 1.6 V, 0 C, VDDL 1.32 V
+     - 199.3 us
+     - 97.8 us
+     - 59.9 kHz
+     - 103.8 %
+   * - ss, 1.6 V, 70 C, VDDL 1.08 V
+     - 182.2 us
+     - 111.4 us
+     - 85.1 kHz
+     - 63.6 %
+   * - fast (ff, 3.3 V, 70 C, VDDL 1.32 V)
+     - 135.5 us
+     - 32.0 us
+     - 78.9 kHz
+     - 323 %
+   * - ff, 3.3 V, 70 C, VDDL 1.08 V
+     - 122.3 us
+     - 32.3 us
+     - 105.2 kHz
+     - 279 %
+
+With the new flag and ls_up merged, the slowest crossing (ss, 0 C, 1.6 V,
+VDDL 1.32 V) gave ready at 200.1 us, and with the dip sense as well
+199.5 us, with vref settled at 110.6 us.
 
 .. list-table::
    :header-rows: 1
@@ -461,3 +706,38 @@ earlier round, before those two changes, also passed every run.
      - ready falls 0.60 us after en starts to fall. While ready was high,
        vref stayed within 0.65 % of its final value, and clk and ready end
        low (r3_slow_ok = 1).
+
+4 Wake-up time under mismatch
+=============================
+
+``make ready-mismatch`` runs the whole macro at the slowest crossing (ss,
+0 C, VDDH 1.6 V, VDDL 1.32 V) with the extracted refcore over ten fixed-seed
+mismatch samples, three at a time, and takes mean, sigma and mean plus three
+sigma of ready_time. It was run once with COUNT at 3, before the new flag,
+ls_up and dip sense were merged (about 37 minutes on three cores). Those
+changes moved the nominal ready time at this crossing from 199.3 to
+199.5 us, well inside one sigma. The samples were not run again after them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Nominal ready
+     - 199.3 us
+   * - Samples, lowest to highest
+     - 191.0 to 207.8 us
+   * - Mean
+     - 198.1 us
+   * - Sigma
+     - 5.38 us
+   * - Mean plus three sigma
+     - 214.2 us, 35.8 us under the 250 us limit
+   * - Mean less three sigma
+     - 182.0 us
+
+At the slow corner the ring's sigma over mean was 0.0376 over 30 samples of
+the vco bench (own row vco_mismatch_slow), whose samples put core_ok at 132.2
+to 144.4 us with a sigma of 3.08 us.
+

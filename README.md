@@ -120,8 +120,10 @@ built GDS.
 
 ## 4 Commands
 
-The main job is the whole-macro wake-up at the typical corner. It installs the
-Python packages of `requirements.txt`, builds the netlists, the sequencer and
+The main job is the whole-macro wake-up at the typical corner. It creates the
+virtual environment `.venv` with the Python packages of `requirements.txt`
+(make puts its bin first on PATH, so a distribution's own python3 serves),
+builds the netlists, the sequencer and
 the layout, runs the wakeup bench through `signoff sim` and plots en, vref,
 clk and ready to `doc/wakeup_tt.png`:
 
@@ -134,7 +136,7 @@ make wakeup
 The plot above was drawn by `.ci/run` from the tt wakeup run of the `signoff
 run` that gave the tables above (extracted refcore, other blocks schematic).
 en rises at 10 us, vref settles within 1 % about 50 us later, the ring starts
-once core_ok has risen, and ready and the clock follow once the count of five
+once core_ok has risen, and ready and the clock follow once the count of three
 cycles ends.
 
 The tests that `.ci/run` calls are run by:
@@ -158,9 +160,11 @@ PNGs). `make flow` runs the OpenROAD flow of the sequencer alone.
 ## 5 Tools
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem,
-Magic, Yosys, Icarus Verilog, Verilator, OpenROAD with OpenROAD-flow-scripts
-(`$FLOW_HOME`, default `/opt/orfs/flow`) and KLayout, Python 3 with the
-packages of `requirements.txt` (pytest, and matplotlib for the plots),
+Magic, Yosys, Icarus Verilog 13 (version 12 does not compile the model),
+Verilator, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, default
+`/opt/orfs/flow`) and KLayout, Python 3 with its venv module (Debian package
+python3-venv), in which `make setup` installs the packages of
+`requirements.txt` (pytest, and matplotlib for the plots),
 KLayout's Python module (`$PYTHON_EXE`, or `python3` where it has one) and
 `signoff`, the project's sign-off command. `make schematic-plots` also needs
 `rsvg-convert` (Debian package librsvg2-bin), because xschem writes only SVG
