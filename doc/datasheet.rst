@@ -227,8 +227,8 @@ en is driven by an hv inverter on VDDH with 20 ns edges in every testbench.
 ============================
 
 The figures below come from the ``signoff run`` of
-``signoff/trickle_refclock.toml`` in ``.ci/run`` on a clean clone (21 min 29 s
-on 8 cores), from the bench named in each row. Source E means that the
+``signoff/trickle_refclock.toml`` in ``.ci/run`` on a clean clone of this
+step, from the bench named in each row. Source E means that the
 reference core is its extracted layout and every other block a schematic with
 estimated wire loads, which is how every bench of that run simulates the
 macro. Source M is the real-number model and source L the logic in Icarus or
@@ -247,37 +247,37 @@ the OpenROAD flow. Limits are those of the specification.
      - Bench
    * - Enable to ready
      - at most 250 us
-     - 168.3 us
-     - 223.3 us
-     - 160.8 us
+     - 140.8 us
+     - 192.9 us
+     - 129.1 us
      - E
      - wakeup
    * - vref from final when ready rises
      - at most 1 %
-     - 0.020 %
-     - 0.010 %
-     - 0.010 %
+     - 0.011 %
+     - 0.0003 %
+     - 0.021 %
      - E
      - wakeup
    * - vref within 1 % of final, from en
      -
-     - 49.4 us
-     - 97.8 us
-     - 32.0 us
+     - 62.6 us
+     - 110.6 us
+     - 32.9 us
      - E
      - wakeup
    * - First ring edge, from en
      -
-     - 93.3 us
+     - 90.9 us
      - 131.7 us
-     - 85.3 us
+     - 79.2 us
      - E
      - wakeup
    * - Core start-up on 1 us and 1 ms ramps and on en
      - passes
      - passes
      - passes
-     - passes
+     - fails (1 ms ramp, 88.9 %)
      - E
      - startup
    * - vref at 27 C, VDDH 2.0 V (not bound)
@@ -310,44 +310,44 @@ the OpenROAD flow. Limits are those of the specification.
      - psrr
    * - Active current, VDDH and VDDL summed, 2.0 V, 27 C
      - at most 0.6 uA
-     - 0.186 uA
+     - 0.189 uA
      -
      -
      - E
      - current
    * - Active current at VDDH 3.3 V
      -
-     - 0.210 uA
+     - 0.215 uA
      -
-     - 0.424 uA
+     - 0.395 uA
      - E
      - current
    * - VDDH current in power-down, 70 C
      - at most 20 nA
-     - 0.027 nA
+     - 0.028 nA
      - 0.010 nA
-     - 0.185 nA
+     - 0.191 nA
      - E
      - powerdown
    * - VDDL leakage in power-down, 70 C (not bound)
      -
-     - 16.2 nA
-     - 1.5 nA
-     - 118.4 nA
+     - 13.3 nA
+     - 1.2 nA
+     - 97.6 nA
      - E
      - powerdown
    * - Ring frequency
      - 50 to 150 kHz
-     - 79.6 kHz
+     - 79.8 kHz
      - 65.5 kHz
-     - 79.0 kHz
+     - 79.2 kHz
      - E
      - vco
    * - Model ring frequency against the transistor ring
      - at most 3 %
-     - 0.61 %
-     - 0.58 %
-     - 1.09 %
+     - 0.47 %
+     - 0.51 %
+     - 0.86 %
      - M
      - model
    * - Sequencer bench failures, unknown outputs after reset
@@ -359,7 +359,7 @@ the OpenROAD flow. Limits are those of the specification.
      - sequencer, sequencer_reset
    * - Sequencer setup and hold slack, worst of slow and fast, 5 % derate
      - at least 0 ns
-     - 1797.9 ns, 0.123 ns
+     - 1797.9 ns, 0.118 ns
      -
      -
      - L
@@ -403,31 +403,33 @@ of the same run (source E). All are counted from en rising.
      - slow
      - fast
    * - vref within 1 % of final
-     - 49.4 us
-     - 97.8 us
-     - 32.0 us
+     - 62.6 us
+     - 110.6 us
+     - 32.9 us
    * - core_ok
-     - 89.7 us
-     - 127.4 us
-     - 82.4 us
+     - 87.3 us
+     - 126.9 us
+     - 76.9 us
    * - First ring edge
-     - 93.3 us
+     - 90.9 us
      - 131.7 us
-     - 85.3 us
+     - 79.2 us
    * - ready
-     - 168.3 us
-     - 223.3 us
-     - 160.8 us
+     - 140.8 us
+     - 192.9 us
+     - 129.1 us
 
 .. image:: wakeup_tt.png
 
 The plot above is the tt wakeup run of the same ``signoff run`` (source E).
 en rises at 10 us. The ring starts at core_ok, ready rises after five ring
 cycles (two of the synchroniser and three counted) and clk follows from the
-next clock-low phase. ready follows vref's 1 % settling by 119 us at tt,
-125 us at slow and 129 us at fast. At the slowest crossing of the ranges (ss,
+next clock-low phase. ready follows vref's 1 % settling by 78 us at tt,
+82 us at slow and 96 us at fast. At the slowest crossing of the ranges (ss,
 0 C, VDDH 1.6 V, VDDL 1.32 V), where the ring runs slowest, ready comes
-232.7 us after en (own row ready_time_slow_vddl_1v32 of the same run).
+199.5 us after en (own row ready_time_slow_vddl_1v32 of the same run), and
+ten mismatch samples there gave a mean plus three sigma of 214.2 us
+(``make ready-mismatch``, design review section 4).
 
 6 Power-down
 ============
@@ -495,8 +497,12 @@ VDDL 1.08 V and 59.9 kHz at ss, 0 C, VDDL 1.32 V (``make crossings``).
 
 Mismatch is simulated with the kit's statistical models and fixed seeds, 30
 samples at the typical corner in the ``signoff run`` of ``.ci/run`` (source
-E). The table gives the results, and the histograms below show the tempco
-and the ring frequency of every sample.
+E). The table gives the results of the last such run whose samples were read
+here, made before this step's new flag, dip sense and count of three, and
+the histograms below show the tempco and the ring frequency of every sample.
+At the slow corner 30 samples of the ring gave a sigma over mean of 0.0376
+(own row vco_mismatch_slow, ``signoff sim`` with COUNT 3, before the flag and
+dip sense).
 
 .. list-table::
    :header-rows: 1
@@ -524,8 +530,11 @@ which are therefore built as two parallel strings of two series units each.
 .. image:: mismatch.png
 
 The crossings of the specified ranges were run once outside CI with ``make
-crossings`` (source E) and every run met its rows. The wake-up figures are
-listed below, and the design review records every run in full.
+crossings`` (source E) and every run met its rows. The wake-up figures below
+are from that run, made with COUNT = 5 before this step. With COUNT = 3 the
+columns that bind were run again, and ready came at 182.2 us (ss, 70 C),
+199.5 us (ss, 0 C, VDDL 1.32 V) and 122.3 us (ff, 70 C, VDDL 1.08 V). The
+design review records every run in full.
 
 .. list-table::
    :header-rows: 1
@@ -586,8 +595,8 @@ are listed below.
 * vref = vref0 + c1 (T - T0) + c2 (T - T0)^2 + b (VDDH - VDDH0), reached
   exponentially after en with a delay and a time constant that scale as 1/I_S,
   and pulled to VSS after en falls.
-* core_ok rises t_core_ok (scaled as 1/I_S) after en, run_h = en and core_ok
-  and VDDL above its flag threshold.
+* core_ok rises t_core_ok (scaled as 1/I_S and as VDDH/VDDH0) after en,
+  run_h = en and core_ok and VDDL above its flag threshold.
 * Each ring stage inverts the previous one after t_r or t_f, scaled by I_S0/I_S,
   so f = 1 / (4 (t_r + t_f) + t_r1 + t_f1), where stage 1 also drives the
   squarer. This is never taken from a DC switching level.
@@ -601,13 +610,15 @@ and its load). It writes the parameter file, runs the model in Icarus, runs
 the transistor ring and prints the model's error on the ring frequency, which
 is the row model_vco_agreement. The comparison of the wake-up costs one
 whole-macro run a corner, so it is ``make model-check``, whose latest run gave
-the table below (model against the wakeup bench, source M against source E).
+the table below (model against the wakeup bench, source M against source E,
+with COUNT = 3). The last two rows take the typical parameter file to VDDH
+1.6 and 3.3 V and compare the model's ring with the clock of the wakeup run.
 
 .. list-table::
    :header-rows: 1
    :widths: 10 15 15 12 12 12 12 12
 
-   * - Corner
+   * - Point
      - Ready, model
      - Ready, transistors
      - Difference
@@ -616,29 +627,52 @@ the table below (model against the wakeup bench, source M against source E).
      - Ring, model
      - Ring, transistors
    * - tt
-     - 166.3 us
-     - 168.3 us
-     - -1.21 %
+     - 139.0 us
+     - 140.8 us
+     - -1.25 %
      - 0.9718 V
-     - 0.9716 V
+     - 0.9719 V
      - 80.13 kHz
-     - 79.64 kHz
+     - 79.76 kHz
    * - slow
-     - 220.5 us
-     - 223.3 us
-     - -1.26 %
-     - 1.0113 V
+     - 189.6 us
+     - 192.9 us
+     - -1.70 %
      - 1.0112 V
-     - 65.83 kHz
-     - 65.45 kHz
+     - 1.0113 V
+     - 65.84 kHz
+     - 65.50 kHz
    * - fast
-     - 159.3 us
-     - 160.8 us
-     - -0.93 %
+     - 128.8 us
+     - 129.1 us
+     - -0.22 %
      - 0.9318 V
-     - 0.9317 V
-     - 79.88 kHz
-     - 79.02 kHz
+     - 0.9320 V
+     - 79.89 kHz
+     - 79.21 kHz
+   * - tt, 1.6 V
+     - 122.7 us
+     - 164.9 us
+     - -25.6 %
+     - 0.9699 V
+     - 0.9699 V
+     - 79.35 kHz
+     - 78.90 kHz
+   * - tt, 3.3 V
+     - 189.7 us
+     - 138.9 us
+     - +36.6 %
+     - 0.9776 V
+     - 0.9779 V
+     - 82.68 kHz
+     - 82.34 kHz
+
+The VDDH term of core_ok has the wrong direction. Worked back from ready, the
+transistors' core_ok comes at about 101 us at 1.6 V, 78 us at 2.0 V and 78 us
+at 3.3 V, because the headroom sense holds core_ok at the bottom of the range
+and the timer's trip barely moves above it. The model's wake-up is therefore
+valid only at the VDDH of its block runs, and the term is listed as open in
+``signoff/pending``. vref and the ring follow VDDH within 0.6 %.
 
 The model's stage delays carry no VDDL term, so its ring is exact only at the
 VDDL of its block runs. At both VDDL crossings the model bench was run once at
@@ -694,11 +728,12 @@ benches do not simulate.
 
 The reference core (startup, ptat_core and vref_stage) is drawn by
 ``layout/refcore.tcl`` in Magic from the kit's device generators. It measures
-142.8 um by 79.6 um, 11371 um2, with the MIM capacitors over the devices.
+142.8 um by 84.5 um, 12063 um2, with the MIM capacitors over the devices.
 The ``signoff run`` of ``signoff/refcore.toml`` in ``.ci/run`` found zero DRC
 errors in the kit's deck and an LVS match, simulated the extracted core's
 start-up at the three corners and measured zero violations of LU.b and of the
-wide-line spacing rules with the project's own script. The rest of the macro
+wide-line spacing rules with the project's own script, which counts a
+substrate tap only where its metal reaches the VSS label. The rest of the macro
 (en_ctrl, vco, level shifters, sequencer) is not drawn yet, so the macro has
 no overall area.
 
@@ -726,25 +761,113 @@ core_ok waits until the core has headroom. With VDDL arriving after en, run_h
 waits for the VDDL-present flag. In both cases ready and clk stay low until
 both rails and the core are in order.
 
-13.3 Logic rail absent
-----------------------
+13.3 Logic rail absent or lost
+------------------------------
 
-When VDDL is missing, the VDDL-present flag holds run_h low, so ready and clk
-are held low on VDDH by the up-shifters while the reference still runs. With
-VDDL arriving 52 us after en, ready rose 122.7 us after VDDL and clk and ready
-stayed low before it. In power-down with VDDL held at 0 V the macro drew
-4.6 pA from VDDH (``make review-r1``, schematic refcore, recorded in the design
-review). The flag trips at a VDDL of 0.61 V at tt, 0.68 V at slow and
-0.53 V at fast (model bench). A loss of VDDL while ready is high drops run_h through the same flag,
-which clears ready and clk and restarts the count, but that case was not
-simulated.
+When VDDL is missing, the VDDL-present comparator in en_ctrl holds run_h low,
+so ready and clk are held low on VDDH by the up-shifters while the reference
+still runs. Each up-shifter also forces its output low once neither of its
+inputs is high. The comparator's trip levels, measured with VDDL ramping at
+about 1 mV/us on the extracted core (``make review-r28``), are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - VDDL falling
+     - VDDL rising
+     - en_ctrl current
+   * - tt
+     - 0.864 V
+     - 0.894 V
+     - 2.03 nA
+   * - slow
+     - 0.875 V
+     - 0.894 V
+     - 1.32 nA
+   * - fast
+     - 0.802 V
+     - 0.848 V
+     - 2.09 nA
+
+When VDDL is lost while ready is high, ready and clk fall 0.24 us after VDDL
+passes 0.95 V in a fall to 0 V in 1 us (0.25 us at slow, 0.28 us at fast),
+and 0.51 us after it in a dip to 0.7 V at tt. run_h stays low until VDDL is
+back above the rising trip level, so run_l holds the sequencer in reset and
+the whole count is made again, about 10 us (tt), 4 us (slow) and 32 us (fast)
+after VDDL returns plus the count itself. With VDDL arriving 52 us after en,
+ready rose 93.7 us after VDDL, and on a 1 ms VDDL ramp run_h rose at 0.866 to
+0.902 V. In power-down with VDDL held at 0 V the macro drew 4.6 pA from VDDH.
+These runs are recorded in the design review.
+
+13.4 VDDH sagging below its range
+---------------------------------
+
+VDDH is a storage capacitor and normally moves slowly. When it sags below
+1.6 V with ready high, core_ok falls and run_h drops ready and clk, and when
+VDDH returns the count is made again in full. A level sense on the core's
+headroom catches slow sags, and a dip sense catches fast falls, dropping
+ready 0.44 to 0.86 us after a fall in 1 us from the corner's VDDH begins. The
+review runs on the extracted core (``make review-r39``, 1 us edges) gave the
+figures below, where the error is the largest distance of vref from its
+settled value while ready was high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Sag, from the corner's VDDH
+     - ready low after
+     - vref error
+     - Within 1 %
+   * - tt, to 1.4 V for 2 us
+     - 0.86 us
+     - 0.90 %
+     - yes
+   * - tt, to 1.2 V for 2 us
+     - 0.70 us
+     - 0.89 %
+     - yes
+   * - tt, to 1.0 V for 2 us
+     - 0.61 us
+     - 0.88 %
+     - yes
+   * - tt, to 1.0 V for 20 us
+     - 0.61 us
+     - 0.88 %
+     - yes
+   * - slow, to 1.4 V for 2 us
+     - 3.19 us
+     - 0.56 %
+     - yes
+   * - slow, to 1.0 V for 20 us
+     - 0.83 us
+     - 0.78 %
+     - yes
+   * - fast, to 1.4 V for 2 us
+     - 0.49 us
+     - 1.31 %
+     - no
+   * - fast, to 1.0 V for 20 us
+     - 0.44 us
+     - 1.36 %
+     - no
+
+At the fast corner a fall from 3.3 V in 1 us (1.9 to 2.3 V/us) moves vref
+by up to 1.36 % before ready falls, so an application that samples vref while
+VDDH can fall that fast must allow 1.4 % there. Only falls in 1 us were run,
+and the sags at tt to 1.4 and 1.2 V for 20 us were run only on an earlier
+version of the dip sense.
 
 14 Limitations
 ==============
 
-Every binding row of the specification is met in the ``signoff run`` of
-``.ci/run``, and ``signoff/pending`` holds no open item. The following is not
-modelled or not done.
+One binding row is not met in the ``signoff run`` of ``.ci/run`` of this
+step: startup at the fast corner, where core_ok rose at 88.9 % of the final
+core current on the 1 ms VDDH ramp against 90 %. ``signoff/pending`` lists it
+with the open findings of the design review. The following is not modelled
+or not done.
 
 * Only the reference core is drawn and extracted. en_ctrl, the vco, the level
   shifters and the routed sequencer are simulated as schematics or gate
@@ -752,8 +875,12 @@ modelled or not done.
 * The kit's models leave out GIDL, so the power-down figures lack it.
 * Noise of vref and jitter of the clock were not simulated.
 * The ring's frequency follows VDDL (about -110 %/V at tt).
-* ready_time keeps 11 % to its limit at the slow corner and 7 % at the
-  slowest crossing, less than the 15 % that the plan aimed at.
+* A fall of VDDH in 1 us at the fast corner moves vref up to 1.36 % from its
+  settled value before ready falls (section 13.4).
+* refcore's area (12,063 um2) is over its 11,400 um2 line since the dip
+  sense and the tied guard rings were added.
+* The self-biased loops' stability and vref's behaviour under VDDH slews
+  inside the range are not shown yet.
 * The model's stage delays have no VDDL term. It is exact at the VDDL of its
   block runs and warns when run at another.
 * The length of the triode resistor MR (60 um) has not been checked against

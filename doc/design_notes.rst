@@ -529,6 +529,17 @@ Wiring the NMOS rings put a PMOS well 0.62 um or less from a ring's P+ tap,
 against the NW.f1 rule. A 0.7 um gap entry in the row list of
 ``layout/refcore.tcl`` keeps the space.
 
+7.11 core_ok early on a 1 ms ramp at fast
+-----------------------------------------
+
+The CI run of this step found startup failing at the fast corner: on the
+1 ms VDDH ramp core_ok rose at 88.9 % of the final core current, against the
+90 % that the row asks. The dip sense was checked only with refcore_startup
+and with the startup bench at tt. CT is now 13.5 um a side against 14 um
+before, and this ramp is known to follow CT (80 % at fast with CT 12 um,
+section 5.2), so CT back to 14 um is the likely fix. It was not run before
+the hand-in, and the row is listed in ``signoff/pending``.
+
 8 Wake-up margin and CI
 =======================
 
@@ -598,6 +609,20 @@ packages there and puts its bin first on PATH. Scripts that need KLayout's
 module still use PYTHON_EXE, taken before the venv is put first. With
 ``/usr/bin`` first on PATH the distribution's Icarus Verilog 12 is found,
 which does not compile the model, so the README asks for version 13.
+
+8.8 Model's core_ok against VDDH
+--------------------------------
+
+The model's core_ok time was given a term proportional to VDDH, on the
+assumption that the timer's capacitor charges to a trip level near VDDH/2.
+``make model-check`` at 1.6 and 3.3 V showed the opposite: worked back from
+ready, the transistors' core_ok comes at about 101 us at 1.6 V and 78 us at
+both 2.0 and 3.3 V, because the headroom sense holds core_ok at the bottom of
+the range. The model's ready came 25.6 % early and 36.6 % late there. The
+term is open, and the model's wake-up is valid only at the VDDH of its block
+runs. The first model-check run also stopped, because it passed VDDH and
+VDDL to one ``--at`` and signoff takes one value each, and the two VDDH
+points were then run on their own.
 
 9 Open points
 =============

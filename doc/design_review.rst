@@ -468,7 +468,11 @@ netlists at the typical corner (tt, VDDH 2.0 V, VDDL 1.2 V, 27 C) unless the
 row says otherwise. Failures are kept as they were seen.
 
 The figures of each run are those its deck prints. Every run below passed
-except where the last column says otherwise.
+except where the last column says otherwise. The runs marked third run,
+r28_dips_tt, the r28 ramps and x_r2_slow_ramp were made with the first dip
+sense, which drove hs, before it moved to its own node hd, and the other r28
+runs before any dip sense. The move changed only how core_ok senses a falling
+VDDH, and CT by 0.2 um a side.
 
 .. list-table::
    :header-rows: 1
@@ -593,6 +597,50 @@ except where the last column says otherwise.
        clock-high phase at 178.0 us: clk and ready stay under 10 uV until the
        second ready at 354.7 us (r5_ok = 1).
      - R1, R3, R5
+   * - r39_tt_1v4_2us, r39_tt_1v2_2us, r39_tt_1v0_2us, r39_tt_1v0_20us
+     - review-r39
+     - Extracted refcore with the dip sense on hd, COUNT 3. VDDH falls from
+       2.0 V in 1 us to 1.4 V (2 us), 1.2 V (2 us), 1.0 V (2 us) and 1.0 V
+       (20 us) with ready high. ready falls 0.86, 0.70, 0.61 and 0.61 us
+       after the fall begins, vref is at most 0.90, 0.89, 0.88 and 0.88 %
+       from its settled value while ready is high, and ready returns after
+       a fresh count (r39_ok = 1).
+     - R39
+   * - r39_tt_1v4_20us, r39_tt_1v2_20us (earlier dip sense)
+     - review-r39
+     - Run only with the first dip sense on hs: ready fell 1.20 and 0.99 us
+       after the fall began, with vref 1.55 and 1.61 % off (r39_ok = 0).
+       Not run again on the final design.
+     - R39
+   * - r39_slow_1v4_2us, r39_slow_1v0_20us
+     - review-r39
+     - ss, 1.6 V, 0 C. The sag to 1.4 V trips only the level sense, and
+       ready falls 3.19 us after the fall begins with vref at most 0.56 %
+       off. The sag to 1.0 V drops ready after 0.83 us with vref at most
+       0.78 % off. Both return after a fresh count (r39_ok = 1).
+     - R39
+   * - r39_fast_1v4_2us, r39_fast_1v0_20us
+     - review-r39
+     - ff, 3.3 V, 70 C. ready falls 0.49 and 0.44 us after the fall begins,
+       but vref is already 1.31 and 1.36 % from its settled value
+       (r39_ok = 0). These runs failed and the case is open.
+     - R39
+   * - supply_loss at tt
+     - CI row supply_loss_ok
+     - After the first ready VDDL drops to 0 V for 10 us and later VDDH
+       sags to 1.2 V for 20 us. ready falls 0.24 us after VDDL passes
+       0.95 V, each recovery counts the same five edges, and vref stays
+       within 0.89 % while ready is high (supply_loss_ok = 1, ``signoff sim``
+       at tt).
+     - R28, R39
+   * - x_r2_slow_ramp (third run)
+     - crossings r2_slow_ramp
+     - Extracted refcore with the new flag and ls_up, COUNT 3 and the first
+       dip sense on hs. 10 ms VDDH ramp to 1.6 V with en tied high, ss,
+       0 C: ready rises 9.369 ms into the ramp at VDDH 1.50 V with vref
+       0.022 % from its final value, and clk stays under 17 mV before it
+       (r2_ok = 1).
+     - R2
 
 3 Crossings
 ===========

@@ -138,7 +138,7 @@ def main():
                                         / "model_params.txt")["vddl_ref"]
                 for corner in CORNERS}
         points = [(corner, corner, ["--at", f"vddl={vddl[corner]:g}"]) for corner in CORNERS]
-        points += [(vddh_label(vddh), "tt", ["--at", f"vdd={vddh:g},vddl={vddl['tt']:g}"])
+        points += [(vddh_label(vddh), "tt", ["--at", f"vdd={vddh:g}", "--at", f"vddl={vddl['tt']:g}"])
                    for vddh in VDDH_POINTS]
         signoff_runs(arguments.config, folder, "wakeup", points)
 

@@ -48,68 +48,79 @@ VDDL is referenced to VDDH.
 
 The table below gives each row of the specification at the three corners of
 the sign-off (tt 2.0 V 27 C VDDL 1.2 V, slow ss 1.6 V 0 C VDDL 1.08 V, fast ff
-3.3 V 70 C VDDL 1.32 V). Every figure is from the `signoff run` of
-`signoff/trickle_refclock.toml` in `.ci/run` on a clean clone, from the bench
-named in the last column. In every bench the reference core (startup,
-ptat_core, vref_stage) is its extracted layout, and the other blocks are
-schematics with estimated wire loads, so the four rows that the specification
-binds on extracted transistors (ready time, settling, tempco, line) are judged
-on the extracted core. The model row compares the real-number model with the
-transistor ring, and the logic rows come from Icarus and the OpenROAD flow.
-The power-down figures do not contain GIDL, which the kit's models leave out.
-The datasheet, `doc/datasheet.rst`, gives the same figures with the curves.
+3.3 V 70 C VDDL 1.32 V). The figures are from the benches of the `signoff run`
+of `signoff/trickle_refclock.toml` in `.ci/run` on a clean clone of this
+step, read from the bench named in the last column. In every bench the
+reference core (startup, ptat_core, vref_stage) is its extracted layout, and
+the other blocks are schematics with estimated wire loads, so the four rows
+that the specification binds on extracted transistors (ready time, settling,
+tempco, line) are judged on the extracted core. The model row compares the
+real-number model with the transistor ring, and the logic rows come from
+Icarus and the OpenROAD flow. The power-down figures do not contain GIDL,
+which the kit's models leave out. One row is not met: startup at the fast
+corner, where core_ok rose at 88.9 % of the final core current on the 1 ms
+VDDH ramp against 90 %. It is listed in `signoff/pending` with its cause.
+The datasheet, `doc/datasheet.rst`, gives the figures with the curves.
 
 | Row | Limit | tt | slow | fast | Bench |
 |-----|-------|----|------|------|-------|
 | function_typical, function (whole macro wakes, settles and clocks) | at least 1 | 1 | 1 | 1 | wakeup |
-| ready_time (enable to ready) | at most 250 us | 168.3 us | 223.3 us | 160.8 us | wakeup |
-| vref_settled_at_ready (vref from final at ready) | at most 1 % | 0.020 % | 0.010 % | 0.010 % | wakeup |
-| startup (core starts on ramps and enable edge) | at least 1 | 1 | 1 | 1 | startup |
+| ready_time (enable to ready) | at most 250 us | 140.8 us | 192.9 us | 129.1 us | wakeup |
+| vref_settled_at_ready (vref from final at ready) | at most 1 % | 0.011 % | 0.0003 % | 0.021 % | wakeup |
+| startup (core starts on ramps and enable edge) | at least 1 | 1 | 1 | 0 (not met) | startup |
 | tempco (box, 0 to 70 C, VDDH 2.0 V) | at most 250 ppm/C | 18.9 ppm/C | 15.9 ppm/C | 22.5 ppm/C | tempco |
 | tempco_stretch | at most 120 ppm/C | 18.9 ppm/C | 15.9 ppm/C | 22.5 ppm/C | tempco |
 | vref_value (27 C, VDDH 2.0 V, not bound) | reported | 0.972 V | 1.014 V | 0.927 V | tempco |
 | line_sensitivity (VDDH 1.6 to 3.3 V) | at most 1 %/V | 0.49 %/V | 0.47 %/V | 0.52 %/V | line |
 | psrr_100hz (stretch) | at least 40 dB | 47.1 dB | 46.5 dB | 45.3 dB | psrr |
-| active_current (both rails, 2.0 V, 27 C) | at most 0.6 uA | 0.186 uA | | | current |
-| powerdown_current (VDDH, 70 C) | at most 20 nA | 0.027 nA | 0.010 nA | 0.185 nA | powerdown |
-| powerdown_vddl_leakage (VDDL, 70 C, not bound) | reported | 16.2 nA | 1.5 nA | 118.4 nA | powerdown |
-| vco_frequency | 50 to 150 kHz | 79.6 kHz | 65.5 kHz | 79.0 kHz | vco |
-| vco_mismatch (sigma/mean, 30 samples) | at most 0.05 | 0.0377 | | | vco |
-| model_vco_agreement (model against transistor ring) | at most 3 % | 0.61 % | 0.58 % | 1.09 % | model |
+| active_current (both rails, 2.0 V, 27 C) | at most 0.6 uA | 0.189 uA | | | current |
+| powerdown_current (VDDH, 70 C) | at most 20 nA | 0.028 nA | 0.010 nA | 0.191 nA | powerdown |
+| powerdown_vddl_leakage (VDDL, 70 C, not bound) | reported | 13.3 nA | 1.2 nA | 97.6 nA | powerdown |
+| vco_frequency | 50 to 150 kHz | 79.8 kHz | 65.5 kHz | 79.2 kHz | vco |
+| model_vco_agreement (model against transistor ring) | at most 3 % | 0.47 % | 0.51 % | 0.86 % | model |
 | logic_bench (sequencer bench failures) | 0 | 0 | | | sequencer |
 | logic_reset (unknown outputs after reset) | 0 | 0 | | | sequencer_reset |
 | flow_setup_slack (worst of slow and fast, 5 % derate) | at least 0 ns | 1797.9 ns | | | flow |
-| flow_hold_slack (worst of slow and fast, 5 % derate) | at least 0 ns | 0.123 ns | | | flow |
+| flow_hold_slack (worst of slow and fast, 5 % derate) | at least 0 ns | 0.118 ns | | | flow |
 | flow_violations (routed sequencer) | 0 | 0 | | | flow |
+| vco_mismatch (sigma/mean, 30 samples) | at most 0.05 | not read at hand-in | | | vco |
 
-The project's own rows of the same run follow.
+The project's own rows follow. Those marked with a run name come from a
+single `signoff sim` or make target of this step rather than from the CI run,
+whose mismatch samples had not ended when this README was written.
 
 | Own row | Limit | Figure | Bench |
 |---------|-------|--------|-------|
-| active_current_3v3_tt (VDDH 3.3 V, tt, 27 C) | reported | 0.210 uA | current |
-| active_current_3v3_fast (VDDH 3.3 V, ff, 70 C) | reported | 0.424 uA | current |
-| ready_time_slow_vddl_1v32 (ss, 0 C, VDDH 1.6 V, VDDL 1.32 V) | at most 250 us | 232.7 us | wakeup |
-| tempco_mismatch (30 samples, tt) | at most 250 ppm/C each | 14.9 to 196.6 ppm/C | tempco |
-| line_mismatch (30 samples, tt) | at most 1 %/V each | 0.42 to 0.52 %/V | line |
-| vref_spread (sigma/mean, 30 samples, tt) | reported | 0.0140 | tempco |
+| active_current_3v3_tt (VDDH 3.3 V, tt, 27 C) | reported | 0.215 uA | current |
+| active_current_3v3_fast (VDDH 3.3 V, ff, 70 C) | reported | 0.395 uA | current |
+| ready_time_slow_vddl_1v32 (ss, 0 C, VDDH 1.6 V, VDDL 1.32 V) | at most 212.5 us | 199.5 us | wakeup |
+| ready_time_margin (every corner and crossing run) | at most 212.5 us | 199.5 us worst | wakeup |
+| supply_loss_ok (VDDL outage and VDDH sag at tt) | at least 1 | 1 (`signoff sim` at tt) | supply_loss |
+| vco_mismatch_slow (sigma/mean, 30 samples, slow) | at most 0.05 | 0.0376 (`signoff sim` at slow, COUNT 3, before the flag and dip sense) | vco |
+| ready time under mismatch, slowest crossing, 10 samples | mean + 3 sigma at most 250 us | 214.2 us (`make ready-mismatch`) | wakeup |
 
 The reference core is judged on its own in `signoff/refcore.toml` (kind
 analog), whose `signoff run` in the same `.ci/run` gave these figures: zero
 DRC errors in the kit's deck, an LVS match, start-up of the extracted core on
 a 1 us and a 1 ms VDDH ramp and on an enable edge at all three corners, and
 0 violations of each of the project's own LU.b and wide-line spacing rows
-(`scripts/layout_rules.py`). That run ends SIGNOFF PASS and catches its planted
-fault (a mirror source wired to the wrong net in the layout). The run of
-`signoff/trickle_refclock.toml` catches its three planted faults (a start-up
+(`scripts/layout_rules.py`, which counts a substrate tap only where its metal
+reaches the VSS label). That run ended SIGNOFF PASS in 2.5 minutes and caught
+its planted fault (a mirror source wired to the wrong net in the layout). The
+run of `signoff/trickle_refclock.toml` holds three planted faults (a start-up
 kick cut off in schematic and layout, ring stage capacitors drawn 4.2 um
-square, and the clock-gate latch made transparent while the clock is high)
-and ends SIGNOFF PASS. `signoff/pending`, which CI prints, holds no open item.
+square, and the clock-gate latch made transparent while the clock is high).
+The run of the macro's configuration had not ended when this README was
+written, and its verdict is therefore not stated here. `signoff/pending`, which CI prints, lists the startup miss at the
+fast corner and the open findings of the design review.
 
 ## 3 Layout of the reference core
 
 The reference core is drawn by `layout/refcore.tcl` in Magic from the kit's
-device generators (`make layout`). Its area is 11371 um2 (142.8 um by
-79.6 um), the figure refcore.area_um2 of the same `signoff run`. The PMOS
+device generators (`make layout`). Its area is 12063 um2 (142.8 um by
+84.5 um), the figure refcore.area_um2 of the same `signoff run`. Every NMOS
+guard ring is wired to VSS and every PMOS ring to VDDH, and the project's
+LU.b script counts a tap only where its metal reaches the VSS label. The PMOS
 devices on the mirror gate pg form one array with dummy ends, the loop devices
 M2 and M4 and the stack's MB are split into units in common centroid, the
 stack sinks MS1 to MS3 are two strings of two units each in two mirrored rows,
@@ -133,9 +144,10 @@ make wakeup
 
 ![Wake-up at the typical corner](doc/wakeup_tt.png)
 
-The plot above was drawn by `.ci/run` from the tt wakeup run of the `signoff
-run` that gave the tables above (extracted refcore, other blocks schematic).
-en rises at 10 us, vref settles within 1 % about 50 us later, the ring starts
+The plot above was drawn by `scripts/plot_wakeup.py` from the tt wakeup run
+of the `signoff run` that gave the tables above (extracted refcore, other
+blocks schematic). en rises at 10 us, vref settles within 1 % about 63 us
+after it, the ring starts
 once core_ok has risen, and ready and the clock follow once the count of three
 cycles ends.
 
@@ -146,12 +158,15 @@ make test
 ```
 
 `.ci/run` builds everything from source, runs `make test` and `make lint`
-(the model in Verilator and Icarus), runs `signoff run` on every configuration
-in `signoff/`, draws the wake-up plot from its own run and prints
-`signoff/pending`. On a clean clone with an empty HOME it took 21 min 29 s on
-8 cores. Longer runs are make targets whose results are recorded:
+(the model in Verilator and Icarus), runs `signoff run` on the macro's
+configuration on six cores side by side with the other configurations on two,
+draws the wake-up plot from its own run and prints `signoff/pending`. The
+clean-clone run of this step had not ended after 34 minutes, when this README
+was written, so its time is not stated. The earlier serial run took 40 min 26 s.
+Longer runs are make targets whose results are recorded:
 `make model-check` (the model's wake-up against the transistors at each
-corner, in the datasheet), `make crossings` and `make review` (the blocks at
+corner, in the datasheet), `make ready-mismatch` (the whole macro at the
+slowest crossing over ten mismatch samples, in the design review), `make crossings` and `make review` (the blocks at
 the crossings of the specified ranges and the review runs, in
 `doc/design_review.rst`), `make datasheet-runs` and `make datasheet-plots`
 (the datasheet's curves) and `make schematic-plots` (the leaf schematics as
