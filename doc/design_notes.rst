@@ -537,8 +537,11 @@ The CI run of this step found startup failing at the fast corner: on the
 90 % that the row asks. The dip sense was checked only with refcore_startup
 and with the startup bench at tt. CT is now 13.5 um a side against 14 um
 before, and this ramp is known to follow CT (80 % at fast with CT 12 um,
-section 5.2), so CT back to 14 um is the likely fix. It was not run before
-the hand-in, and the row is listed in ``signoff/pending``.
+section 5.2). A trial copy with CT at 14 um met the row at fast, with core_ok
+at 91.2 % of the final current on the 1 ms ramp (``signoff sim`` of the
+startup bench, extracted core, no DRC or LVS run). It was not applied, because
+the CI run of this step used 13.5 um and the slow ready time must be run again
+with it, so the row is listed in ``signoff/pending``.
 
 8 Wake-up margin and CI
 =======================
