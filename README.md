@@ -161,8 +161,12 @@ make test
 (the model in Verilator and Icarus), runs `signoff run` on the macro's
 configuration on six cores side by side with the other configurations on two,
 draws the wake-up plot from its own run and prints `signoff/pending`. The
-clean-clone run of this step had not ended after 34 minutes, when this README
-was written, so its time is not stated. The earlier serial run took 40 min 26 s.
+clean-clone run of this step had not ended after 52 minutes, when this README
+was written, so its time is not stated. Its whole-macro benches and the
+reference core's configuration (2.5 minutes) had ended, while the mismatch
+samples, the supply_loss row and the faults of the macro's configuration were
+still running, because signoff starts the locked rows first and the own
+supply_loss row stands after the mismatch rows.
 Longer runs are make targets whose results are recorded:
 `make model-check` (the model's wake-up against the transistors at each
 corner, in the datasheet), `make ready-mismatch` (the whole macro at the
