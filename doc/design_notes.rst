@@ -598,6 +598,12 @@ side by side.
   above 0.95 V, and run_l must be low there.
 * The VDDL ramp run judged run_h and vddl_ok at their mid-rail crossings,
   17 ns apart, and read a failure. It now reads VDDL at run_h's edge.
+* The VDDL ramp run stopped 5 us after ready and counted clock edges until a
+  measure found none, so at fast the search for the edge after ready ran
+  past the end of the run. ``scripts/review_run.sh`` fails on that error
+  line, and the run was reported as failed although it printed
+  r28_ramp_ok = 1. The run now ends 25 us after ready, past the next edge at
+  every corner.
 * ``make ready-mismatch`` first searched the table of its run for the row
   names, but that table lists rows by their description. It now reads the
   run's values file.
