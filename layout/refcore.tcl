@@ -176,7 +176,7 @@ set spined {}
 dict for {net n} $count {
     if {$n > 1 || $net in $ports || $net in $probes} {lappend spined $net}
 }
-set caps {{CS st VSS 16} {CT tm VSS 13.5} {CPG VDDH pg 10} {CH hh VSS 12}}
+set caps {{CS st VSS 16} {CT tm VSS 14} {CPG VDDH pg 10} {CH hh VSS 12}}
 set capnets {st VSS tm VDDH pg hh}
 set spacing 0.9
 set spinex [dict create]

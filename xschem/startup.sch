@@ -162,8 +162,8 @@ spiceprefix=X
 T {held while kicking} 1420 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1540 120 0 0 {name=CT
 model=cap_cmim
-w=13.5e-6
-l=13.5e-6
+w=14e-6
+l=14e-6
 m=1
 spiceprefix=X
 }
@@ -177,7 +177,7 @@ spiceprefix=X
 }
 C {devices/lab_wire.sym} 1460 20 0 0 {name=l13 sig_type=std_logic lab=tm}
 C {devices/lab_pin.sym} 1680 120 0 0 {name=l14 sig_type=std_logic lab=pd_h}
-T {13.5x13.5: core_ok delay,
+T {14x14: core_ok delay,
 core settles within 10 %} 1550 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -180 0 0 {name=MPO
 l=0.5u
