@@ -32,6 +32,8 @@ module trickle_refclock (
     //   vref_tc2      V/K2   vref against temperature, square term
     //   vref_line     V/V    vref against VDDH
     //   t_core_ok     s      en to core_ok
+    //   t_ok_low      1/V    relative growth of en to core_ok per volt of VDDH below vddh_ref
+    //   t_ok_high     1/V    relative growth of en to core_ok per volt of VDDH above vddh_ref
     //   vref_delay    s      en to the start of vref's rise
     //   vref_tau      s      time constant of vref's rise
     //   pd_delay      s      en falling to the start of vref's pull to VSS
@@ -42,7 +44,7 @@ module trickle_refclock (
     //   t_fall_first  s      stage 1, output falling
     //   vddl_present  V      VDDL above which en_ctrl flags the logic rail
 
-    localparam int NUMBER = 21;
+    localparam int NUMBER = 23;
 
     string names [NUMBER];
     real   values [NUMBER];
@@ -50,7 +52,7 @@ module trickle_refclock (
     real vddh_ref, vddl_ref, temp_ref;
     real i_s_ref, i_s_per_i_p, i_temp_exp, i_line;
     real vref_final, vref_tc1, vref_tc2, vref_line;
-    real t_core_ok, vref_delay, vref_tau, pd_delay, pd_tau;
+    real t_core_ok, t_ok_low, t_ok_high, vref_delay, vref_tau, pd_delay, pd_tau;
     real t_rise, t_fall, t_rise_first, t_fall_first;
     real vddl_present;
     real temp;
@@ -70,9 +72,9 @@ module trickle_refclock (
 
         names = '{"vddh_ref", "vddl_ref", "temp_ref", "i_s", "i_s_per_i_p",
                   "i_temp_exp", "i_line", "vref_final", "vref_tc1", "vref_tc2",
-                  "vref_line", "t_core_ok", "vref_delay", "vref_tau", "pd_delay",
-                  "pd_tau", "t_rise", "t_fall", "t_rise_first", "t_fall_first",
-                  "vddl_present"};
+                  "vref_line", "t_core_ok", "t_ok_low", "t_ok_high", "vref_delay",
+                  "vref_tau", "pd_delay", "pd_tau", "t_rise", "t_fall", "t_rise_first",
+                  "t_fall_first", "vddl_present"};
         foreach (seen[i])
             seen[i] = 1'b0;
 
@@ -119,6 +121,8 @@ module trickle_refclock (
         vref_tc2     = values[index_of("vref_tc2")];
         vref_line    = values[index_of("vref_line")];
         t_core_ok    = values[index_of("t_core_ok")];
+        t_ok_low     = values[index_of("t_ok_low")];
+        t_ok_high    = values[index_of("t_ok_high")];
         vref_delay   = values[index_of("vref_delay")];
         vref_tau     = values[index_of("vref_tau")];
         pd_delay     = values[index_of("pd_delay")];
@@ -173,8 +177,17 @@ module trickle_refclock (
                + vref_line * (VDDH - VSS - vddh_ref);
     endfunction
 
+    function automatic real max0(input real x);
+        return x > 0.0 ? x : 0.0;
+    endfunction
+
+    // The timer follows the core's current, and beyond that the transistors'
+    // core_ok moves with VDDH on each side of vddh_ref by its own slope.
     function automatic real core_ok_time(input real scale);
-        return t_core_ok * (VDDH - VSS) / vddh_ref / scale;
+        real vddh;
+        vddh = VDDH - VSS;
+        return t_core_ok / scale * (1.0 + t_ok_low  * max0(vddh_ref - vddh)
+                                        + t_ok_high * max0(vddh - vddh_ref));
     endfunction
 
     always @(posedge en) t_enable  <= $realtime;

@@ -45,6 +45,8 @@ PARAMETERS = (
     ("vref_tc2",     "V/K2"),
     ("vref_line",    "V/V"),
     ("t_core_ok",    "s"),
+    ("t_ok_low",     "1/V"),
+    ("t_ok_high",    "1/V"),
     ("vref_delay",   "s"),
     ("vref_tau",     "s"),
     ("pd_delay",     "s"),
@@ -389,11 +391,21 @@ wrdata stage.dat v(en) v(core_ok) v(vref) i(vis) v(n4) v(n5) v(n1)
 """
 
 
+def vddh_tag(vddh):
+    return f"vddh_{vddh:g}".replace(".", "v")
+
+
+def vddh_points(vdd):
+    """The VDDH points of the line fit, and the corner's own VDDH for core_ok's reference."""
+    return sorted(set(VDDHS) | {round(vdd, 3)})
+
+
 def points_deck(header, netlist, vdd, temp):
     runs = []
-    for vddh in VDDHS:
-        runs.append(f"alterparam point_vdd = {vddh}\nreset\ntran 1u {T_POINT * 1e6:g}u\n"
-                    + measures(f"vddh_{vddh:g}".replace(".", "v")))
+    for vddh in vddh_points(vdd):
+        runs.append(f"alterparam point_vdd = {vddh:g}\nreset\ntran 1u {T_POINT * 1e6:g}u\n"
+                    + core_ok_measures(vddh_tag(vddh), vddh / 2)
+                    + measures(vddh_tag(vddh)))
     runs.append(f"alterparam point_vdd = {vdd:g}\nreset\n")
     for point in TEMPS:
         runs.append(f"option temp = {point:g}\ntran 1u {T_POINT * 1e6:g}u\n"
@@ -429,7 +441,7 @@ xbias    ibias run_l vddl 0 pbias run_b vco_bias
 xcvref   vref 0 cap_cmim w=18.26u l=18.26u
 
 .control
-save v(vref) i(vis) v(run_h) v(vddl)
+save v(vref) i(vis) v(run_h) v(vddl) v(en) v(core_ok)
 {"".join(runs)}.endc
 
 .end
@@ -444,9 +456,44 @@ def measures(tag):
             f"print vref_{tag} i_s_{tag}\ndestroy all\n")
 
 
-def point_names():
-    tags = [f"vddh_{vddh:g}".replace(".", "v") for vddh in VDDHS] + [f"temp_{t:g}" for t in TEMPS]
-    return [f"{kind}_{tag}" for tag in tags for kind in ("vref", "i_s")] + ["vddl_present_v"]
+def core_ok_measures(tag, level):
+    """en and core_ok crossing half of that run's VDDH, printed before the run is destroyed."""
+    return (f"let t_en_{tag} = -1\nlet t_ok_{tag} = -1\n"
+            f"meas tran t_en_{tag} when v(en)={level:g} rise=1\n"
+            f"meas tran t_ok_{tag} when v(core_ok)={level:g} rise=1\n"
+            f"print t_en_{tag} t_ok_{tag}\n")
+
+
+def point_names(vdd):
+    tags = [vddh_tag(vddh) for vddh in VDDHS] + [f"temp_{t:g}" for t in TEMPS]
+    names = [f"{kind}_{tag}" for tag in tags for kind in ("vref", "i_s")] + ["vddl_present_v"]
+    return names + [f"{kind}_{vddh_tag(vddh)}" for vddh in vddh_points(vdd) for kind in ("t_en", "t_ok")]
+
+
+def core_ok_slopes(points, vdd, i_line):
+    """t_ok_low and t_ok_high of the model from core_ok at each VDDH point.
+
+    The model's core_ok time is t_core_ok / scale * (1 + t_ok_low * (vdd - V)) below
+    vdd and (1 + t_ok_high * (V - vdd)) above, where scale holds the line term
+    1 + i_line * (V - vdd). Each slope is fitted through its outermost point; a side
+    with no point beyond the corner's VDDH gets 0.
+    """
+    delays = {}
+    for vddh in vddh_points(vdd):
+        t_en, t_ok = points[f"t_en_{vddh_tag(vddh)}"], points[f"t_ok_{vddh_tag(vddh)}"]
+        if t_en <= 0 or t_ok <= t_en:
+            raise BenchError(f"core_ok did not rise after en at VDDH {vddh:g} V")
+        delays[vddh] = t_ok - t_en
+    reference = delays[round(vdd, 3)]
+    slopes = []
+    for vddh in (min(delays), max(delays)):
+        span = abs(vddh - vdd)
+        if span < 1e-6:
+            slopes.append(0.0)
+            continue
+        scale = 1.0 + i_line * (vddh - vdd)
+        slopes.append((delays[vddh] / reference * scale - 1.0) / span)
+    return tuple(slopes)
 
 
 def ring_deck(header, netlist, root, defined):
@@ -514,6 +561,7 @@ def model_parameters(stage, points, ratio, vdd, vddl, temp):
     i_line = ((points[f"i_s_{tag_high}"] - points[f"i_s_{tag_low}"])
               / (VDDHS[1] - VDDHS[0]) / stage["i_s"])
     vref_line = (points[f"vref_{tag_high}"] - points[f"vref_{tag_low}"]) / (VDDHS[1] - VDDHS[0])
+    t_ok_low, t_ok_high = core_ok_slopes(points, vdd, i_line)
     i_temp_exp = temperature_exponent(TEMPS[0], points[f"i_s_temp_{TEMPS[0]:g}"],
                                       TEMPS[-1], points[f"i_s_temp_{TEMPS[-1]:g}"])
     vref_tc1, vref_tc2 = quadratic_about(
@@ -526,6 +574,7 @@ def model_parameters(stage, points, ratio, vdd, vddl, temp):
         "i_s": stage["i_s"], "i_s_per_i_p": ratio, "i_temp_exp": i_temp_exp, "i_line": i_line,
         "vref_final": stage["vref_final"], "vref_tc1": vref_tc1, "vref_tc2": vref_tc2,
         "vref_line": vref_line, "vddl_present": points["vddl_present_v"],
+        "t_ok_low": t_ok_low, "t_ok_high": t_ok_high,
     }
     for name in ("t_core_ok", "vref_delay", "vref_tau", "pd_delay", "pd_tau",
                  "t_rise", "t_fall", "t_rise_first", "t_fall_first"):
@@ -620,7 +669,7 @@ def main():
         run_spice(folder, "stage", stage_deck(header, netlist))
         stage = measure_stage(read_table(folder / "stage.dat"), vdd, vddl)
         points = parse_figures(run_spice(folder, "points", points_deck(header, netlist, vdd, temp)),
-                               point_names())
+                               point_names(vdd))
         values = model_parameters(stage, points, mirror_ratio(netlist_text), vdd, vddl, temp)
         parameters = folder / "model_params.txt"
         write_parameters(parameters, values,

@@ -220,8 +220,8 @@ def model(tmp_path_factory):
     return folder / "tb.vvp"
 
 
-def run_model(model, params, *options):
-    return subprocess.run(["vvp", "-n", str(model), f"+params={params}", "+vddh=2.0",
+def run_model(model, params, *options, vddh=2.0):
+    return subprocess.run(["vvp", "-n", str(model), f"+params={params}", f"+vddh={vddh}",
                            "+vddl=1.2", *options],
                           capture_output=True, text=True, check=False, timeout=120)
 
@@ -253,6 +253,17 @@ def test_model_ring_follows_the_current(model):
     figures = bench.parse_figures(result.stdout, ["f_ring_khz", "t_core_ok_us"])
     assert figures["f_ring_khz"] == pytest.approx(1e3 / 16.0 * scale, rel=1e-4)
     assert figures["t_core_ok_us"] == pytest.approx(50.0 / scale, abs=0.02)
+
+
+# model_params.txt: t_core_ok 50 us, t_ok_low 0.5/V, t_ok_high 0.1/V, i_line 0, so
+# core_ok comes at 50 * (1 + 0.5 * 0.4) = 60 us at 1.6 V and 50 * (1 + 0.1 * 1.3)
+# = 56.5 us at 3.3 V. A swapped pair of slopes gives 52 and 69.5 us.
+@pytest.mark.parametrize("vddh, t_ok_us", [(1.6, 60.0), (3.3, 56.5), (2.0, 50.0)])
+def test_model_core_ok_follows_vddh_on_each_side(model, vddh, t_ok_us):
+    result = run_model(model, CASES / "model_params.txt", vddh=vddh)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = bench.parse_figures(result.stdout, ["t_core_ok_us"])
+    assert figures["t_core_ok_us"] == pytest.approx(t_ok_us, abs=0.05)
 
 
 @pytest.mark.parametrize("name", ["model_params_garbled.txt", "model_params_missing.txt",
@@ -307,3 +318,50 @@ def test_ring_without_a_clock_after_ready_fails():
 def test_vddh_points_get_their_own_run_folders():
     assert model_check.vddh_label(1.6) == "tt_1v6V"
     assert model_check.vddh_label(3.3) == "tt_3v3V"
+
+
+# ---- core_ok against VDDH ------------------------------------------------------------
+
+def core_ok_points(delays):
+    """en at 5 us and core_ok the given delay later, at each VDDH point."""
+    points = {}
+    for vddh, delay in delays.items():
+        points[f"t_en_{bench.vddh_tag(vddh)}"] = 5e-6
+        points[f"t_ok_{bench.vddh_tag(vddh)}"] = 5e-6 + delay
+    return points
+
+
+def test_core_ok_slopes_on_each_side():
+    points = core_ok_points({1.6: 100e-6, 2.0: 80e-6, 3.3: 90e-6})
+    low, high = bench.core_ok_slopes(points, 2.0, 0.05)
+    assert low == pytest.approx((100 / 80 * (1 - 0.05 * 0.4) - 1) / 0.4)
+    assert high == pytest.approx((90 / 80 * (1 + 0.05 * 1.3) - 1) / 1.3)
+    points = core_ok_points({1.6: 90e-6, 2.0: 80e-6, 3.3: 100e-6})
+    low, high = bench.core_ok_slopes(points, 2.0, 0.0)
+    assert (low, high) == pytest.approx((0.3125, 0.25 / 1.3))
+
+
+def test_core_ok_slope_without_a_point_beyond_is_zero():
+    points = core_ok_points({1.6: 100e-6, 3.3: 80e-6})
+    low, high = bench.core_ok_slopes(points, 1.6, 0.0)
+    assert low == 0.0
+    assert high == pytest.approx((0.8 - 1) / 1.7)
+    assert bench.vddh_points(1.6) == [1.6, 3.3]
+    assert bench.vddh_points(2.0) == [1.6, 2.0, 3.3]
+
+
+def test_core_ok_that_never_rose_fails():
+    points = core_ok_points({1.6: 100e-6, 2.0: 80e-6, 3.3: 80e-6})
+    points["t_ok_vddh_1v6"] = -1
+    with pytest.raises(bench.BenchError):
+        bench.core_ok_slopes(points, 2.0, 0.0)
+
+
+def test_points_deck_measures_core_ok_at_each_vddh(tmp_path):
+    deck = bench.points_deck(tmp_path / "h.spice", tmp_path / "n.spice", 2.0, 27.0)
+    for vddh, level in ((1.6, 0.8), (2.0, 1.0), (3.3, 1.65)):
+        tag = bench.vddh_tag(vddh)
+        assert f"meas tran t_ok_{tag} when v(core_ok)={level:g} rise=1" in deck
+        assert f"print t_en_{tag} t_ok_{tag}" in deck
+    assert "t_ok_vddh_2" in bench.point_names(2.0)
+    assert "t_ok_vddh_2" not in bench.point_names(1.6)
