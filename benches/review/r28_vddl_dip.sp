@@ -3,163 +3,11 @@
 
 * VDDL falls to 0 V in 1 us at t1, stays there for 10 us and returns in 1 us.
 * t1 lies after ready at the slow corner.
-.param t1 = 300u
+.param t1 = 300u  t2 = 0  t3 = 0  t4 = 0
+.param dips = 1  t_stop = {t1 + 250u}
 
-vvddh   vddh   0 pwl(0 0 2u {vdd})
 vvddl   vddl   0 pwl(0 0 2u {vddl} {t1} {vddl} {t1+1u} 0 {t1+11u} 0 {t1+12u} {vddl})
-vvload  vload  0 pwl(0 0 2u {vdd})
-vvdrive vdrive 0 pwl(0 0 2u {vdd})
-ven     en_in  0 pwl(0 0 2u {vdd} 10u {vdd} 10.02u 0)
 
 .include $ROOT/spice/refcore.spice
-.include $ROOT/spice/vco.spice
-.include $ROOT/spice/trickle_refclock.spice
-.include $ROOT/benches/macro_loads.inc
-
-.csparam half_h  = {vdd/2}
-.csparam tenth_h = {vdd/10}
-.csparam half_l  = {vddl/2}
-.csparam tenth_l = {vddl/10}
-.csparam t_end   = {t1 + 250u}
-.csparam dip_start = {t1}
-
-* Delays run from VDDL passing the top of the stated trip window, the
-* earliest point at which the flag may fall.
-.csparam vtrip_top = 0.95
-
-.control
-save v(vddl) v(clk) v(ready) v(xdut.run_l) v(xdut.ready_l) v(xdut.clk_l) v(xdut.clk_ring)
-save v(xdut.xen_ctrl.vddl_ok)
-tran 100n $&t_end
-
-* ---- first wake-up gives the reference count ----------------------------------
-let t_run0 = -1
-let t_rdy0 = -1
-meas tran t_run0 when v(xdut.run_l)=$&half_l rise=1
-meas tran t_rdy0 when v(ready)=$&half_h rise=1
-let t_from = t_run0
-let t_to = t_rdy0
-let edges = 0
-let k = 1
-while k le 40
-  let t_edge = -1
-  meas tran t_edge when v(xdut.clk_ring)=$&half_l rise=$&k td=$&t_from
-  if t_edge le t_from
-    break
-  end
-  if t_edge gt t_to
-    break
-  end
-  let edges = edges + 1
-  let k = k + 1
-end
-let count_first = edges
-let r28_ok = 1
-if t_rdy0 le 0
-  let r28_ok = 0
-end
-
-* ---- the dip --------------------------------------------------------------------
-let dip = 0
-while dip lt 1
-  let t_start = dip_start
-  let t_cross = -1
-  let t_flag = -1
-  let t_ready_low = -1
-  let t_back = -1
-  let t_run = -1
-  let t_ready = -1
-  meas tran t_cross when v(vddl)=$&vtrip_top fall=1 td=$&t_start
-  meas tran t_flag when v(xdut.xen_ctrl.vddl_ok)=$&half_h fall=1 td=$&t_start
-  meas tran t_ready_low when v(ready)=$&tenth_h fall=1 td=$&t_start
-  meas tran t_back when v(vddl)=$&vtrip_top rise=1 td=$&t_start
-  meas tran t_ready when v(ready)=$&half_h rise=1 td=$&t_start
-
-* run_l can follow VDDL up for a moment as the rail returns, so the release
-* is taken after VDDL is back in range, and run_l must be low there.
-  let run_at_back = 1e3
-  if t_back gt t_start
-    meas tran t_run when v(xdut.run_l)=$&half_l rise=1 td=$&t_back
-    meas tran run_at_back find v(xdut.run_l) at=$&t_back
-  end
-
-  let fall_us = 1e3
-  let run_after_us = -1e3
-  let vddl_at_run = 0
-  let seq_at_run = 1e3
-  let clk_max = 1e3
-  let ready_max = 1e3
-  let count = 0
-  if t_cross gt t_start
-    if t_ready_low gt t_cross
-      let fall_us = (t_ready_low - t_cross)*1e6
-    end
-  end
-  if t_run gt t_back
-    if t_back gt t_start
-      let run_after_us = (t_run - t_back)*1e6
-      meas tran vddl_at_run find v(vddl) at=$&t_run
-      let t_probe = t_run - 50e-9
-      meas tran ready_l_at find v(xdut.ready_l) at=$&t_probe
-      meas tran clk_l_at find v(xdut.clk_l) at=$&t_probe
-      let seq_at_run = max(ready_l_at, clk_l_at)
-    end
-  end
-  if t_ready gt t_run
-    let t_hold = t_cross + 1e-6
-    let t_rearm = t_ready - 1e-6
-    let window = (time gt t_hold) * (time lt t_rearm)
-    let clk_max = vecmax(v(clk)*window)
-    let ready_max = vecmax(v(ready)*window)
-    let edges = 0
-    let k = 1
-    while k le 40
-      let t_edge = -1
-      meas tran t_edge when v(xdut.clk_ring)=$&half_l rise=$&k td=$&t_run
-      if t_edge le t_run
-        break
-      end
-      if t_edge gt t_ready
-        break
-      end
-      let edges = edges + 1
-      let k = k + 1
-    end
-    let count = edges
-  end
-
-  if fall_us gt 1
-    let r28_ok = 0
-  end
-  if clk_max gt tenth_h
-    let r28_ok = 0
-  end
-  if ready_max gt tenth_h
-    let r28_ok = 0
-  end
-  if run_after_us le 0
-    let r28_ok = 0
-  end
-  if seq_at_run gt tenth_l
-    let r28_ok = 0
-  end
-  if run_at_back gt tenth_l
-    let r28_ok = 0
-  end
-  if count ne count_first
-    let r28_ok = 0
-  end
-  let n = dip + 1
-  set n = "$&n"
-  let fall_us_$n = fall_us
-  let run_after_us_$n = run_after_us
-  let vddl_at_run_$n = vddl_at_run
-  let count_$n = count
-  print fall_us_$n run_after_us_$n vddl_at_run_$n count_$n
-  let dip = dip + 1
-end
-
-print count_first r28_ok
-.endc
-
+.include $ROOT/benches/review/r28_vddl_dip.inc
 .end
