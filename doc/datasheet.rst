@@ -428,7 +428,7 @@ next clock-low phase. ready follows vref's 1 % settling by 78 us at tt,
 82 us at slow and 96 us at fast. At the slowest crossing of the ranges (ss,
 0 C, VDDH 1.6 V, VDDL 1.32 V), where the ring runs slowest, ready comes
 199.5 us after en (own row ready_time_slow_vddl_1v32 of the same run), and
-ten mismatch samples there gave a mean plus three sigma of 214.2 us
+ten mismatch samples there gave a mean plus three sigma of 220.0 us
 (``make ready-mismatch``, design review section 4).
 
 6 Power-down
@@ -595,18 +595,23 @@ are listed below.
 * vref = vref0 + c1 (T - T0) + c2 (T - T0)^2 + b (VDDH - VDDH0), reached
   exponentially after en with a delay and a time constant that scale as 1/I_S,
   and pulled to VSS after en falls.
-* core_ok rises t_core_ok (scaled as 1/I_S and as VDDH/VDDH0) after en,
+* core_ok rises t_core_ok (scaled as 1/I_S) after en, lengthened by
+  t_ok_low per volt of VDDH below VDDH0 and by t_ok_high per volt above it,
   run_h = en and core_ok and VDDL above its flag threshold.
 * Each ring stage inverts the previous one after t_r or t_f, scaled by I_S0/I_S,
   so f = 1 / (4 (t_r + t_f) + t_r1 + t_f1), where stage 1 also drives the
   squarer. This is never taken from a DC switching level.
 
-None of the 21 parameters is typed in. The command bench ``model``
+None of the 23 parameters is typed in. The command bench ``model``
 (``scripts/model_bench.py``) simulates, at each corner, en_ctrl and the
 extracted refcore through their enable transient, the vco's own bias leaf fed
 by the core's ibias, and a chain of vco_stage leaves taken from the netlist
 (a driver stage, the measured stage, the stage that also drives the squarer
-and its load). It writes the parameter file, runs the model in Icarus, runs
+and its load). The core is also run alone at VDDH 1.6 and 3.3 V and at the
+corner's own VDDH, at 0, 35 and 70 C, and with VDDL ramped, which gives the
+line terms a and b, the temperature terms and the two core_ok slopes, each
+slope through the outermost point on its side (0 where the corner's VDDH is
+that point). It writes the parameter file, runs the model in Icarus, runs
 the transistor ring and prints the model's error on the ring frequency, which
 is the row model_vco_agreement. The comparison of the wake-up costs one
 whole-macro run a corner, so it is ``make model-check``, whose latest run gave
@@ -627,52 +632,54 @@ with COUNT = 3). The last two rows take the typical parameter file to VDDH
      - Ring, model
      - Ring, transistors
    * - tt
-     - 139.0 us
-     - 140.8 us
-     - -1.25 %
+     - 143.9 us
+     - 145.6 us
+     - -1.17 %
      - 0.9718 V
      - 0.9719 V
      - 80.13 kHz
-     - 79.76 kHz
+     - 79.82 kHz
    * - slow
-     - 189.6 us
-     - 192.9 us
-     - -1.70 %
+     - 194.5 us
+     - 197.6 us
+     - -1.58 %
      - 1.0112 V
      - 1.0113 V
      - 65.84 kHz
-     - 65.50 kHz
+     - 65.43 kHz
    * - fast
-     - 128.8 us
-     - 129.1 us
-     - -0.22 %
+     - 135.5 us
+     - 135.8 us
+     - -0.25 %
      - 0.9318 V
      - 0.9320 V
      - 79.89 kHz
      - 79.21 kHz
    * - tt, 1.6 V
-     - 122.7 us
-     - 164.9 us
-     - -25.6 %
-     - 0.9699 V
-     - 0.9699 V
+     - 166.8 us
+     - 168.8 us
+     - -1.18 %
+     - 0.9700 V
+     - 0.9700 V
      - 79.35 kHz
-     - 78.90 kHz
+     - 78.88 kHz
    * - tt, 3.3 V
-     - 189.7 us
-     - 138.9 us
-     - +36.6 %
+     - 145.2 us
+     - 146.9 us
+     - -1.15 %
      - 0.9776 V
      - 0.9779 V
      - 82.68 kHz
-     - 82.34 kHz
+     - 82.36 kHz
 
-The VDDH term of core_ok has the wrong direction. Worked back from ready, the
-transistors' core_ok comes at about 101 us at 1.6 V, 78 us at 2.0 V and 78 us
-at 3.3 V, because the headroom sense holds core_ok at the bottom of the range
-and the timer's trip barely moves above it. The model's wake-up is therefore
-valid only at the VDDH of its block runs, and the term is listed as open in
-``signoff/pending``. vref and the ring follow VDDH within 0.6 %.
+core_ok's VDDH slopes are fitted at each corner from the core's own runs at
+1.6 and 3.3 V. At tt the transistors' core_ok comes 24 % later at 1.6 V than
+at 2.0 V and 3 % later at 3.3 V, because the headroom sense holds core_ok at
+the bottom of the range, so t_ok_low is 0.58 per volt and t_ok_high 0.05 per
+volt there. With them the model's ready is within 1.2 % at both ends of the
+VDDH range, and vref and the ring follow VDDH within 0.6 %. Before the slopes
+the model's core_ok grew as VDDH and its ready was 25.6 % early at 1.6 V and
+36.6 % late at 3.3 V.
 
 The model's stage delays carry no VDDL term, so its ring is exact only at the
 VDDL of its block runs. At both VDDL crossings the model bench was run once at
@@ -728,7 +735,7 @@ benches do not simulate.
 
 The reference core (startup, ptat_core and vref_stage) is drawn by
 ``layout/refcore.tcl`` in Magic from the kit's device generators. It measures
-142.8 um by 84.5 um, 12063 um2, with the MIM capacitors over the devices.
+142.8 um by 85.0 um, 12134 um2, with the MIM capacitors over the devices.
 The ``signoff run`` of ``signoff/refcore.toml`` in ``.ci/run`` found zero DRC
 errors in the kit's deck and an LVS match, simulated the extracted core's
 start-up at the three corners and measured zero violations of LU.b and of the
@@ -877,7 +884,7 @@ or not done.
 * The ring's frequency follows VDDL (about -110 %/V at tt).
 * A fall of VDDH in 1 us at the fast corner moves vref up to 1.36 % from its
   settled value before ready falls (section 13.4).
-* refcore's area (12,063 um2) is over its 11,400 um2 line since the dip
+* refcore's area (12,134 um2) is over its 11,400 um2 line since the dip
   sense and the tied guard rings were added.
 * The self-biased loops' stability and vref's behaviour under VDDH slews
   inside the range are not shown yet.

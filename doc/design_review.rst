@@ -472,7 +472,8 @@ except where the last column says otherwise. The runs marked third run,
 r28_dips_tt, the r28 ramps and x_r2_slow_ramp were made with the first dip
 sense, which drove hs, before it moved to its own node hd, and the other r28
 runs before any dip sense. The move changed only how core_ok senses a falling
-VDDH, and CT by 0.2 um a side.
+VDDH, and CT by 0.2 um a side. CT then went back from 13.5 to 14 um a side
+(design notes, section 7.11); the rows marked CT 14 um were run after that.
 
 .. list-table::
    :header-rows: 1
@@ -567,6 +568,24 @@ VDDH, and CT by 0.2 um a side.
        after VDDL returns, and the recovery counts the same seven edges as
        the first wake-up (r28_ok = 1).
      - R28
+   * - r28_dips_tt (CT 14 um)
+     - review-r28
+     - Run again with the shared include: ready and clk fall 0.24 us (dips
+       to 0 V) and 0.51 us (dips to 0.7 V) after VDDL passes 0.95 V and stay
+       under 4 uV until the count is redone, run_l is released 10.4 to
+       11.4 us after VDDL is back, and every recovery counts the same five
+       edges as the first wake-up (r28_ok = 1).
+     - R28, m8
+   * - r28_dip_slow, r28_dip_fast (CT 14 um)
+     - review-r28
+     - Extracted refcore, COUNT 3, the deck's measurement moved into the
+       include ``benches/review/r28_vddl_dip.inc`` that r28_dips_tt shares.
+       VDDL to 0 V for 10 us: ready and clk fall 0.24 us (slow) and 0.28 us
+       (fast) after VDDL passes 0.95 V and stay under 5 uV until the count
+       is redone, run_l is released 4.3 and 31.6 us after VDDL returns, and
+       the recovery counts the same five edges as the first wake-up
+       (r28_ok = 1).
+     - R28
    * - r28_ramp_tt, r28_ramp_slow, r28_ramp_fast
      - review-r28
      - Extracted refcore, COUNT 3. VDDL ramps from 0 V in 1 ms with en high.
@@ -611,6 +630,13 @@ VDDH, and CT by 0.2 um a side.
      - Run only with the first dip sense on hs: ready fell 1.20 and 0.99 us
        after the fall began, with vref 1.55 and 1.61 % off (r39_ok = 0).
        Not run again on the final design.
+     - R39
+   * - r39_tt_1v4_20us, r39_tt_1v2_20us (CT 14 um)
+     - review-r39
+     - Run again on the final design: ready falls 0.86 and 0.70 us after
+       the fall begins, VDDH at 1.49 and 1.44 V, vref at most 0.90 and
+       0.89 % from its settled value while ready is high, and ready returns
+       after a fresh count (r39_ok = 1).
      - R39
    * - r39_slow_1v4_2us, r39_slow_1v0_20us
      - review-r39
@@ -760,11 +786,11 @@ VDDL 1.32 V) gave ready at 200.1 us, and with the dip sense as well
 
 ``make ready-mismatch`` runs the whole macro at the slowest crossing (ss,
 0 C, VDDH 1.6 V, VDDL 1.32 V) with the extracted refcore over ten fixed-seed
-mismatch samples, three at a time, and takes mean, sigma and mean plus three
-sigma of ready_time. It was run once with COUNT at 3, before the new flag,
-ls_up and dip sense were merged (about 37 minutes on three cores). Those
-changes moved the nominal ready time at this crossing from 199.3 to
-199.5 us, well inside one sigma. The samples were not run again after them.
+mismatch samples and takes mean, sigma and mean plus three sigma of
+ready_time. Its latest run was made on the final design of this step (COUNT
+3, the new flag, ls_up and dip sense, CT 14 um), five samples at a time, in
+26 minutes. The first run, with COUNT 3 before those changes, gave a mean of
+198.1 us, a sigma of 5.38 us and 214.2 us for mean plus three sigma.
 
 .. list-table::
    :header-rows: 1
@@ -773,17 +799,17 @@ changes moved the nominal ready time at this crossing from 199.3 to
    * - Figure
      - Value
    * - Nominal ready
-     - 199.3 us
+     - 204.2 us
    * - Samples, lowest to highest
-     - 191.0 to 207.8 us
+     - 200.4 to 214.8 us
    * - Mean
-     - 198.1 us
+     - 205.3 us
    * - Sigma
-     - 5.38 us
+     - 4.89 us
    * - Mean plus three sigma
-     - 214.2 us, 35.8 us under the 250 us limit
+     - 220.0 us, 30.0 us under the 250 us limit
    * - Mean less three sigma
-     - 182.0 us
+     - 190.7 us
 
 At the slow corner the ring's sigma over mean was 0.0376 over 30 samples of
 the vco bench (own row vco_mismatch_slow), whose samples put core_ok at 132.2

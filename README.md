@@ -97,7 +97,7 @@ whose mismatch samples had not ended when this README was written.
 | ready_time_margin (every corner and crossing run) | at most 212.5 us | 199.5 us worst | wakeup |
 | supply_loss_ok (VDDL outage and VDDH sag at tt) | at least 1 | 1 (`signoff sim` at tt) | supply_loss |
 | vco_mismatch_slow (sigma/mean, 30 samples, slow) | at most 0.05 | 0.0376 (`signoff sim` at slow, COUNT 3, before the flag and dip sense) | vco |
-| ready time under mismatch, slowest crossing, 10 samples | mean + 3 sigma at most 250 us | 214.2 us (`make ready-mismatch`) | wakeup |
+| ready time under mismatch, slowest crossing, 10 samples | mean + 3 sigma at most 250 us | 220.0 us (`make ready-mismatch`) | wakeup |
 
 The reference core is judged on its own in `signoff/refcore.toml` (kind
 analog), whose `signoff run` in the same `.ci/run` gave these figures: zero
@@ -117,8 +117,8 @@ fast corner and the open findings of the design review.
 ## 3 Layout of the reference core
 
 The reference core is drawn by `layout/refcore.tcl` in Magic from the kit's
-device generators (`make layout`). Its area is 12063 um2 (142.8 um by
-84.5 um), the figure refcore.area_um2 of the same `signoff run`. Every NMOS
+device generators (`make layout`). Its area is 12134 um2 (142.8 um by
+85.0 um), the figure refcore.area_um2 of the same `signoff run`. Every NMOS
 guard ring is wired to VSS and every PMOS ring to VDDH, and the project's
 LU.b script counts a tap only where its metal reaches the VSS label. The PMOS
 devices on the mirror gate pg form one array with dummy ends, the loop devices
