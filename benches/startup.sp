@@ -11,13 +11,16 @@
 .option abstol=1e-12 chgtol=1e-14 vntol=1e-6
 
 * ---- supplies --------------------------------------------------------------
-* Copies 1 and 2 ramp VDDH in 1 us and 1 ms with en tied high. Copy 3 gets an
-* enable edge on a steady VDDH.
+* Copies 1 and 2 ramp VDDH in 1 us and 1 ms with en tied high. Copy 3 powers
+* up in power-down (VDDH in 1 us with en low) and gets its enable edge at 10 us
+* on a steady VDDH. Every VDDH starts at 0 V, so the operating point at t = 0
+* is the unpowered one and never has to find a core that may sit at zero
+* current or conduct.
 vh1 vddh1 0 pwl(0 0 10u 0 11u {vdd})
 vh2 vddh2 0 pwl(0 0 10u 0 1.01m {vdd})
-vh3 vddh3 0 {vdd}
+vh3 vddh3 0 pwl(0 0 1u {vdd})
 vl  vddl  0 {vddl}
-ve3 ein3  0 pwl(0 {vdd} 10u {vdd} 10.02u 0)
+ve3 ein3  0 pwl(0 0 1u {vdd} 10u {vdd} 10.02u 0)
 
 * ---- enable drivers --------------------------------------------------------
 xdp1 en1 0    vddh1 vddh1 sg13_hv_pmos w=4u l=0.5u

@@ -47,10 +47,6 @@ xw_clk    clk_ring VSS cparasitic c=4f
 
 .control
 save v(clk_ring) v(core_ok)
-* reltol 1e-3 (ngspice's default) for this bench only: on mismatch sample 1 at
-* tt it moved f by 0.05 % and halved the run, which the 60 mismatch samples of
-* CI repeat. The configuration's 1e-4 stays for the benches that read vref.
-option reltol=1e-3
 stop when time > 10u when v(core_ok) > $&half_h
 tran 0.1u 600u
 let t_core_ok = time[length(time) - 1]

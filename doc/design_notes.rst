@@ -599,9 +599,9 @@ vco bench took 139 s each, about half of all the simulation time of the
 macro's configuration; the supply_loss row still stood after the mismatch
 rows and ran alone at the end; and the reference core's configuration ended
 after 2.5 minutes, leaving its two cores idle for the rest of the run. The
-supply_loss row now stands ahead of the mismatch rows, the macro gets seven
-cores and the other configurations one, and the vco bench runs at ngspice's
-default reltol of 1e-3 (section 8.9).
+supply_loss row now stands ahead of the mismatch rows, and the macro gets
+seven cores and the other configurations one. A looser reltol for the vco
+bench was tried and taken back (section 8.9).
 
 8.6 Slips in the new measurements
 ---------------------------------
@@ -656,6 +656,36 @@ each slope goes through the outermost point on its side, with the model's
 line term of the current taken out. At tt they are 0.58 and 0.05 per volt.
 ``make model-check`` then gave the model's ready within 1.2 % of the
 transistors' at 1.6 and 3.3 V, and within 1.6 % at the three corners.
+
+8.9 Accuracy of the ring runs
+-----------------------------
+
+The vco bench runs to core_ok and then nine ring periods. On mismatch
+sample 1 at tt, run by itself (an earlier CI clone's deck), ngspice gave an
+analysis time of 12 s up to core_ok and 62 s in all, so the ring's edges set
+the time. With reltol 1e-3 in place of the configuration's 1e-4 the same run
+took 33 s in all, and f moved from 83.976 kHz to 84.015 kHz (0.05 %), so the
+vco bench set reltol 1e-3 in its own control block. The clean-clone CI run
+with it took 2245 s, against 4185 s before this change and the ones of
+section 8.5, but mismatch sample 20 at tt and the planted fault with the
+large stage capacitors at slow stopped with "timestep too small" on an
+en_ctrl node (sn, pd_h), and gave no figure. The same sample ran through at
+1e-4 (74.086 kHz) and at 3e-4 (74.097 kHz). One sample is no proof that 3e-4
+would carry all 60, so the bench is back at the configuration's 1e-4.
+
+8.10 Start-up bench's operating point
+-------------------------------------
+
+The same CI run found the planted fault startup_kick_open giving no figure
+at tt: with the kick cut off, ngspice found no operating point at t = 0 for
+the copy of the core that sat on a steady VDDH with en low, and the fault
+could not turn the row from pass to fail. Even the working core reached that
+operating point only through ngspice's transient fallback. That copy now
+powers up with VDDH from 0 V in 1 us and en low, and gets its enable edge at
+10 us as before, so every copy starts from the unpowered state. startup
+still passes at tt, slow and fast (``signoff sim`` of each corner), with
+core_ok 92.4, 131.9 and 83.7 us after the enable edge and 91.4 % of the final
+current at core_ok on the 1 ms ramp at fast.
 
 9 Open points
 =============
