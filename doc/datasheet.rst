@@ -247,37 +247,37 @@ the OpenROAD flow. Limits are those of the specification.
      - Bench
    * - Enable to ready
      - at most 250 us
-     - 140.8 us
-     - 192.9 us
-     - 129.1 us
+     - 145.6 us
+     - 197.6 us
+     - 135.8 us
      - E
      - wakeup
    * - vref from final when ready rises
      - at most 1 %
-     - 0.011 %
-     - 0.0003 %
+     - 0.012 %
+     - 0.0014 %
      - 0.021 %
      - E
      - wakeup
    * - vref within 1 % of final, from en
      -
-     - 62.6 us
+     - 62.5 us
      - 110.6 us
      - 32.9 us
      - E
      - wakeup
    * - First ring edge, from en
      -
-     - 90.9 us
-     - 131.7 us
-     - 79.2 us
+     - 95.8 us
+     - 136.6 us
+     - 85.9 us
      - E
      - wakeup
    * - Core start-up on 1 us and 1 ms ramps and on en
      - passes
      - passes
      - passes
-     - fails (1 ms ramp, 88.9 %)
+     - passes
      - E
      - startup
    * - vref at 27 C, VDDH 2.0 V (not bound)
@@ -310,16 +310,16 @@ the OpenROAD flow. Limits are those of the specification.
      - psrr
    * - Active current, VDDH and VDDL summed, 2.0 V, 27 C
      - at most 0.6 uA
-     - 0.189 uA
+     - 0.190 uA
      -
      -
      - E
      - current
    * - Active current at VDDH 3.3 V
      -
-     - 0.215 uA
+     - 0.217 uA
      -
-     - 0.395 uA
+     - 0.396 uA
      - E
      - current
    * - VDDH current in power-down, 70 C
@@ -403,31 +403,31 @@ of the same run (source E). All are counted from en rising.
      - slow
      - fast
    * - vref within 1 % of final
-     - 62.6 us
+     - 62.5 us
      - 110.6 us
      - 32.9 us
    * - core_ok
-     - 87.3 us
-     - 126.9 us
-     - 76.9 us
+     - 92.3 us
+     - 131.8 us
+     - 83.6 us
    * - First ring edge
-     - 90.9 us
-     - 131.7 us
-     - 79.2 us
+     - 95.8 us
+     - 136.6 us
+     - 85.9 us
    * - ready
-     - 140.8 us
-     - 192.9 us
-     - 129.1 us
+     - 145.6 us
+     - 197.6 us
+     - 135.8 us
 
 .. image:: wakeup_tt.png
 
 The plot above is the tt wakeup run of the same ``signoff run`` (source E).
 en rises at 10 us. The ring starts at core_ok, ready rises after five ring
 cycles (two of the synchroniser and three counted) and clk follows from the
-next clock-low phase. ready follows vref's 1 % settling by 78 us at tt,
-82 us at slow and 96 us at fast. At the slowest crossing of the ranges (ss,
+next clock-low phase. ready follows vref's 1 % settling by 83 us at tt,
+87 us at slow and 103 us at fast. At the slowest crossing of the ranges (ss,
 0 C, VDDH 1.6 V, VDDL 1.32 V), where the ring runs slowest, ready comes
-199.5 us after en (own row ready_time_slow_vddl_1v32 of the same run), and
+204.2 us after en (own row ready_time_slow_vddl_1v32 of the same run), and
 ten mismatch samples there gave a mean plus three sigma of 220.0 us
 (``make ready-mismatch``, design review section 4).
 
@@ -486,8 +486,8 @@ tt over temperature and over VDDL.
 .. image:: vco_sweep.png
 
 The sweep comes from ``make datasheet-runs`` at tt (source E, vco bench): the
-ring runs at 75.6, 80.5 and 82.4 kHz at 0, 35 and 70 C, and at 90.5, 79.6 and
-69.6 kHz with VDDL at 1.08, 1.2 and 1.32 V. The ring's swing still follows
+ring runs at 75.7, 80.6 and 82.5 kHz at 0, 35 and 70 C, and at 90.7, 79.8 and
+69.7 kHz with VDDL at 1.08, 1.2 and 1.32 V. The ring's swing still follows
 VDDL, about -110 %/V at tt, because no local ring rail was built. Both VDDL
 crossings stay inside the 50 to 150 kHz row, with 105.5 kHz at ff, 70 C,
 VDDL 1.08 V and 59.9 kHz at ss, 0 C, VDDL 1.32 V (``make crossings``).
@@ -496,13 +496,10 @@ VDDL 1.08 V and 59.9 kHz at ss, 0 C, VDDL 1.32 V (``make crossings``).
 ========================
 
 Mismatch is simulated with the kit's statistical models and fixed seeds, 30
-samples at the typical corner in the ``signoff run`` of ``.ci/run`` (source
-E). The table gives the results of the last such run whose samples were read
-here, made before this step's new flag, dip sense and count of three, and
-the histograms below show the tempco and the ring frequency of every sample.
-At the slow corner 30 samples of the ring gave a sigma over mean of 0.0376
-(own row vco_mismatch_slow, ``signoff sim`` with COUNT 3, before the flag and
-dip sense).
+samples at the typical corner and, for the ring, 30 more at the slow corner,
+in the ``signoff run`` of ``.ci/run`` (source E). The table gives the results
+of that run, and the histograms below show the tempco and the ring frequency
+of every typical sample.
 
 .. list-table::
    :header-rows: 1
@@ -511,18 +508,27 @@ dip sense).
    * - Figure
      - Limit
      - 30 samples
-   * - Ring frequency, sigma over mean
+   * - Ring frequency, sigma over mean, tt
      - at most 0.05
-     - 0.0377 (73.7 to 84.2 kHz)
+     - 0.0471 (71.8 to 86.6 kHz)
+   * - Ring frequency, sigma over mean, slow (own row)
+     - at most 0.05
+     - 0.0459
    * - Temperature coefficient, each sample
      - at most 250 ppm/C
-     - 14.9 to 196.6 ppm/C
+     - 14.2 to 117.7 ppm/C
    * - Line sensitivity, each sample
      - at most 1 %/V
-     - 0.42 to 0.52 %/V
+     - 0.44 to 0.54 %/V
    * - vref at 27 C, sigma over mean (not bound)
      -
-     - 0.0140
+     - 0.0123
+
+The ring's spread is closer to its limit than in the last run whose samples
+were read before this step, which gave 0.0377 at tt and 0.0376 at slow on
+the netlists before the new flag, dip sense and tied rings. The cause was
+not isolated in this step. A sigma taken from 30 samples has a standard
+error of about 13 %, so the move is about two standard errors.
 
 The spread of the core current is set mostly by the stack sinks MS1 to MS3,
 which are therefore built as two parallel strings of two series units each.
@@ -532,9 +538,10 @@ which are therefore built as two parallel strings of two series units each.
 The crossings of the specified ranges were run once outside CI with ``make
 crossings`` (source E) and every run met its rows. The wake-up figures below
 are from that run, made with COUNT = 5 before this step. With COUNT = 3 the
-columns that bind were run again, and ready came at 182.2 us (ss, 70 C),
-199.5 us (ss, 0 C, VDDL 1.32 V) and 122.3 us (ff, 70 C, VDDL 1.08 V). The
-design review records every run in full.
+columns that bind were run again, and ready came at 182.2 us (ss, 70 C) and
+122.3 us (ff, 70 C, VDDL 1.08 V) with CT at 13.5 um, and at 204.2 us (ss,
+0 C, VDDL 1.32 V) in the CI run with CT back at 14 um (design notes, section
+7.11). The design review records every run in full.
 
 .. list-table::
    :header-rows: 1
@@ -836,6 +843,14 @@ settled value while ready was high.
      - 0.70 us
      - 0.89 %
      - yes
+   * - tt, to 1.4 V for 20 us
+     - 0.86 us
+     - 0.90 %
+     - yes
+   * - tt, to 1.2 V for 20 us
+     - 0.70 us
+     - 0.89 %
+     - yes
    * - tt, to 1.0 V for 2 us
      - 0.61 us
      - 0.88 %
@@ -863,18 +878,17 @@ settled value while ready was high.
 
 At the fast corner a fall from 3.3 V in 1 us (1.9 to 2.3 V/us) moves vref
 by up to 1.36 % before ready falls, so an application that samples vref while
-VDDH can fall that fast must allow 1.4 % there. Only falls in 1 us were run,
-and the sags at tt to 1.4 and 1.2 V for 20 us were run only on an earlier
-version of the dip sense.
+VDDH can fall that fast must allow 1.4 % there. Only falls in 1 us were run.
+The sags at tt to 1.4 and 1.2 V for 20 us were run with the timer capacitor
+CT at its final 14 um a side, the others with CT at 13.5 um; CT sets the
+recovery count's start, not the dip sense.
 
 14 Limitations
 ==============
 
-One binding row is not met in the ``signoff run`` of ``.ci/run`` of this
-step: startup at the fast corner, where core_ok rose at 88.9 % of the final
-core current on the 1 ms VDDH ramp against 90 %. ``signoff/pending`` lists it
-with the open findings of the design review. The following is not modelled
-or not done.
+Every row is met in the ``signoff run`` of ``.ci/run`` of this step, and
+``signoff/pending`` lists the open findings of the design review. The
+following is not modelled or not done.
 
 * Only the reference core is drawn and extracted. en_ctrl, the vco, the level
   shifters and the routed sequencer are simulated as schematics or gate

@@ -624,6 +624,11 @@ bench was tried and taken back (section 8.9).
 * ``make ready-mismatch`` first searched the table of its run for the row
   names, but that table lists rows by their description. It now reads the
   run's values file.
+* The datasheet's mismatch histogram read the ring frequency of every vco
+  sample folder, and once vco_mismatch_slow added 30 samples at slow it drew
+  both corners under a title that says tt. ``scripts/plot_datasheet.py`` now
+  reads the samples of one corner, and its test holds a slow sample that
+  must be left out.
 
 8.7 pip refused by the system Python
 ------------------------------------
@@ -689,6 +694,12 @@ current at core_ok on the 1 ms ramp at fast.
 
 9 Open points
 =============
+
+The ring's mismatch spread read 0.0471 (tt) and 0.0459 (slow) in the CI run
+of this step, against 0.0377 and 0.0376 before the new flag, dip sense and
+tied rings, while both rows allow 0.05. The ring's own leaves did not change,
+and the cause was not isolated; a sigma from 30 samples has a standard error
+of about 13 %.
 
 MR is drawn as one 0.5/60 device. Its length has not been checked against the
 range over which the kit's hv models were fitted. The kick limiter, once

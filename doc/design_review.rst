@@ -811,7 +811,9 @@ ready_time. Its latest run was made on the final design of this step (COUNT
    * - Mean less three sigma
      - 190.7 us
 
-At the slow corner the ring's sigma over mean was 0.0376 over 30 samples of
-the vco bench (own row vco_mismatch_slow), whose samples put core_ok at 132.2
-to 144.4 us with a sigma of 3.08 us.
+At the slow corner the ring's sigma over mean was 0.0459 over 30 samples of
+the vco bench in the CI run of this step (own row vco_mismatch_slow, limit
+0.05), whose samples put core_ok at 136.1 to 146.1 us with a sigma of
+2.84 us. A run of the same row before the new flag and dip sense gave 0.0376
+(datasheet, section 9).
 

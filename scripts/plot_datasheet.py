@@ -68,10 +68,10 @@ def samples(values, row):
     return [value for _, value in sorted(found)]
 
 
-def printed_samples(run_dir, bench, name):
-    """One printed figure from each mismatch sample's run.log, in sample order."""
+def printed_samples(run_dir, bench, name, corner):
+    """One printed figure from each mismatch sample's run.log at one corner, in sample order."""
     found = []
-    for path in glob.glob(os.path.join(run_dir, bench, "*_sample_*", "run.log")):
+    for path in glob.glob(os.path.join(run_dir, bench, f"{corner}_sample_*", "run.log")):
         number = int(re.search(r"_sample_(\d+)$", os.path.dirname(path)).group(1))
         with open(path) as handle:
             matches = re.findall(rf"^{name} = (\S+)$", handle.read(), re.MULTILINE)
@@ -82,7 +82,7 @@ def printed_samples(run_dir, bench, name):
         except ValueError:
             raise ValueError(f"{path}: {name} is not a number") from None
     if not found:
-        raise ValueError(f"no samples of {bench} in {run_dir}")
+        raise ValueError(f"no samples of {bench} at {corner} in {run_dir}")
     return [value for _, value in sorted(found)]
 
 
@@ -177,7 +177,7 @@ def plot_all(run_dir, sweep_dir, out_dir, source):
     left.axvline(250, color="red", linewidth=0.8)
     left.set_xlabel("tempco (ppm/C)")
     left.set_ylabel("samples")
-    right.hist(printed_samples(run_dir, "vco", "f_khz"), bins=12)
+    right.hist(printed_samples(run_dir, "vco", "f_khz", "tt"), bins=12)
     right.set_xlabel("ring frequency (kHz)")
     save(figure, "mismatch.png", "30 mismatch samples at tt, CI signoff run")
 

@@ -94,16 +94,18 @@ def test_printed_samples_in_sample_order(tmp_path):
     write(tmp_path, "vco/tt_sample_10/run.log", "f_khz = 7.0e+01\n")
     write(tmp_path, "vco/tt_sample_2/run.log", "t_core_ok_us = 99\nf_khz = 8.5e+01\n")
     write(tmp_path, "vco/tt/run.log", "f_khz = 1.0e+02\n")
-    assert plot.printed_samples(str(tmp_path), "vco", "f_khz") == [85.0, 70.0]
+    write(tmp_path, "vco/slow_sample_1/run.log", "f_khz = 6.0e+01\n")
+    assert plot.printed_samples(str(tmp_path), "vco", "f_khz", "tt") == [85.0, 70.0]
+    assert plot.printed_samples(str(tmp_path), "vco", "f_khz", "slow") == [60.0]
 
 
 @pytest.mark.parametrize("text", ["t_core_ok_us = 99\n", "f_khz = abc\n", "f_khz = 1\nf_khz = 2\n"])
 def test_printed_samples_garbled_fails(tmp_path, text):
     write(tmp_path, "vco/tt_sample_1/run.log", text)
     with pytest.raises(ValueError):
-        plot.printed_samples(str(tmp_path), "vco", "f_khz")
+        plot.printed_samples(str(tmp_path), "vco", "f_khz", "tt")
 
 
 def test_printed_samples_missing_fails(tmp_path):
     with pytest.raises(ValueError):
-        plot.printed_samples(str(tmp_path), "vco", "f_khz")
+        plot.printed_samples(str(tmp_path), "vco", "f_khz", "tt")

@@ -57,23 +57,24 @@ that the specification binds on extracted transistors (ready time, settling,
 tempco, line) are judged on the extracted core. The model row compares the
 real-number model with the transistor ring, and the logic rows come from
 Icarus and the OpenROAD flow. The power-down figures do not contain GIDL,
-which the kit's models leave out. One row is not met: startup at the fast
-corner, where core_ok rose at 88.9 % of the final core current on the 1 ms
-VDDH ramp against 90 %. It is listed in `signoff/pending` with its cause.
-The datasheet, `doc/datasheet.rst`, gives the figures with the curves.
+which the kit's models leave out. Every row is met, and both configurations
+ended SIGNOFF PASS in that run. The open findings of the design review are
+listed in `signoff/pending`, among them a 1 us VDDH sag at the fast corner
+that moves vref 1.36 % before ready falls, against the 1 % that ready stands
+for. The datasheet, `doc/datasheet.rst`, gives the figures with the curves.
 
 | Row | Limit | tt | slow | fast | Bench |
 |-----|-------|----|------|------|-------|
 | function_typical, function (whole macro wakes, settles and clocks) | at least 1 | 1 | 1 | 1 | wakeup |
-| ready_time (enable to ready) | at most 250 us | 140.8 us | 192.9 us | 129.1 us | wakeup |
-| vref_settled_at_ready (vref from final at ready) | at most 1 % | 0.011 % | 0.0003 % | 0.021 % | wakeup |
-| startup (core starts on ramps and enable edge) | at least 1 | 1 | 1 | 0 (not met) | startup |
+| ready_time (enable to ready) | at most 250 us | 145.6 us | 197.6 us | 135.8 us | wakeup |
+| vref_settled_at_ready (vref from final at ready) | at most 1 % | 0.012 % | 0.0014 % | 0.021 % | wakeup |
+| startup (core starts on ramps and enable edge) | at least 1 | 1 | 1 | 1 | startup |
 | tempco (box, 0 to 70 C, VDDH 2.0 V) | at most 250 ppm/C | 18.9 ppm/C | 15.9 ppm/C | 22.5 ppm/C | tempco |
 | tempco_stretch | at most 120 ppm/C | 18.9 ppm/C | 15.9 ppm/C | 22.5 ppm/C | tempco |
 | vref_value (27 C, VDDH 2.0 V, not bound) | reported | 0.972 V | 1.014 V | 0.927 V | tempco |
 | line_sensitivity (VDDH 1.6 to 3.3 V) | at most 1 %/V | 0.49 %/V | 0.47 %/V | 0.52 %/V | line |
 | psrr_100hz (stretch) | at least 40 dB | 47.1 dB | 46.5 dB | 45.3 dB | psrr |
-| active_current (both rails, 2.0 V, 27 C) | at most 0.6 uA | 0.189 uA | | | current |
+| active_current (both rails, 2.0 V, 27 C) | at most 0.6 uA | 0.190 uA | | | current |
 | powerdown_current (VDDH, 70 C) | at most 20 nA | 0.028 nA | 0.010 nA | 0.191 nA | powerdown |
 | powerdown_vddl_leakage (VDDL, 70 C, not bound) | reported | 13.3 nA | 1.2 nA | 97.6 nA | powerdown |
 | vco_frequency | 50 to 150 kHz | 79.8 kHz | 65.5 kHz | 79.2 kHz | vco |
@@ -83,20 +84,22 @@ The datasheet, `doc/datasheet.rst`, gives the figures with the curves.
 | flow_setup_slack (worst of slow and fast, 5 % derate) | at least 0 ns | 1797.9 ns | | | flow |
 | flow_hold_slack (worst of slow and fast, 5 % derate) | at least 0 ns | 0.118 ns | | | flow |
 | flow_violations (routed sequencer) | 0 | 0 | | | flow |
-| vco_mismatch (sigma/mean, 30 samples) | at most 0.05 | not read at hand-in | | | vco |
+| vco_mismatch (sigma/mean, 30 samples) | at most 0.05 | 0.0471 | | | vco |
 
-The project's own rows follow. Those marked with a run name come from a
-single `signoff sim` or make target of this step rather than from the CI run,
-whose mismatch samples had not ended when this README was written.
+The project's own rows follow, from the same CI run except the last, which is
+a make target run outside CI.
 
 | Own row | Limit | Figure | Bench |
 |---------|-------|--------|-------|
-| active_current_3v3_tt (VDDH 3.3 V, tt, 27 C) | reported | 0.215 uA | current |
-| active_current_3v3_fast (VDDH 3.3 V, ff, 70 C) | reported | 0.395 uA | current |
-| ready_time_slow_vddl_1v32 (ss, 0 C, VDDH 1.6 V, VDDL 1.32 V) | at most 212.5 us | 199.5 us | wakeup |
-| ready_time_margin (every corner and crossing run) | at most 212.5 us | 199.5 us worst | wakeup |
-| supply_loss_ok (VDDL outage and VDDH sag at tt) | at least 1 | 1 (`signoff sim` at tt) | supply_loss |
-| vco_mismatch_slow (sigma/mean, 30 samples, slow) | at most 0.05 | 0.0376 (`signoff sim` at slow, COUNT 3, before the flag and dip sense) | vco |
+| active_current_3v3_tt (VDDH 3.3 V, tt, 27 C) | reported | 0.217 uA | current |
+| active_current_3v3_fast (VDDH 3.3 V, ff, 70 C) | reported | 0.396 uA | current |
+| ready_time_slow_vddl_1v32 (ss, 0 C, VDDH 1.6 V, VDDL 1.32 V) | at most 212.5 us | 204.2 us | wakeup |
+| ready_time_margin (every corner of the wakeup bench) | at most 212.5 us | 197.6 us worst | wakeup |
+| supply_loss_ok (VDDL outage and VDDH sag at tt) | at least 1 | 1 | supply_loss |
+| vco_mismatch_slow (sigma/mean, 30 samples, slow) | at most 0.05 | 0.0459 | vco |
+| tempco_mismatch (each of 30 samples, tt, VDDH 2.0 V) | at most 250 ppm/C | 14.2 to 117.7 ppm/C | tempco |
+| line_mismatch (each of 30 samples, tt) | at most 1 %/V | 0.44 to 0.54 %/V | line |
+| vref_spread (sigma/mean, 30 samples, tt, 27 C) | reported | 0.0123 | tempco |
 | ready time under mismatch, slowest crossing, 10 samples | mean + 3 sigma at most 250 us | 220.0 us (`make ready-mismatch`) | wakeup |
 
 The reference core is judged on its own in `signoff/refcore.toml` (kind
@@ -105,14 +108,13 @@ DRC errors in the kit's deck, an LVS match, start-up of the extracted core on
 a 1 us and a 1 ms VDDH ramp and on an enable edge at all three corners, and
 0 violations of each of the project's own LU.b and wide-line spacing rows
 (`scripts/layout_rules.py`, which counts a substrate tap only where its metal
-reaches the VSS label). That run ended SIGNOFF PASS in 2.5 minutes and caught
-its planted fault (a mirror source wired to the wrong net in the layout). The
-run of `signoff/trickle_refclock.toml` holds three planted faults (a start-up
-kick cut off in schematic and layout, ring stage capacitors drawn 4.2 um
-square, and the clock-gate latch made transparent while the clock is high).
-The run of the macro's configuration had not ended when this README was
-written, and its verdict is therefore not stated here. `signoff/pending`, which CI prints, lists the startup miss at the
-fast corner and the open findings of the design review.
+reaches the VSS label). That run ended SIGNOFF PASS in under two minutes and
+caught its planted fault (a mirror source wired to the wrong net in the
+layout). The run of `signoff/trickle_refclock.toml` ended SIGNOFF PASS and
+caught its three planted faults (a start-up kick cut off in schematic and
+layout, ring stage capacitors drawn 4.2 um square, and the clock-gate latch
+made transparent while the clock is high). `signoff/pending`, which CI
+prints, lists the open findings of the design review.
 
 ## 3 Layout of the reference core
 
@@ -146,7 +148,7 @@ make wakeup
 
 The plot above was drawn by `scripts/plot_wakeup.py` from the tt wakeup run
 of the `signoff run` that gave the tables above (extracted refcore, other
-blocks schematic). en rises at 10 us, vref settles within 1 % about 63 us
+blocks schematic). en rises at 10 us, vref settles within 1 % 62.5 us
 after it, the ring starts
 once core_ok has risen, and ready and the clock follow once the count of three
 cycles ends.
@@ -159,14 +161,15 @@ make test
 
 `.ci/run` builds everything from source, runs `make test` and `make lint`
 (the model in Verilator and Icarus), runs `signoff run` on the macro's
-configuration on six cores side by side with the other configurations on two,
-draws the wake-up plot from its own run and prints `signoff/pending`. The
-clean-clone run of this step had not ended after 52 minutes, when this README
-was written, so its time is not stated. Its whole-macro benches and the
-reference core's configuration (2.5 minutes) had ended, while the mismatch
-samples, the supply_loss row and the faults of the macro's configuration were
-still running, because signoff starts the locked rows first and the own
-supply_loss row stands after the mismatch rows.
+configuration on seven cores side by side with the other configurations on
+the eighth, draws the wake-up plot from its own run and prints
+`signoff/pending`. Its last clean-clone run, with an empty HOME on this
+machine's eight cores, took 2654 s (44 minutes), against the 30 minutes aimed
+at: the run folders of the macro's configuration add up to 4.6 core-hours of
+simulation, 44 % of it in the 60 mismatch samples of the vco bench (design
+notes, sections 8.5 and 8.9). signoff's last line is the verdict, and only
+SIGNOFF PASS is signed off.
+
 Longer runs are make targets whose results are recorded:
 `make model-check` (the model's wake-up against the transistors at each
 corner, in the datasheet), `make ready-mismatch` (the whole macro at the
