@@ -557,7 +557,7 @@ def model_parameters(stage, points, ratio, vdd, vddl, temp):
     for name, value in points.items():
         if name.startswith("vref_") and value < 0.1 or name.startswith("i_s_") and value <= 0:
             raise BenchError(f"{name} = {value:g}, the core did not run at that point")
-    tag_low, tag_high = (f"vddh_{v:g}".replace(".", "v") for v in VDDHS)
+    tag_low, tag_high = (vddh_tag(v) for v in VDDHS)
     i_line = ((points[f"i_s_{tag_high}"] - points[f"i_s_{tag_low}"])
               / (VDDHS[1] - VDDHS[0]) / stage["i_s"])
     vref_line = (points[f"vref_{tag_high}"] - points[f"vref_{tag_low}"]) / (VDDHS[1] - VDDHS[0])

@@ -49,8 +49,8 @@ VDDL is referenced to VDDH.
 The table below gives each row of the specification at the three corners of
 the sign-off (tt 2.0 V 27 C VDDL 1.2 V, slow ss 1.6 V 0 C VDDL 1.08 V, fast ff
 3.3 V 70 C VDDL 1.32 V). The figures are from the benches of the `signoff run`
-of `signoff/trickle_refclock.toml` in `.ci/run` on a clean clone of this
-step, read from the bench named in the last column. In every bench the
+of `signoff/trickle_refclock.toml` in `.ci/run` on a clean clone of commit
+f8d12d6, read from the bench named in the last column. In every bench the
 reference core (startup, ptat_core, vref_stage) is its extracted layout, and
 the other blocks are schematics with estimated wire loads, so the four rows
 that the specification binds on extracted transistors (ready time, settling,
@@ -87,7 +87,7 @@ for. The datasheet, `doc/datasheet.rst`, gives the figures with the curves.
 | vco_mismatch (sigma/mean, 30 samples) | at most 0.05 | 0.0471 | | | vco |
 
 The project's own rows follow, from the same CI run except the last, which is
-a make target run outside CI.
+`make ready-mismatch` run outside CI on the same design.
 
 | Own row | Limit | Figure | Bench |
 |---------|-------|--------|-------|
