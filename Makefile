@@ -187,7 +187,16 @@ review-ls-up: all
 	scripts/review_run.sh benches/review/ls_up_r4.sp ls_up_r4_sf sf 3.3 1.08 0
 
 # VDDH sags below its range with ready high, extracted refcore
-.PHONY: review-r39
+.PHONY: review-r39 slew-curve review-slew
+
+# vref's error against VDDH slew at the three corners, extracted refcore
+slew-curve: all build/extracted/refcore.spice
+	python3 scripts/slew_curve.py --jobs $(or $(JOBS),4)
+
+# The slew sense just under and over its trips, settled and after an opposite ramp
+review-slew: all build/extracted/refcore.spice
+	python3 scripts/slew_curve.py --review --jobs $(or $(JOBS),4)
+
 
 R39_TT   := $(foreach level,1v4 1v2 1v0,$(foreach time,2us 20us,$(level)_$(time)))
 R39_EDGE := 1v4_2us 1v0_20us

@@ -48,34 +48,38 @@ set rows {}
 
 # NMOS, bottom to top
 lappend rows [list \
-    {MKK7 n 0.5 50 kk6 kn kk7} {MKK8 n 0.5 50 kk7 kn VSS} \
-    {MSR n 0.5 0.6 st pd_h VSS} {MNK n 2 0.6 kn st VSS} {MKE n 1 0.6 pg en_h km} \
+    {MKK7 n 0.5 50 kk6 kn kk7} {MKK8 n 0.5 50 kk7 kn km} \
+    {MSR n 0.5 0.6 st pd_h VSS} {MNK n 2 0.6 kn st VSS} {MKE n 1 0.6 km en_h VSS} \
     {MTR n 0.5 0.6 tm kn VSS} {MTRP n 0.5 0.6 tm pd_h VSS} {MNO n 0.5 0.6 so tm VSS} \
     {MNHC n 0.5 0.6 hr pd_h VSS} {MNHC0 n 0.5 0.6 hm pd_h VSS} \
     {MNN1 n 0.5 0.6 core_ok so VSS} {MNN2 n 0.5 0.6 core_ok hs VSS}]
 lappend rows [list {MKK5 n 0.5 50 kk4 kn kk5} {MKK6 n 0.5 50 kk5 kn kk6} {MHS n 0.75 20 hs hm VSS}]
 lappend rows [list {MKK3 n 0.5 50 kk2 kn kk3} {MKK4 n 0.5 50 kk3 kn kk4} {MH0 n 0.5 20 hm hm VSS}]
-lappend rows [list {MKK1 n 0.5 50 km kn kk1} {MKK2 n 0.5 50 kk1 kn kk2} {MH1 n 0.5 20 hr hr hm}]
+lappend rows [list {MH1 n 0.5 20 hr hr hm} {MKK2 n 0.5 50 kk1 kn kk2} {MKK1 n 0.5 50 pg kn kk1}]
 lappend rows [list \
     {MT n 1 4.67 vref vref q3} \
     {MNC1 n 0.5 0.6 nb pd_h VSS} {MNC2 n 0.5 0.6 c pd_h VSS} {MNC3 n 0.5 0.6 x pd_h VSS} \
     {MNCV1 n 0.5 0.6 vref pd_h VSS} {MNCV2 n 0.5 0.6 vg pd_h VSS} {MNCV3 n 0.5 0.6 g1 pd_h VSS} \
     {MNCV4 n 0.5 0.6 g2 pd_h VSS} {MNCV5 n 0.5 0.6 q1 pd_h VSS} {MNCV6 n 0.5 0.6 q2 pd_h VSS} \
-    {MNCV7 n 0.5 0.6 q3 pd_h VSS} {MHD n 0.5 20 hd hm VSS} {MNN3 n 0.5 0.6 core_ok hd VSS} \
-    {MNHDC n 0.5 0.6 hd pd_h VSS} [gap 0.7] {MPHH p 0.5 20 hh pg VDDH} {MPHD p 0.5 20 hd pg hh} \
-    {MPHHC p 0.5 0.5 hh en_h VDDH}]
+    {MNCV7 n 0.5 0.6 q3 pd_h VSS} {MNCV8 n 0.5 0.6 vb pd_h VSS} {MNN3 n 0.5 0.6 core_ok fd VSS} \
+    {MNFC n 0.5 0.6 fd pd_h VSS} {MNN4 n 0.5 0.6 core_ok ro VSS} {MNRC n 0.5 0.6 ro pd_h VSS} \
+    {MFK n 0.5 0.6 f kn VSS} \
+    {MRK n 0.5 0.6 r kn VSS} [gap 0.7] {MPFU p 1 20 fo pg VDDH} \
+    {MPFC p 0.5 0.5 fo en_h VDDH} {MPFI p 3 0.5 fd fo VDDH} {MPRU p 0.5 20 ro pg VDDH}]
 
 # Stack sinks, each two strings of two units, upper and lower units in two
 # rows mirrored about the middle so that every sink shares one centroid
 lappend rows [list [dn 1 2] \
     {MS1B2 n 1 9.4 ms1b nb VSS} {MS2B2 n 1 9.4 ms2b nb VSS} {MS3B2 n 2 9.4 ms3b nb VSS} \
-    {MS3A2 n 2 9.4 ms3a nb VSS} {MS2A2 n 1 9.4 ms2a nb VSS} {MS1A2 n 1 9.4 ms1a nb VSS} [dn 1 2]]
+    {MS3A2 n 2 9.4 ms3a nb VSS} {MS2A2 n 1 9.4 ms2a nb VSS} {MS1A2 n 1 9.4 ms1a nb VSS} [dn 1 2] \
+    {MFS n 0.5 40 f hm VSS} {MNFI n 0.5 10 fd hm VSS}]
 lappend rows [list [dn 1 2] \
     {MS1A1 n 1 9.4 q1 nb ms1a} {MS2A1 n 1 9.4 q2 nb ms2a} {MS3A1 n 2 9.4 q3 nb ms3a} \
-    {MS3B1 n 2 9.4 q3 nb ms3b} {MS2B1 n 1 9.4 q2 nb ms2b} {MS1B1 n 1 9.4 q1 nb ms1b} [dn 1 2]]
+    {MS3B1 n 2 9.4 q3 nb ms3b} {MS2B1 n 1 9.4 q2 nb ms2b} {MS1B1 n 1 9.4 q1 nb ms1b} [dn 1 2] \
+    {MRS n 2 20 r hm VSS} {MRD n 1 20 ro hm r} {MVB n 0.5 10 vb vb VSS}]
 
 lappend rows [list [dn 1 2] {MA1 n 1 30 g1 g1 VSS} {MA2 n 1 30 g2 g2 q1} [dn 1 2] \
-    {MTG n 0.5 36 vg vg q2}]
+    {MTG n 0.5 36 vg vg q2} {MFD n 2 5 fo hm f}]
 
 # Loop pairs M2 and M4 in four units each, MR with dummy ends
 set loop [list [dn 4.75 2]]
@@ -88,7 +92,7 @@ lappend rows $loop
 # M1 and M3, then each MB in four units in common centroid
 set pairs [list [dn 4 2] {M1 n 4 25 nb nb VSS} {M3 n 4 25 c c VSS} [dn 4 2] [dn 3.5 2]]
 foreach unit {1 2 3 3 2 1 1 2 3 3 2 1} {
-    lappend pairs [list MB$unit n 3.5 2.8 VDDH g[expr {$unit == 1 ? 1 : 2}] q$unit]
+    lappend pairs [list MB$unit n 3.5 2.8 vb g[expr {$unit == 1 ? 1 : 2}] q$unit]
 }
 lappend pairs [dn 3.5 2]
 lappend rows $pairs
@@ -97,9 +101,10 @@ lappend rows $pairs
 lappend rows [list [dp 2 2] {MPA1 p 2 30 g1 pg VDDH} {MPG p 2 30 vg pg VDDH} \
     {MPA2 p 2 30 g2 pg VDDH} [dp 2 2] {MPHL p 0.5 20 hs pg VDDH} [dp 0.5 2]]
 lappend rows [list [dp 4 2] {MPS p 4 20 st pg VDDH} {MPTV p 4 20 vref pg VDDH} \
-    {MPB p 3 20 ibias pg VDDH} {MPT p 1 20 tm pg VDDH} {MPH p 1 20 hr pg VDDH} [dp 1 2]]
+    {MPB p 3 20 ibias pg VDDH} {MPT p 1 20 tm pg VDDH} {MPH p 1 20 hr pg VDDH} [dp 1 2] \
+    {MPVB p 3 10 vb pg VDDH}]
 lappend rows [list [dp 4 2] {MP2A p 4 20 pg pg VDDH} {MP1 p 4 20 nb pg VDDH} \
-    {MP3 p 4 20 c pg VDDH} {MP2B p 4 20 pg pg VDDH} [dp 4 2] \
+    {MP3 p 4 20 c pg VDDH} {MP2B p 4 20 pg pg VDDH} [dp 4 2] {MCNB p 0.8 1.5 VDDH nb VDDH} \
     {MPK p 0.5 4 kn st VDDH} {MPO p 1.5 0.5 so tm VDDH} {MPC p 1 0.5 pg en_h VDDH} \
     {MPHC p 0.5 0.5 hs en_h VDDH} {MPN1 p 0.5 2 nn so VDDH} {MPN2 p 0.5 2 core_ok hs nn}]
 
@@ -119,6 +124,13 @@ proc place {name type w l x y} {
 # 0.19 um outside the gate, gate contact 0.22 um above the channel, and the
 # guard ring's corner 0.59 um above it. Every ring is wired to its rail, the
 # NMOS rings to VSS, because an unwired tap ring does not tie the substrate.
+# Nets that move with VDDH, and high-impedance nets of the stack and loop
+# whose coupling to them turns a VDDH ramp into an error of vref. st and tm
+# sit near VDDH but are held by their capacitors, so on a ramp they stand
+# still and count as held nets.
+set moving {VDDH pg en_h core_ok nn fo}
+set sensitive {x nb c q1 q2 q3 vref g1 g2 vg}
+
 set serial 0
 set regions {}
 set y 0.0
@@ -151,8 +163,25 @@ foreach row $rows {
     }
     if {$x > $right} {set right $x}
 
-    # Tracks cover the row and a channel above it, one per net
+    # Tracks cover the row and a channel above it, one per net. Nets that
+    # follow VDDH come first, pg between VDDH and en_h, then VSS as a shield,
+    # then the nets held from VSS, so that pg's tracks load it little against
+    # VSS (its lag on a ramp is C S / gm) and a ramp couples into none of the
+    # stack's gate nodes (g1, g2, vg), where 2 fF moved vref by 0.3 % at
+    # 0.1 V/us.
+    # Where pg has a track, VDDH tracks run on both sides of it over pg's
+    # whole span (the second one, VDDHs, is VDDH too), so that the track's
+    # side coupling goes to VDDH rather than to a net held from VSS.
     set nets [lsort -unique [lmap p $rowpins {lindex $p 0}]]
+    set order {}
+    if {"pg" in $nets} {
+        set order {VDDH pg VDDHs}
+    }
+    foreach net $moving {if {$net in $nets && $net ni $order} {lappend order $net}}
+    if {"VSS" in $nets} {lappend order VSS}
+    foreach net $nets {if {$net ni $order && $net ni $sensitive} {lappend order $net}}
+    foreach net $sensitive {if {$net in $nets} {lappend order $net}}
+    set nets $order
     set needed [expr {$y + $margin + [llength $nets] * $pitch}]
     if {$needed > $top} {set top $needed}
     lappend regions [list $y $nets $rowpins]
@@ -170,14 +199,14 @@ set ports {VDDH VSS en_h pd_h vref ibias core_ok pg}
 set probes {st tm kn}
 set count [dict create]
 foreach region $regions {
-    foreach net [lindex $region 1] {dict incr count $net}
+    foreach net [lindex $region 1] {if {$net ne "VDDHs"} {dict incr count $net}}
 }
 set spined {}
 dict for {net n} $count {
     if {$n > 1 || $net in $ports || $net in $probes} {lappend spined $net}
 }
-set caps {{CS st VSS 16} {CT tm VSS 14} {CPG VDDH pg 10} {CH hh VSS 12}}
-set capnets {st VSS tm VDDH pg hh}
+set caps {{CS st VSS 16} {CT tm VSS 14} {CPG pg VDDH 10} {CF f VDDH 7} {CR r VDDH 8} {CRO ro VDDH 3}}
+set capnets {st VSS tm f r ro VDDH pg}
 set spacing 0.9
 set spinex [dict create]
 set sx [expr {$right - 12.0}]
@@ -197,10 +226,16 @@ set columnlo [expr {$column - 9.0}]
 set columnhi [expr {$column + 9.0}]
 
 proc free {x net} {
-    global spinex spacing logic columnlo columnhi
+    global spinex spacing logic columnlo columnhi moving sensitive
     if {$net in $logic && $x > $columnlo && $x < $columnhi} {return 0}
     dict for {other used} $spinex {
         set keep [expr {($net in $logic || $other in $logic) ? 3 * $spacing : $spacing}]
+        if {($net in $moving && $other in $sensitive) || ($net in $sensitive && $other in $moving)} {
+            set keep [expr {4 * $spacing}]
+        }
+        if {($net eq "pg" && $other ni $moving) || ($other eq "pg" && $net ni $moving)} {
+            set keep [expr {max($keep, 3 * $spacing)}]
+        }
         if {abs($x - $used) < $keep} {return 0}
     }
     return 1
@@ -250,15 +285,21 @@ foreach region $regions {
     }
     foreach net $nets {
         set ty [dict get $track $net]
+        set spnet [expr {$net eq "VDDHs" ? "VDDH" : $net}]
         set xs [lmap p $rowpins {if {[lindex $p 0] ne $net} continue; lindex $p 1}]
+        if {$spnet eq "VDDH" && "pg" in $nets} {
+            set pgx [lmap p $rowpins {if {[lindex $p 0] ne "pg"} continue; lindex $p 1}]
+            lappend pgx [dict get $spinex pg]
+            set xs [concat $xs $pgx]
+        }
         set lo [tcl::mathfunc::min {*}$xs]
         set hi [tcl::mathfunc::max {*}$xs]
-        if {[dict exists $spinex $net]} {
-            set x [dict get $spinex $net]
+        if {[dict exists $spinex $spnet]} {
+            set x [dict get $spinex $spnet]
             set lo [expr {min($lo, $x)}]
             set hi [expr {max($hi, $x)}]
             square via3 $x $ty $h
-            reach $net $ty
+            reach $spnet $ty
         }
         if {$hi - $lo < 0.4} {
             set lo [expr {$lo - 0.2}]
@@ -296,7 +337,9 @@ foreach cap $caps {
     select cell $name
     lassign [box values] x1 y1 x2 y2
     set side [expr {$x2 - $x1}]
-    set middle [expr {$right - 12.0 + ([llength $capnets] - 1) * $spacing / 2.0}]
+    # Each plate is centred between the spines of its two nets, so that the
+    # bottom plate's via and the top plate's strap both land on the plate.
+    set middle [expr {([dict get $spinex $plus] + [dict get $spinex $minus]) / 2.0}]
     move to [grid [expr {$middle - $side / 2.0}]] [grid $cy]
     lassign [box values] x1 y1 x2 y2
 
@@ -306,13 +349,13 @@ foreach cap $caps {
     reach $minus $by
 
     set tx [dict get $spinex $plus]
-    set ty [expr {$y2 + 2.0}]
+    set ty [expr {$y2 + 1.6}]
     rect m6 [expr {$tx - 0.82}] [expr {$y2 - 3.0}] [expr {$tx + 0.82}] [expr {$ty + 0.82}]
     square m5 $tx $ty 0.5
     square via5 $tx $ty 0.31
     square via4 $tx $ty $h
     reach $plus $ty
-    set cy [expr {$ty + 3.5}]
+    set cy [expr {$ty + 2.7}]
 }
 if {$cy > $height} {set height $cy}
 

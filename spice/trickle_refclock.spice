@@ -31,5 +31,10 @@ xw_clkring clk_ring VSS cparasitic c=4f
 xw_clk_l   clk_l   VSS cparasitic c=3f
 xw_ready_l ready_l VSS cparasitic c=3f
 xw_vref    vref    VSS cparasitic c=5f
+* pg runs about 150 um from refcore to en_ctrl and both ls_up on Metal3 between
+* two VDDH tracks, as inside refcore, so most of its load is to VDDH: its load
+* to VSS sets how far the PMOS mirrors lag a VDDH ramp (C S / gm).
+xw_pg      pg      VSS  cparasitic c=2f
+xw_pg_h    pg      VDDH cparasitic c=9f
 
 .ends trickle_refclock

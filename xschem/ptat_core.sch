@@ -136,15 +136,15 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 T {3/20: I_S = 0.75 I_P into the vco diode} 1880 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2040 -180 0 0 {name=CPG
+C {sg13g2_pr/cap_cmim.sym} 2040 -180 2 0 {name=CPG
 model=cap_cmim
 w=10e-6
 l=10e-6
 m=1
 spiceprefix=X
 }
-T {pg follows fast VDDH ramps,
-so no false sense charge} 2060 -100 0 0 0.2 0.2 {}
+T {pg follows fast VDDH steps; top plate on pg,
+so the bottom plate loads VDDH, not pg} 2060 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2280 -180 0 0 {name=MPC
 l=0.5u
 w=1u
@@ -155,6 +155,18 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2220 -180 0 0 {name=l8 sig_type=std_logic lab=en_h}
 T {mirror gate line} 0 -135 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -60 0 0 {name=MCNB
+l=1.5u
+w=0.8u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -90 0 1 {name=l30 sig_type=std_logic lab=VDDH}
+T {0.8/1.5 gate on nb, channel on VDDH: about 7 fF;
+VDDH ramps push C S into nb, which cancels the drawn
+core's lag of pg and of the stack gates} 560 -110 0 0 0.2 0.2 {}
 N 380 -210 380 -180 {}
 N 380 -260 380 -210 {}
 N 340 -180 340 -110 {}
@@ -257,3 +269,6 @@ N 910 420 1100 420 {}
 N 1100 420 1460 420 {}
 N 1460 420 1660 420 {}
 N 1660 420 1680 420 {}
+N 380 -60 480 -60 {}
+N 520 -90 520 -60 {}
+N 520 -60 520 -30 {}

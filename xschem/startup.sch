@@ -58,7 +58,81 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 T {low-threshold inverter, small gate} 700 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 20 0 0 {name=MKE
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 20 0 0 {name=MKK1
+l=50u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 900 660 0 0 {name=l3 sig_type=std_logic lab=en_h}
+T {kick only while enabled, at the foot:
+pg sees one 0.5 um drain of the kick} 1040 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 100 0 0 {name=MKK2
+l=50u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_wire.sym} 980 60 0 0 {name=l4 sig_type=std_logic lab=kk1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 180 0 0 {name=MKK3
+l=50u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_wire.sym} 980 140 0 0 {name=l5 sig_type=std_logic lab=kk2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 260 0 0 {name=MKK4
+l=50u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_wire.sym} 980 220 0 0 {name=l6 sig_type=std_logic lab=kk3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 340 0 0 {name=MKK5
+l=50u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_wire.sym} 980 300 0 0 {name=l7 sig_type=std_logic lab=kk4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 420 0 0 {name=MKK6
+l=50u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_wire.sym} 980 380 0 0 {name=l8 sig_type=std_logic lab=kk5}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 500 0 0 {name=MKK7
+l=50u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_wire.sym} 980 460 0 0 {name=l9 sig_type=std_logic lab=kk6}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 580 0 0 {name=MKK8
+l=50u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_wire.sym} 980 540 0 0 {name=l10 sig_type=std_logic lab=kk7}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 660 0 0 {name=MKE
 l=0.6u
 w=1u
 ng=1
@@ -66,82 +140,9 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 900 20 0 0 {name=l3 sig_type=std_logic lab=en_h}
-T {kick only while enabled} 1040 -5 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 100 0 0 {name=MKK1
-l=50u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_wire.sym} 980 60 0 0 {name=l4 sig_type=std_logic lab=km}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 180 0 0 {name=MKK2
-l=50u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_wire.sym} 980 140 0 0 {name=l5 sig_type=std_logic lab=kk1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 260 0 0 {name=MKK3
-l=50u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_wire.sym} 980 220 0 0 {name=l6 sig_type=std_logic lab=kk2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 340 0 0 {name=MKK4
-l=50u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_wire.sym} 980 300 0 0 {name=l7 sig_type=std_logic lab=kk3}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 420 0 0 {name=MKK5
-l=50u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_wire.sym} 980 380 0 0 {name=l8 sig_type=std_logic lab=kk4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 500 0 0 {name=MKK6
-l=50u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_wire.sym} 980 460 0 0 {name=l9 sig_type=std_logic lab=kk5}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 580 0 0 {name=MKK7
-l=50u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_wire.sym} 980 540 0 0 {name=l10 sig_type=std_logic lab=kk6}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 660 0 0 {name=MKK8
-l=50u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_wire.sym} 980 620 0 0 {name=l11 sig_type=std_logic lab=kk7}
+C {devices/lab_wire.sym} 980 620 0 0 {name=l11 sig_type=std_logic lab=km}
 C {devices/lab_wire.sym} 760 -40 0 0 {name=l12 sig_type=std_logic lab=kn}
-T {eight 0.5/50 in series: kick current limit, 0.5/400 in all} 1060 700 0 0 0.2 0.2 {}
+T {eight 0.5/50 in series: kick current limit, 0.5/400 in all} 1040 -5 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -180 0 0 {name=MPT
 l=20u
 w=1u
@@ -311,41 +312,52 @@ C {devices/opin.sym} 3720 20 0 0 {name=p6 lab=core_ok}
 T {core_ok NOR, weak pull-up
 rides out ramp glitches} 3380 -138 0 0 0.2 0.2 {}
 T {0.75/20: 3/8 I_P, four times MPHL} 2980 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3660 340 0 0 {name=MPHH
+C {sg13g2_pr/sg13_hv_pmos.sym} 3760 200 0 0 {name=MPFU
 l=20u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3680 290 0 1 {name=l25 sig_type=std_logic lab=VDDH}
-C {devices/lab_pin.sym} 3640 340 0 0 {name=l26 sig_type=std_logic lab=pg}
-T {0.5/20: hh follows slow VDDH moves} 3720 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3660 460 0 0 {name=MPHD
-l=20u
+T {1/20: pull-up, I_P/4} 3800 190 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3780 150 0 1 {name=l101 sig_type=std_logic lab=VDDH}
+C {devices/lab_pin.sym} 3720 200 0 0 {name=l102 sig_type=std_logic lab=pg}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3760 420 0 0 {name=MFD
+l=5u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {2/5: opens as f falls below VSS, strong enough
+to pull fo under a falling VDDH} 3800 410 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 3780 300 0 0 {name=l103 sig_type=std_logic lab=fo}
+C {devices/lab_pin.sym} 3720 420 0 0 {name=l104 sig_type=std_logic lab=hm}
+C {devices/lab_pin.sym} 3808 420 0 1 {name=l105 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3760 620 0 0 {name=MFS
+l=40u
 w=0.5u
 ng=1
 m=1
-model=sg13_hv_pmos
+model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3640 460 0 0 {name=l27 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 3700 460 0 1 {name=l28 sig_type=std_logic lab=VDDH}
-C {devices/lab_pin.sym} 3680 520 0 0 {name=l29 sig_type=std_logic lab=hd}
-T {0.5/20: opens as VDDH falls below hh} 3720 490 0 0 0.2 0.2 {}
-C {devices/lab_wire.sym} 3740 400 0 0 {name=l30 sig_type=std_logic lab=hh}
-C {sg13g2_pr/cap_cmim.sym} 3800 430 0 0 {name=CH
+T {0.5/40: holds f at about 30 mV} 3800 610 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 3780 520 0 0 {name=l106 sig_type=std_logic lab=f}
+C {devices/lab_pin.sym} 3720 620 0 0 {name=l107 sig_type=std_logic lab=hm}
+C {devices/lab_pin.sym} 3780 700 0 1 {name=l108 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 3920 520 0 0 {name=CF
 model=cap_cmim
-w=12e-6
-l=12e-6
+w=7e-6
+l=7e-6
 m=1
 spiceprefix=X
 }
-T {12x12: holds hh through a 1 us fall} 3830 440 0 0 0.2 0.2 {}
-T {VDDH dip sense: a fast fall pulls hd up
-from the charge held on CH} 3580 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4280 340 0 0 {name=MPHHC
+T {7x7: 75 fF, fall trip near 0.07 V/us} 3950 530 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3920 580 0 1 {name=l109 sig_type=std_logic lab=VDDH}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4060 200 0 0 {name=MPFC
 l=0.5u
 w=0.5u
 ng=1
@@ -353,23 +365,89 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4300 290 0 1 {name=l31 sig_type=std_logic lab=VDDH}
-C {devices/lab_pin.sym} 4260 340 0 0 {name=l32 sig_type=std_logic lab=en_h}
-C {devices/lab_pin.sym} 4300 400 0 1 {name=l33 sig_type=std_logic lab=hh}
-T {power-down clamp of hh} 4340 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4000 640 0 0 {name=MHD
+T {power-down clamp of fo} 4100 190 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4080 150 0 1 {name=l110 sig_type=std_logic lab=VDDH}
+C {devices/lab_pin.sym} 4000 200 0 0 {name=l111 sig_type=std_logic lab=en_h}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4280 200 0 0 {name=MPFI
+l=0.5u
+w=3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {3/0.5: wide, trips near VDDH - 0.25 V} 4320 190 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4300 150 0 1 {name=l112 sig_type=std_logic lab=VDDH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4280 420 0 0 {name=MNFI
+l=10u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {0.5/10: I_P/2 sink, no static current at rest} 4320 410 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 4300 320 0 0 {name=l113 sig_type=std_logic lab=fd}
+C {devices/lab_pin.sym} 4240 420 0 0 {name=l114 sig_type=std_logic lab=hm}
+C {devices/lab_pin.sym} 4300 480 0 1 {name=l115 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4480 420 0 0 {name=MNFC
+l=0.6u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {power-down clamp of fd} 4520 410 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4420 420 0 0 {name=l116 sig_type=std_logic lab=pd_h}
+C {devices/lab_pin.sym} 4500 480 0 1 {name=l117 sig_type=std_logic lab=VSS}
+T {VDDH fall sense: CF draws CF S out of f; past the trip f falls below VSS,
+MFD opens exponentially and pulls fo down, and fd rises} 3700 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4840 200 0 0 {name=MPRU
 l=20u
 w=0.5u
 ng=1
 m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {0.5/20: pull-up, I_P/8} 4880 190 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4860 150 0 1 {name=l118 sig_type=std_logic lab=VDDH}
+C {devices/lab_pin.sym} 4800 200 0 0 {name=l119 sig_type=std_logic lab=pg}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4840 420 0 0 {name=MRD
+l=20u
+w=1u
+ng=1
+m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4020 610 0 1 {name=l34 sig_type=std_logic lab=hd}
-C {devices/lab_pin.sym} 3980 640 0 0 {name=l35 sig_type=std_logic lab=hm}
-C {devices/lab_pin.sym} 4020 670 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {0.5/20: 1/4 I_P, 2.7 times MPHD} 3940 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4280 640 0 0 {name=MNN3
+T {1/20: closes as r rises} 4880 410 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 4860 300 0 0 {name=l120 sig_type=std_logic lab=ro}
+C {devices/lab_pin.sym} 4800 420 0 0 {name=l121 sig_type=std_logic lab=hm}
+C {devices/lab_pin.sym} 4888 420 0 1 {name=l122 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4840 620 0 0 {name=MRS
+l=20u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {2/20: sinks up to I_P from r} 4880 610 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 4860 520 0 0 {name=l123 sig_type=std_logic lab=r}
+C {devices/lab_pin.sym} 4800 620 0 0 {name=l124 sig_type=std_logic lab=hm}
+C {devices/lab_pin.sym} 4860 700 0 1 {name=l125 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 5000 520 0 0 {name=CR
+model=cap_cmim
+w=8e-6
+l=8e-6
+m=1
+spiceprefix=X
+}
+T {8x8: 0.1 pF, rise trip near 0.15 V/us} 5030 530 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 5000 580 0 1 {name=l126 sig_type=std_logic lab=VDDH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5140 420 0 0 {name=MNRC
 l=0.6u
 w=0.5u
 ng=1
@@ -377,12 +455,12 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4300 610 0 1 {name=l37 sig_type=std_logic lab=core_ok}
-C {devices/lab_pin.sym} 4260 640 0 0 {name=l38 sig_type=std_logic lab=hd}
-C {devices/lab_pin.sym} 4300 670 0 1 {name=l39 sig_type=std_logic lab=VSS}
-T {0.5/0.6: trips near Vtn
-against the weak pull-up} 4220 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4560 640 0 0 {name=MNHDC
+T {power-down clamp of ro} 5180 410 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 5080 420 0 0 {name=l127 sig_type=std_logic lab=pd_h}
+C {devices/lab_pin.sym} 5160 480 0 1 {name=l128 sig_type=std_logic lab=VSS}
+T {VDDH rise sense: CR pushes CR S into r; past the trip r rises,
+MRD closes and MPRU pulls ro up} 4780 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5400 420 0 0 {name=MNN3
 l=0.6u
 w=0.5u
 ng=1
@@ -390,10 +468,54 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4580 610 0 1 {name=l40 sig_type=std_logic lab=hd}
-C {devices/lab_pin.sym} 4540 640 0 0 {name=l41 sig_type=std_logic lab=pd_h}
-C {devices/lab_pin.sym} 4580 670 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {power-down clamp of hd} 4500 700 0 0 0.2 0.2 {}
+T {0.5/0.6: core_ok low on a fall; run_l then resets
+the sequencer, so the count starts afresh} 5380 480 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 5420 370 0 1 {name=l129 sig_type=std_logic lab=core_ok}
+C {devices/lab_pin.sym} 5360 420 0 0 {name=l130 sig_type=std_logic lab=fd}
+C {devices/lab_pin.sym} 5420 470 0 1 {name=l131 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5620 420 0 0 {name=MNN4
+l=0.6u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {on a rise} 5600 500 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 5640 370 0 1 {name=l132 sig_type=std_logic lab=core_ok}
+C {devices/lab_pin.sym} 5580 420 0 0 {name=l133 sig_type=std_logic lab=ro}
+C {devices/lab_pin.sym} 5640 470 0 1 {name=l134 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 5300 300 0 0 {name=CRO
+model=cap_cmim
+w=3e-6
+l=3e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5300 360 0 1 {name=l190 sig_type=std_logic lab=VDDH}
+T {3x3: 14 fF, a rise pushes ro up at once} 5330 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3680 620 0 0 {name=MFK
+l=0.6u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {f to VSS while kicking} 3560 660 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3640 620 0 0 {name=l191 sig_type=std_logic lab=kn}
+C {devices/lab_pin.sym} 3700 700 0 1 {name=l192 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4760 620 0 0 {name=MRK
+l=0.6u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {r to VSS while kicking} 4640 660 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4720 620 0 0 {name=l193 sig_type=std_logic lab=kn}
+C {devices/lab_pin.sym} 4780 700 0 1 {name=l194 sig_type=std_logic lab=VSS}
 N 220 -210 220 -180 {}
 N 220 -260 220 -210 {}
 N 180 -180 180 -110 {}
@@ -417,7 +539,8 @@ N 440 -40 600 -40 {}
 N 660 -150 660 -40 {}
 N 660 -40 660 -10 {}
 N 980 -110 980 -10 {}
-N 900 20 940 20 {}
+N 920 20 940 20 {}
+N 920 20 920 100 {}
 N 980 50 980 70 {}
 N 920 100 940 100 {}
 N 980 130 980 150 {}
@@ -433,7 +556,7 @@ N 920 500 940 500 {}
 N 980 530 980 550 {}
 N 920 580 940 580 {}
 N 980 610 980 630 {}
-N 920 660 940 660 {}
+N 900 660 940 660 {}
 N 980 690 980 730 {}
 N 980 730 980 760 {}
 N 980 20 988 20 {}
@@ -461,7 +584,6 @@ N 920 260 920 340 {}
 N 920 340 920 420 {}
 N 920 420 920 500 {}
 N 920 500 920 580 {}
-N 920 580 920 660 {}
 N 660 -40 840 -40 {}
 N 840 -40 840 100 {}
 N 840 100 920 100 {}
@@ -591,18 +713,74 @@ N 2720 760 2940 760 {}
 N 2940 760 3340 760 {}
 N 3340 760 3580 760 {}
 N 3580 760 3620 760 {}
-N 3680 290 3680 310 {}
-N 3680 310 3680 340 {}
-N 3680 370 3680 400 {}
-N 3680 400 3680 430 {}
-N 3680 400 3800 400 {}
-N 3680 460 3700 460 {}
-N 3680 490 3680 520 {}
-N 3800 460 3800 760 {}
-N 4300 290 4300 310 {}
-N 4300 310 4300 340 {}
-N 4300 370 4300 400 {}
-N 3620 760 3800 760 {}
-N 4020 640 4020 670 {}
-N 4300 640 4300 670 {}
-N 4580 640 4580 670 {}
+N 3780 150 3780 170 {}
+N 3780 170 3780 200 {}
+N 3720 200 3740 200 {}
+N 3780 230 3780 390 {}
+N 3720 420 3740 420 {}
+N 3780 420 3808 420 {}
+N 3780 450 3780 590 {}
+N 3720 620 3740 620 {}
+N 3780 620 3780 650 {}
+N 3780 650 3780 700 {}
+N 3920 490 3920 470 {}
+N 3780 470 3920 470 {}
+N 3920 550 3920 580 {}
+N 4080 150 4080 170 {}
+N 4080 170 4080 200 {}
+N 4000 200 4040 200 {}
+N 4080 230 4080 300 {}
+N 3780 300 4080 300 {}
+N 4300 150 4300 170 {}
+N 4300 170 4300 200 {}
+N 4260 200 4220 200 {}
+N 4220 200 4220 300 {}
+N 4080 300 4220 300 {}
+N 4300 230 4300 390 {}
+N 4240 420 4260 420 {}
+N 4300 420 4300 450 {}
+N 4300 450 4300 480 {}
+N 4500 390 4500 320 {}
+N 4300 320 4500 320 {}
+N 4420 420 4460 420 {}
+N 4500 420 4500 450 {}
+N 4500 450 4500 480 {}
+N 4860 150 4860 170 {}
+N 4860 170 4860 200 {}
+N 4800 200 4820 200 {}
+N 4860 230 4860 390 {}
+N 4800 420 4820 420 {}
+N 4860 420 4888 420 {}
+N 4860 450 4860 590 {}
+N 4800 620 4820 620 {}
+N 4860 620 4860 650 {}
+N 4860 650 4860 700 {}
+N 5000 490 5000 470 {}
+N 4860 470 5000 470 {}
+N 5000 550 5000 580 {}
+N 5160 390 5160 300 {}
+N 4860 300 5160 300 {}
+N 5080 420 5120 420 {}
+N 5160 420 5160 450 {}
+N 5160 450 5160 480 {}
+N 5420 370 5420 390 {}
+N 5360 420 5380 420 {}
+N 5420 420 5420 450 {}
+N 5420 450 5420 470 {}
+N 5640 370 5640 390 {}
+N 5580 420 5600 420 {}
+N 5640 420 5640 450 {}
+N 5640 450 5640 470 {}
+N 5160 300 5300 300 {}
+N 5300 300 5300 270 {}
+N 5300 330 5300 360 {}
+N 3640 620 3660 620 {}
+N 3700 590 3700 540 {}
+N 3700 540 3780 540 {}
+N 3700 620 3700 650 {}
+N 3700 650 3700 700 {}
+N 4720 620 4740 620 {}
+N 4780 590 4780 540 {}
+N 4780 540 4860 540 {}
+N 4780 620 4780 650 {}
+N 4780 650 4780 700 {}

@@ -220,6 +220,40 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2280 240 0 0 {name=l17 sig_type=std_logic lab=pd_h}
 T {power-down clamps} 2360 285 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 2300 0 0 0 {name=l40 sig_type=std_logic lab=vb}
+T {follower drains on vb, a node held from VSS:
+their gate-drain charge no longer couples
+VDDH ramps into g1 and g2} 1300 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -180 0 0 {name=MPVB
+l=10u
+w=3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {3/10: 3/2 I_P feeds the
+followers' I_P and the clamp} 2760 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 240 0 0 {name=MVB
+l=10u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {0.5/10: clamp diode holds vb
+0.6 to 0.75 V, 0.25 V over q3} 2560 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 240 0 0 {name=MNC8
+l=0.6u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2840 240 0 0 {name=l41 sig_type=std_logic lab=pd_h}
+T {power-down clamp of vb} 2940 290 0 0 0.2 0.2 {}
 N 320 -210 320 -180 {}
 N 320 -260 320 -210 {}
 N 280 -180 280 -110 {}
@@ -236,7 +270,7 @@ N 120 270 120 700 {}
 N 120 160 120 210 {}
 N 50 240 80 240 {}
 N 120 160 260 160 {}
-N 580 -260 580 30 {}
+N 580 0 580 30 {}
 N 580 60 608 60 {}
 N 608 60 608 110 {}
 N 320 60 540 60 {}
@@ -268,7 +302,7 @@ N 1020 140 1020 170 {}
 N 1020 170 1020 700 {}
 N 1020 60 1020 110 {}
 N 960 140 980 140 {}
-N 1180 -260 1180 30 {}
+N 1180 0 1180 30 {}
 N 1180 60 1208 60 {}
 N 1208 60 1208 110 {}
 N 840 60 1020 60 {}
@@ -301,7 +335,7 @@ N 1640 90 1640 700 {}
 N 1640 -20 1640 30 {}
 N 1580 60 1600 60 {}
 N 1440 -20 1640 -20 {}
-N 1880 -260 1880 30 {}
+N 1880 0 1880 30 {}
 N 1880 60 1908 60 {}
 N 1908 60 1908 110 {}
 N 840 -40 1820 -40 {}
@@ -489,3 +523,28 @@ C {devices/lab_pin.sym} 1908 480 0 1 {name=lsb5 sig_type=std_logic lab=VSS}
 N 1780 460 1808 460 {}
 N 1808 460 1808 480 {}
 C {devices/lab_pin.sym} 1808 480 0 1 {name=lsb6 sig_type=std_logic lab=VSS}
+N 580 0 1180 0 {}
+N 1180 0 1880 0 {}
+N 1880 0 2720 0 {}
+N 2160 -260 2720 -260 {}
+N 2720 -260 2720 -210 {}
+N 2720 -210 2720 -180 {}
+N 2100 -110 2680 -110 {}
+N 2680 -180 2680 -110 {}
+N 2720 -150 2720 0 {}
+N 2720 0 2720 160 {}
+N 2720 160 2720 210 {}
+N 2680 240 2680 160 {}
+N 2680 160 2720 160 {}
+N 2720 270 2720 700 {}
+N 2720 240 2748 240 {}
+N 2748 240 2748 700 {}
+N 2360 700 2720 700 {}
+N 2720 700 2748 700 {}
+N 2748 700 2948 700 {}
+N 2720 0 2920 0 {}
+N 2920 0 2920 210 {}
+N 2920 270 2920 700 {}
+N 2920 240 2948 240 {}
+N 2948 240 2948 700 {}
+N 2840 240 2880 240 {}

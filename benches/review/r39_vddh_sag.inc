@@ -4,10 +4,11 @@
 
 * The including deck sets sag_level (V) and sag_time (s). The sag starts at
 * 260 us, after ready at every corner, with 1 us edges. The run ends once a
-* fresh count has had time to finish, which takes longest at the slow corner.
+* fresh count has had time to finish, which takes longest at the slow corner:
+* a trip of the slew sense restarts the core_ok delay as well as the count.
 .param t_sag = 260u
 .param t_back = {t_sag + 1u + sag_time}
-.param t_stop = {t_back + 1u + (vdd < 1.7 ? 190u : 130u)}
+.param t_stop = {t_back + 1u + (vdd < 1.7 ? 300u : 220u)}
 
 vvddh   vddh   0 pwl(0 0 2u {vdd} {t_sag} {vdd} {t_sag+1u} {sag_level} {t_back} {sag_level} {t_back+1u} {vdd})
 vvddl   vddl   0 pwl(0 0 2u {vddl})
