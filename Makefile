@@ -146,7 +146,7 @@ REVIEW_TT := tt 2.0 1.2 27
 
 .PHONY: review review-r1 review-r3 review-r5 review-r9 review-r12 review-r28 review-ls-up wakeup
 
-review: review-r1 review-r3 review-r5 review-r9 review-r12 review-r28 review-ls-up
+review: review-r1 review-r3 review-r5 review-r9 review-r12 review-r28 review-ls-up review-slew
 
 review-r1: all
 	scripts/review_run.sh benches/review/r1_vddl_late.sp r1_vddl_late $(REVIEW_TT)
@@ -187,11 +187,16 @@ review-ls-up: all
 	scripts/review_run.sh benches/review/ls_up_r4.sp ls_up_r4_sf sf 3.3 1.08 0
 
 # VDDH sags below its range with ready high, extracted refcore
-.PHONY: review-r39 slew-curve review-slew
+.PHONY: review-r39 slew-curve slew-plot review-slew
 
 # vref's error against VDDH slew at the three corners, extracted refcore
 slew-curve: all build/extracted/refcore.spice
 	python3 scripts/slew_curve.py --jobs $(or $(JOBS),4)
+
+# The datasheet's slew curve, drawn from the CSV that slew-curve writes
+slew-plot:
+	python3 scripts/plot_slew.py build/slew/curve.csv doc/vref_slew.png \
+	  "make slew-curve, extracted refcore with en_ctrl; filled: ready held, hollow: tripped"
 
 # The slew sense just under and over its trips, settled and after an opposite ramp
 review-slew: all build/extracted/refcore.spice

@@ -79,7 +79,7 @@ schematics, and the levels above them are SPICE subcircuits.
    * - startup
      - VDDH
      - Kick out of the zero-current state, core_ok once the core has headroom,
-       dropped by a VDDH level or dip sense
+       dropped by a VDDH level sense or a two-way VDDH slew sense
      - ``xschem/startup.sch``
    * - ptat_core
      - VDDH
@@ -87,7 +87,8 @@ schematics, and the levels above them are SPICE subcircuits.
      - ``xschem/ptat_core.sch``
    * - vref_stage
      - VDDH
-     - Subthreshold stack with ratioed pairs, gives vref and the gate of MR
+     - Subthreshold stack with ratioed pairs, gives vref and the gate of MR;
+       its followers' drains sit on a clamped node vb held from VSS
      - ``xschem/vref_stage.sch``
    * - refcore
      - VDDH
@@ -227,7 +228,7 @@ en is driven by an hv inverter on VDDH with 20 ns edges in every testbench.
 ============================
 
 The figures below come from the ``signoff run`` of
-``signoff/trickle_refclock.toml`` in ``.ci/run`` on a clean clone of this
+``signoff/trickle_refclock.toml`` in ``.ci/run`` on a clean clone of commit 97a475c of this
 step, from the bench named in each row. Source E means that the
 reference core is its extracted layout and every other block a schematic with
 estimated wire loads, which is how every bench of that run simulates the
@@ -247,30 +248,30 @@ the OpenROAD flow. Limits are those of the specification.
      - Bench
    * - Enable to ready
      - at most 250 us
-     - 145.6 us
-     - 197.6 us
-     - 135.8 us
+     - 149.0 us
+     - 201.4 us
+     - 140.6 us
      - E
      - wakeup
    * - vref from final when ready rises
      - at most 1 %
-     - 0.012 %
-     - 0.0014 %
-     - 0.021 %
+     - 0.011 %
+     - 0.0050 %
+     - 0.010 %
      - E
      - wakeup
    * - vref within 1 % of final, from en
      -
-     - 62.5 us
-     - 110.6 us
-     - 32.9 us
+     - 41.1 us
+     - 97.1 us
+     - 43.0 us
      - E
      - wakeup
    * - First ring edge, from en
      -
-     - 95.8 us
-     - 136.6 us
-     - 85.9 us
+     - 98.1 us
+     - 139.6 us
+     - 88.7 us
      - E
      - wakeup
    * - Core start-up on 1 us and 1 ms ramps and on en
@@ -282,51 +283,51 @@ the OpenROAD flow. Limits are those of the specification.
      - startup
    * - vref at 27 C, VDDH 2.0 V (not bound)
      -
-     - 0.972 V
-     - 1.014 V
-     - 0.927 V
+     - 0.967 V
+     - 1.009 V
+     - 0.922 V
      - E
      - tempco
    * - Temperature coefficient, box method, 0 to 70 C
      - at most 250 ppm/C
-     - 18.9 ppm/C
-     - 15.9 ppm/C
-     - 22.5 ppm/C
+     - 21.7 ppm/C
+     - 18.4 ppm/C
+     - 26.5 ppm/C
      - E
      - tempco
    * - Line sensitivity, VDDH 1.6 to 3.3 V
      - at most 1 %/V
-     - 0.49 %/V
-     - 0.47 %/V
-     - 0.52 %/V
+     - 0.087 %/V
+     - 0.079 %/V
+     - 0.098 %/V
      - E
      - line
    * - PSRR at 100 Hz (stretch)
      - at least 40 dB
-     - 47.1 dB
-     - 46.5 dB
-     - 45.3 dB
+     - 62.2 dB
+     - 59.5 dB
+     - 55.1 dB
      - E
      - psrr
    * - Active current, VDDH and VDDL summed, 2.0 V, 27 C
      - at most 0.6 uA
-     - 0.190 uA
+     - 0.206 uA
      -
      -
      - E
      - current
    * - Active current at VDDH 3.3 V
      -
-     - 0.217 uA
+     - 0.231 uA
      -
-     - 0.396 uA
+     - 0.410 uA
      - E
      - current
    * - VDDH current in power-down, 70 C
      - at most 20 nA
-     - 0.028 nA
-     - 0.010 nA
-     - 0.191 nA
+     - 0.038 nA
+     - 0.021 nA
+     - 0.209 nA
      - E
      - powerdown
    * - VDDL leakage in power-down, 70 C (not bound)
@@ -338,16 +339,16 @@ the OpenROAD flow. Limits are those of the specification.
      - powerdown
    * - Ring frequency
      - 50 to 150 kHz
-     - 79.8 kHz
-     - 65.5 kHz
-     - 79.2 kHz
+     - 78.4 kHz
+     - 64.8 kHz
+     - 76.6 kHz
      - E
      - vco
    * - Model ring frequency against the transistor ring
      - at most 3 %
-     - 0.47 %
-     - 0.51 %
-     - 0.86 %
+     - 0.39 %
+     - 0.53 %
+     - 1.00 %
      - M
      - model
    * - Sequencer bench failures, unknown outputs after reset
@@ -403,32 +404,32 @@ of the same run (source E). All are counted from en rising.
      - slow
      - fast
    * - vref within 1 % of final
-     - 62.5 us
-     - 110.6 us
-     - 32.9 us
+     - 41.1 us
+     - 97.1 us
+     - 43.0 us
    * - core_ok
-     - 92.3 us
-     - 131.8 us
-     - 83.6 us
+     - 94.5 us
+     - 134.8 us
+     - 86.3 us
    * - First ring edge
-     - 95.8 us
-     - 136.6 us
-     - 85.9 us
+     - 98.1 us
+     - 139.6 us
+     - 88.7 us
    * - ready
-     - 145.6 us
-     - 197.6 us
-     - 135.8 us
+     - 149.0 us
+     - 201.4 us
+     - 140.6 us
 
 .. image:: wakeup_tt.png
 
 The plot above is the tt wakeup run of the same ``signoff run`` (source E).
 en rises at 10 us. The ring starts at core_ok, ready rises after five ring
 cycles (two of the synchroniser and three counted) and clk follows from the
-next clock-low phase. ready follows vref's 1 % settling by 83 us at tt,
-87 us at slow and 103 us at fast. At the slowest crossing of the ranges (ss,
+next clock-low phase. ready follows vref's 1 % settling by 108 us at tt,
+104 us at slow and 98 us at fast. At the slowest crossing of the ranges (ss,
 0 C, VDDH 1.6 V, VDDL 1.32 V), where the ring runs slowest, ready comes
-204.2 us after en (own row ready_time_slow_vddl_1v32 of the same run), and
-ten mismatch samples there gave a mean plus three sigma of 220.0 us
+208.1 us after en (own row ready_time_slow_vddl_1v32 of the same run), and
+ten mismatch samples there gave a mean plus three sigma of @RM@
 (``make ready-mismatch``, design review section 4).
 
 6 Power-down
@@ -466,9 +467,10 @@ temperature curve is the tempco bench, one start-up transient at each of nine
 temperatures at VDDH 2.0 V. vref is curved with its maximum near 27 C at every
 corner, which is the residue of the threshold cancellation. The VDDH curve is
 the line bench, in which VDDH ramps from 1.6 to 3.3 V in 2 ms once the core has
-settled at 1.6 V. The small steps at the ends of that curve are the ramp's own
+settled at 1.6 V. The small step at the start of that curve is the ramp's own
 dynamic error, and the line sensitivity is read over the whole ramp, so it
-contains them.
+contains it. With the followers' drains on vb the line is 0.08 to 0.10 %/V,
+against 0.47 to 0.52 %/V before this step.
 
 8 Oscillator
 ============
@@ -486,11 +488,12 @@ tt over temperature and over VDDL.
 .. image:: vco_sweep.png
 
 The sweep comes from ``make datasheet-runs`` at tt (source E, vco bench): the
-ring runs at 75.7, 80.6 and 82.5 kHz at 0, 35 and 70 C, and at 90.7, 79.8 and
-69.7 kHz with VDDL at 1.08, 1.2 and 1.32 V. The ring's swing still follows
+ring runs at 74.3, 79.2 and 81.2 kHz at 0, 35 and 70 C, and at 89.1, 78.4 and
+68.4 kHz with VDDL at 1.08, 1.2 and 1.32 V. The ring's swing still follows
 VDDL, about -110 %/V at tt, because no local ring rail was built. Both VDDL
 crossings stay inside the 50 to 150 kHz row, with 105.5 kHz at ff, 70 C,
-VDDL 1.08 V and 59.9 kHz at ss, 0 C, VDDL 1.32 V (``make crossings``).
+VDDL 1.08 V and 59.9 kHz at ss, 0 C, VDDL 1.32 V (``make crossings``, run
+before this step and not run again).
 
 9 Mismatch and crossings
 ========================
@@ -510,25 +513,27 @@ of every typical sample.
      - 30 samples
    * - Ring frequency, sigma over mean, tt
      - at most 0.05
-     - 0.0471 (71.8 to 86.6 kHz)
+     - 0.0460 (71.3 to 85.3 kHz)
    * - Ring frequency, sigma over mean, slow (own row)
      - at most 0.05
-     - 0.0459
+     - 0.0452
    * - Temperature coefficient, each sample
      - at most 250 ppm/C
-     - 14.2 to 117.7 ppm/C
+     - 14.9 to 78.7 ppm/C
    * - Line sensitivity, each sample
      - at most 1 %/V
-     - 0.44 to 0.54 %/V
+     - 0.075 to 0.097 %/V
    * - vref at 27 C, sigma over mean (not bound)
      -
-     - 0.0123
+     - 0.0087
 
-The ring's spread is closer to its limit than in the last run whose samples
-were read before this step, which gave 0.0377 at tt and 0.0376 at slow on
-the netlists before the new flag, dip sense and tied rings. The cause was
-not isolated in this step. A sigma taken from 30 samples has a standard
-error of about 13 %, so the move is about two standard errors.
+The ring's spread is closer to its limit than in the runs before the
+supply-loss step, which gave 0.0377 at tt and 0.0376 at slow on the netlists
+before the new flag, dip sense and tied rings. The cause was not isolated,
+and the devices added ahead of the ring in each step re-draw the samples. A
+sigma taken from 30 samples has a standard error of about 13 %. The quiet
+supply of the stack's followers took the reference's own spread at 27 C from
+0.0123 to 0.0087 and the worst sample's tempco from 117.7 to 78.7 ppm/C.
 
 The spread of the core current is set mostly by the stack sinks MS1 to MS3,
 which are therefore built as two parallel strings of two series units each.
@@ -742,7 +747,7 @@ benches do not simulate.
 
 The reference core (startup, ptat_core and vref_stage) is drawn by
 ``layout/refcore.tcl`` in Magic from the kit's device generators. It measures
-142.8 um by 85.0 um, 12134 um2, with the MIM capacitors over the devices.
+142.8 um by 97.2 um, 13876 um2, with the MIM capacitors over the devices.
 The ``signoff run`` of ``signoff/refcore.toml`` in ``.ci/run`` found zero DRC
 errors in the kit's deck and an LVS match, simulated the extracted core's
 start-up at the three corners and measured zero violations of LU.b and of the
@@ -820,12 +825,11 @@ These runs are recorded in the design review.
 
 VDDH is a storage capacitor and normally moves slowly. When it sags below
 1.6 V with ready high, core_ok falls and run_h drops ready and clk, and when
-VDDH returns the count is made again in full. A level sense on the core's
-headroom catches slow sags, and a dip sense catches fast falls, dropping
-ready 0.44 to 0.86 us after a fall in 1 us from the corner's VDDH begins. The
-review runs on the extracted core (``make review-r39``, 1 us edges) gave the
-figures below, where the error is the largest distance of vref from its
-settled value while ready was high.
+VDDH returns the count is made again in full. The slew sense of section 13.5
+catches fast falls and a level sense on the core's headroom catches slow
+sags. The review runs on the extracted core (``make review-r39``, 1 us edges,
+run on this step's design) gave the figures below, where the error is the
+largest distance of vref from its settled value while ready was high.
 
 .. list-table::
    :header-rows: 1
@@ -836,52 +840,125 @@ settled value while ready was high.
      - vref error
      - Within 1 %
    * - tt, to 1.4 V for 2 us
-     - 0.86 us
-     - 0.90 %
-     - yes
-   * - tt, to 1.2 V for 2 us
-     - 0.70 us
-     - 0.89 %
-     - yes
-   * - tt, to 1.4 V for 20 us
-     - 0.86 us
-     - 0.90 %
-     - yes
-   * - tt, to 1.2 V for 20 us
-     - 0.70 us
-     - 0.89 %
-     - yes
-   * - tt, to 1.0 V for 2 us
-     - 0.61 us
-     - 0.88 %
+     - 0.94 us
+     - 0.69 %
      - yes
    * - tt, to 1.0 V for 20 us
-     - 0.61 us
-     - 0.88 %
+     - 0.64 us
+     - 0.69 %
      - yes
    * - slow, to 1.4 V for 2 us
-     - 3.19 us
-     - 0.56 %
+     - stays high
+     - 0.32 %
      - yes
    * - slow, to 1.0 V for 20 us
-     - 0.83 us
-     - 0.78 %
-     - yes
+     - 0.99 us
+     - 1.06 %
+     - no
    * - fast, to 1.4 V for 2 us
-     - 0.49 us
-     - 1.31 %
-     - no
+     - 0.40 us
+     - 0.75 %
+     - yes
    * - fast, to 1.0 V for 20 us
-     - 0.44 us
-     - 1.36 %
-     - no
+     - 0.35 us
+     - 0.75 %
+     - yes
 
-At the fast corner a fall from 3.3 V in 1 us (1.9 to 2.3 V/us) moves vref
-by up to 1.36 % before ready falls, so an application that samples vref while
-VDDH can fall that fast must allow 1.4 % there. Only falls in 1 us were run.
-The sags at tt to 1.4 and 1.2 V for 20 us were run with the timer capacitor
-CT at its final 14 um a side, the others with CT at 13.5 um; CT sets the
-recovery count's start, not the dip sense.
+At the slow corner the sag to 1.4 V, 0.2 V below the range, trips neither
+sense and ready rides it out with vref within 0.32 %. Each run that dropped
+ready gave it back after a fresh count. At the
+slow corner a fall from 1.6 to 1.0 V in 1 us moves vref by up to 1.06 %
+before ready falls, which is open in ``signoff/pending`` (brownout_slow), so
+an application that samples vref while VDDH can fall that fast at low
+temperature must allow 1.1 % there. The sags to 1.2 V and the 2 us sag to
+1.0 V, run on the design before this step, were not run again.
+
+13.5 VDDH ramps inside its range
+--------------------------------
+
+VDDH is a storage capacitor: a 1 uF capacitor under a 20 mA burst falls
+0.02 V/us. Every PMOS mirror of the macro hangs from pg, which must follow such
+a ramp, and the stack's gate nodes must not take charge from it. The macro
+holds ready high with vref within 1 % of its line for rising ramps up to
+0.1 V/us and falling ramps up to 0.02 V/us at every corner (0.03 V/us at tt
+and fast). A slew sense in startup drops core_ok, and so ready and clk, on
+faster ramps: falls trip between 0.03 and 0.05 V/us (at the slow corner a
+fall of 0.03 V/us trips after 57 us, with vref 0.17 % off) and rises between
+0.3 and 1 V/us. run_l then resets the sequencer, and ready returns after a fresh count
+once VDDH is steady. The sense keeps no memory of an earlier ramp: 50 us after
+an opposite ramp at 0.1 V/us the same ramps trip or hold as from a settled
+rail, with vref's error within 0.1 % of the settled case (``make
+review-slew``).
+
+The table below gives vref's largest distance from its line (the settled vref
+at the same VDDH) while core_ok was high, for ramps between 1.6 and 3.3 V,
+and the time from the ramp's start to the trip where core_ok fell. It comes
+from ``make slew-curve`` on the extracted refcore with en_ctrl and the two
+ls_up gates on pg (refcore-only runs, core_ok standing in for ready, which
+follows it within the sequencer's reset path). The run was made on the
+design of this step before its CI run.
+
+.. image:: vref_slew.png
+
+The plot is drawn from the same run (``make slew-plot``); filled points held
+ready, hollow points tripped the sense.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Ramp
+     - tt
+     - slow
+     - fast
+   * - rise, 0.01 V/us
+     - 0.07 %, held
+     - 0.07 %, held
+     - 0.08 %, held
+   * - rise, 0.03 V/us
+     - 0.29 %, held
+     - 0.30 %, held
+     - 0.30 %, held
+   * - rise, 0.1 V/us
+     - 0.82 %, held
+     - 0.85 %, held
+     - 0.82 %, held
+   * - rise, 0.3 V/us
+     - 1.12 %, held
+     - 1.20 %, held
+     - 1.10 %, held
+   * - rise, 1 V/us
+     - 0.95 %, trip at 1.4 us
+     - 1.00 %, trip at 1.6 us
+     - 0.89 %, trip at 1.2 us
+   * - fall, 0.01 V/us
+     - 0.05 %, held
+     - 0.04 %, held
+     - 0.07 %, held
+   * - fall, 0.03 V/us
+     - 0.23 %, held
+     - 0.17 %, trip at 57.1 us
+     - 0.15 %, held
+   * - fall, 0.1 V/us
+     - 0.46 %, trip at 5.3 us
+     - 0.44 %, trip at 5.1 us
+     - 0.48 %, trip at 5.4 us
+   * - fall, 0.3 V/us
+     - 0.61 %, trip at 1.6 us
+     - 0.55 %, trip at 1.6 us
+     - 0.67 %, trip at 1.6 us
+   * - fall, 1 V/us
+     - 0.60 %, trip at 0.6 us
+     - 0.52 %, trip at 0.6 us
+     - 0.68 %, trip at 0.6 us
+
+Rises between about 0.2 and 1 V/us move vref 1.0 to 1.2 % before the rise
+sense drops ready, which is open in ``signoff/pending`` (vddh_rise_miss), so
+an application that samples vref while VDDH can rise that fast must allow
+1.2 %. Falls of any slew up to 1 V/us trip with vref within 0.7 %. The own
+CI row vddh_slew_ok runs the whole macro at tt through a rise at 0.1 V/us
+and a fall at 0.02 V/us with ready high, and a rise at 1 V/us that must drop
+ready before vref leaves 1 % and be followed by a fresh count.
 
 14 Limitations
 ==============
@@ -896,12 +973,13 @@ following is not modelled or not done.
 * The kit's models leave out GIDL, so the power-down figures lack it.
 * Noise of vref and jitter of the clock were not simulated.
 * The ring's frequency follows VDDL (about -110 %/V at tt).
-* A fall of VDDH in 1 us at the fast corner moves vref up to 1.36 % from its
-  settled value before ready falls (section 13.4).
-* refcore's area (12,134 um2) is over its 11,400 um2 line since the dip
-  sense and the tied guard rings were added.
-* The self-biased loops' stability and vref's behaviour under VDDH slews
-  inside the range are not shown yet.
+* A fall of VDDH from 1.6 to 1.0 V in 1 us at the slow corner moves vref up
+  to 1.06 % from its settled value before ready falls (section 13.4).
+* Rising VDDH ramps between about 0.2 and 1 V/us move vref 1.0 to 1.2 % from
+  its line before ready falls (section 13.5).
+* refcore's area (13,876 um2) is over its 12,134 um2 line since the follower
+  supply, the two-way slew sense and the pg shield tracks were added.
+* The self-biased loops' stability is not shown yet.
 * The model's stage delays have no VDDL term. It is exact at the VDDL of its
   block runs and warns when run at another.
 * The length of the triode resistor MR (60 um) has not been checked against

@@ -692,12 +692,148 @@ still passes at tt, slow and fast (``signoff sim`` of each corner), with
 core_ok 92.4, 131.9 and 83.7 us after the enable edge and 91.4 % of the final
 current at core_ok on the 1 ms ramp at fast.
 
-9 Open points
-=============
+9 VDDH slews
+============
+
+Each failure below was met while making ready hold VDDH ramps and drop on
+faster ones. The runs are refcore with en_ctrl and the two ls_up gates on pg
+(``benches/slew/vddh_slew.inc``, VDDH ramping between 1.6 and 3.3 V after the
+core has settled, vref judged against its line at the same VDDH while core_ok
+is high), on the schematic leaves or the extracted refcore as stated.
+
+9.1 The followers' drains coupled VDDH into the stack
+-----------------------------------------------------
+
+On the schematic leaves at tt a rise at 0.05 V/us moved vref 1.27 % above its
+line with core_ok high. The review had put this on the lag of pg, but with
+the drains of the three followers MB1 to MB3 (14/2.8 each) moved to a fixed
+supply the same run gave 0.17 %: their gate-drain charge pushed C S from VDDH
+into g1 and g2, stack diodes that carry about 5 nA. The followers' drains now
+sit on vb, a node held 0.6 to 0.75 V from VSS by the clamp diode MVB and fed
+by MPVB (3/10 on pg, 3/2 I_P), 0.25 V or more above q3 at every corner. The
+same change took the schematic line sensitivity at tt from 0.46 to 0.08 %/V.
+
+9.2 The drawn core's wiring on pg and beside the stack gates
+------------------------------------------------------------
+
+With the quiet follower drains the extracted core still gave 4.5 % at
+0.1 V/us (tt, rise), against 0.19 % with its wire capacitances removed from
+the netlist. Deleting the extraction's capacitors one at a time and in groups
+put about half of it on pg's 31 fF to VSS and couplings to nets held from VSS
+(st 23 fF, kn 12 fF), and most of the rest on couplings from VDDH or pg into
+g1, g2 and vg (13 fF from pg to vg alone). The rows' tracks are now ordered
+with the nets that follow VDDH first, pg between VDDH and a second VDDH track
+over pg's whole span, then VSS, then the held nets, with the stack gates
+last; spines of those gates keep four spacings from spines that follow VDDH
+and pg's spine three from any held net; the kick stack has its enable device
+at the foot, so pg sees one 0.5 um drain of it, and MKK1 sits at the end of
+its row next to pg's spine; CPG's bottom plate is on VDDH. pg's capacitance
+to VSS fell to 21.6 fF and the extracted error at 0.02 V/us (tt) from 1.48 to
+0.66 % rising and from 1.37 to 0.70 % falling, still 1.5 % at 0.05 V/us.
+
+9.3 An n-well under the array's channels loaded pg more
+-------------------------------------------------------
+
+An n-well painted under the channels of the three PMOS rows, meant to turn
+pg's track capacitance into capacitance to VDDH, raised pg's extracted
+capacitance to VSS from 31 to 67 fF and left the error at 4.2 %. It was taken
+out; the VDDH tracks beside pg replaced it.
+
+9.4 Slew compensation on nb
+---------------------------
+
+The error left after 9.2 grows with the slew in both directions, and a
+current C S pushed from VDDH into nb cancels it, because it raises the loop's
+sinks as the lag raises its sources. A 10 fF MIM from VDDH to nb, drawn with
+nb's spine beside VDDH's, added about 10 fF of spine coupling as well and
+over-compensated: falls at 0.05 V/us then left vref 3.4 % above its line after
+the ramp stopped. A PMOS 1.5/2.2 with its gate on nb and its channel on VDDH
+still over-compensated (2.4 %). MCNB, a 0.8/1.5 PMOS of the same kind, about
+7 fF in inversion, gave at most 0.19 % at 0.02 V/us and 0.95 % at 0.1 V/us at
+the three corners, extracted, in the cut before 9.5 to 9.7; the final curve
+is in the datasheet. On the schematic leaves, which lack the wiring
+it cancels, it over-compensates a little; the benches that hold refcore
+simulate its extraction.
+
+9.5 The fall sense could not pull fo under a falling VDDH
+---------------------------------------------------------
+
+With MFD at 0.5/20 the fall sense tripped 0.59 us into a fall from 3.3 to
+1.4 V at 1.9 V/us (fast, extracted), with vref 1.26 % off: f clamps near
+-0.3 V on the substrate junction, MFD then carried about 25 nA, and fo's own
+capacitance needed about 19 nA just to follow VDDH down, so fo stayed above
+VDDH for 0.3 us, and hm, which feeds MFD's gate, fell 0.1 V during the fall.
+MFD is now 2/5 and CF 7x7 um: the same fall trips in about 0.4 us. CF at
+8x8 tripped sooner still but also on falls of 0.05 V/us, below the slew the
+macro holds.
+
+9.6 A timer reset on every trip delayed the wake-up
+---------------------------------------------------
+
+A first cut also reset the core_ok delay (tm) on each trip. At power-up the
+rise sense's output ro stays high until hm has charged, because its pull-up
+hangs from pg and its pull-down from hm, so tm was held and ready came at
+292 us at tt in the whole-macro slew bench, against 146 us before. The trip
+now only pulls core_ok low; run_l then resets the sequencer, so the count
+starts afresh, as it did with the dip sense.
+
+9.7 f and r kept their power-up charge
+--------------------------------------
+
+The power-up ramp of VDDH pushes CF and CR's charge onto f and r, and their
+sinks (I_P/4 and I_P/2, once hm is up) need up to about 100 us to take it
+off. MFK and MRK clamp f and r to VSS while the kick runs (kn high), which
+also covers power-down.
+
+9.8 The slew bench read ramps before core_ok
+--------------------------------------------
+
+At 3.3 V with the extracted core, core_ok rose about 203 us after power-up,
+after the bench's 200 us settling time, so a fall from 3.3 V read as an
+immediate trip and one run gave no figure. The ramps now start at 300 us and
+the bench prints ok_before, which the slew curve requires to be 1.
+
+9.9 The rise sense is slow
+--------------------------
+
+The rise sense pulls ro up with a current from pg, a few nA, so ro needs
+about a microsecond to reach MNN4's threshold once r has risen. In the
+extracted slew curve (``make slew-curve``) rises of 0.3 V/us stay held with
+vref 1.10 to 1.20 % from its line, and rises of 1 V/us trip after 1.2 to
+1.6 us with vref 0.89 to 1.00 % off. Three cuts were run: CR 4x4 with a
+0.5/40 pull-up tripped only between 0.3 and 1 V/us (1.11 % at 1 V/us, tt);
+doubling the sense currents with CR 8x8 left 1.01 % at 0.3 V/us and 1.11 % at
+1 V/us (tt); the feed-forward capacitor CRO (3x3, VDDH to ro) brought those to
+0.94 and 1.00 % in that cut and is kept; the final figures above are those
+of the design after 9.5 to 9.7. CR 12x12, tried on the extracted netlist, made
+rises of 0.2 and 0.3 V/us trip, but only after 5 to 8 us, with vref 1.02 to
+1.09 % off, so it was not drawn. Falls do not share the problem, because f
+falls below VSS and MFD then pulls fo down with a current that grows
+exponentially. The miss is listed in ``signoff/pending`` as vddh_rise_miss.
+
+9.10 The 1 us sag to 1.0 V at the slow corner
+---------------------------------------------
+
+With the dip sense replaced, the review run r39_slow_1v0_20us (ss, 0 C, VDDH
+from 1.6 to 1.0 V in 1 us, extracted refcore) drops ready 0.99 us into the
+fall, at VDDH 1.02 V, with vref 1.06 % from its settled value; the dip sense
+had dropped it after 0.83 us with 0.78 %. At 1.6 V the fall sense's pull-ups
+and its inverter have little headroom, and the level sense acts only near the
+end of the fall. This case is open and listed in ``signoff/pending`` as
+brownout_slow; the fast corner's 1 us sags, open before, are now within 1 %.
+
+10 Open points
+==============
 
 The ring's mismatch spread read 0.0471 (tt) and 0.0459 (slow) in the CI run
-of this step, against 0.0377 and 0.0376 before the new flag, dip sense and
-tied rings, while both rows allow 0.05. The ring's own leaves did not change,
+of the supply-loss step, against 0.0377 and 0.0376 before the new flag, dip
+sense and tied rings, while both rows allow 0.05. The devices added ahead of
+the ring in this step re-draw every sample.
+
+``make ready-mismatch`` (30 samples at the slowest crossing) was not run again
+on this step's design; the wake-up at the slow corner moved from 197.6 to
+201.4 us and at the slow corner with VDDL 1.32 V from 204.2 to 208.1 us in
+``signoff sim`` runs of the wakeup bench. The ring's own leaves did not change,
 and the cause was not isolated; a sigma from 30 samples has a standard error
 of about 13 %.
 

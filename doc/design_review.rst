@@ -14,7 +14,8 @@ and a second reading added S1. A second round (R11 to R20) came from reading
 the first cut's netlists and runs, and a third (R21 to R26) from building the
 model, the logic benches and the flow. A fourth round (R27 to R39, m7 to m9)
 came from reading the landed netlists and layout and from running cases that
-no bench ran, such as a lost logic rail and a sagging VDDH. Each finding below
+no bench ran, such as a lost logic rail and a sagging VDDH, and R40, R41 and
+m10 from ramping VDDH inside its range on the drawn core. Each finding below
 gives the failing case, its severity, the fix (or the reason for none) and the
 test or run that covers it. Runs named ``make review-*`` are whole-macro runs
 recorded in section 2, and ``make crossings`` runs the blocks at the crossings
@@ -354,10 +355,14 @@ of section 3. Where a finding is not covered yet, the table says so.
        its settled value and core_ok low for 18 us. In 10 us ready stays
        high while vref moves 7.3 % up and 2.9 % down.
      - Serious
-     - vref held within 1 % with ready high for slews of at least
-       0.1 V/us, faster steps dropping ready, and the slew stated in the
-       datasheet. Built in the next step of the work order.
-     - Open. Listed in ``signoff/pending`` as vddh-slew.
+     - The followers' drains moved to a quiet node vb, pg shielded by VDDH
+       tracks, slew compensation MCNB on nb, and a slew sense in both
+       directions (R40, R41). ready holds with vref within 1 % for rises up
+       to 0.1 V/us and falls up to 0.02 V/us at every corner, and faster
+       ramps drop it, except rises of about 0.2 to 1 V/us, which move vref
+       1.0 to 1.2 % first (open as vddh_rise_miss).
+     - ``make slew-curve`` (datasheet section 13.5), the fast-rise runs
+       ``make review-slew`` and the own row vddh_slew_ok in CI.
    * - R32
      - A clean clone took 40 min 26 s, because the three whole-macro own
        rows started last and took 11 to 14 min each.
@@ -429,11 +434,49 @@ of section 3. Where a finding is not covered yet, the table says so.
        node hd, read near Vtn by MNN3 on core_ok, so run_h falls 0.5 to
        0.9 us after a 1 us fall begins, and the level sense on hs catches
        slow sags. run_l then resets the sequencer, so the count restarts.
-       At tt and slow vref stays within 1 % while ready is high. At fast, a
-       sag to 1.4 V in 1 us (1.9 V/us) still moves vref 1.31 % before ready
-       falls.
+       At fast, a sag to 1.4 V in 1 us (1.9 V/us) still moved vref 1.31 %
+       before ready fell. The two-way slew sense of R40 replaced the dip
+       sense: the fast sags now stay within 0.75 %, while the slow sag to
+       1.0 V reads 1.06 %.
      - ``make review-r39`` (section 2) and the own row supply_loss_ok in
-       CI. The fast case is open in ``signoff/pending``.
+       CI. The slow sag to 1.0 V is open in ``signoff/pending`` as
+       brownout_slow.
+   * - R40
+     - The dip sense missed rises, tripped on harmless 0.3 V falls at
+       0.05 V/us, and its hold node hh, recharged through 2 nA, lagged VDDH
+       by 0.85 V 50 us after a 17 us rise, so a fall then was sensed late.
+     - Serious
+     - A slew sense in both directions replaces it. CF (7x7) pulls f below
+       VSS on a fall and MFD, its source on f, pulls fo down, read by the
+       wide PMOS MPFI; CR (8x8) pushes r up on a rise and MRD lets MPRU and
+       CRO pull ro up. Both act on core_ok only, so run_l resets the
+       sequencer and the count starts afresh, and neither holds charge from
+       one ramp to the next beyond a few microseconds (MFK and MRK clear f
+       and r during the kick).
+     - ``make slew-curve``, ``make review-r39`` and ``make review-slew``
+       (section 2), and the own row vddh_slew_ok in CI.
+   * - R41
+     - pg could not follow VDDH: the review put the lag on C_pg,VSS S / gm
+       (100 fF, 0.95 uS), and the drawn core moved vref 3.3 % at 0.05 V/us
+       with ready high.
+     - Serious
+     - On the schematic leaves the larger term was the followers' gate-drain
+       charge from VDDH into g1 and g2 (design notes 9.1); in the drawn core
+       it was pg's wiring and couplings into the stack gates (9.2). Fixed by
+       vb, the track order with VDDH tracks beside pg, spine spacing, the
+       kick's enable at its foot, CPG's bottom plate on VDDH and the
+       compensation MCNB (9.4). pg's raised current was not used: every
+       extra leg into pg is mirrored from pg and gives back its gain through
+       the loop.
+     - ``make slew-curve`` at the three corners, recorded in datasheet
+       section 13.5.
+   * - m10
+     - pg ran from refcore to en_ctrl and both ls_up with no wire load.
+     - Minor
+     - spice/trickle_refclock.spice gives pg 2 fF to VSS and 9 fF to VDDH
+       (150 um on Metal3 between VDDH tracks, as inside refcore); the other
+       nets between blocks had loads already.
+     - Every whole-macro bench in CI.
    * - m7
      - Once the ring is drawn, the model bench's schematic stages no longer
        match it, and about 1 fF more per ring node moves the frequency 4 to
@@ -651,6 +694,43 @@ VDDH, and CT by 0.2 um a side. CT then went back from 13.5 to 14 um a side
        but vref is already 1.31 and 1.36 % from its settled value
        (r39_ok = 0). These runs failed and the case is open.
      - R39
+   * - r39_tt_1v4_2us, r39_tt_1v0_20us, r39_slow_1v4_2us, r39_slow_1v0_20us, r39_fast_1v4_2us, r39_fast_1v0_20us (slew sense)
+     - review-r39
+     - Extracted refcore with the two-way slew sense (R40). ready falls
+       0.94, 0.64, 0.99, 0.40 and 0.35 us after the fall begins in all but
+       the slow sag to 1.4 V, which ready rides out, with vref at most 0.69,
+       0.69, 0.32, 1.06, 0.75 and 0.75 % from its settled value while ready
+       is high, and returns after a fresh count. The slow sag to 1.0 V
+       failed (r39_ok = 0) and is open.
+     - R39, R40
+   * - slew curve (extracted refcore)
+     - slew-curve
+     - Refcore with en_ctrl, VDDH ramping between 1.6 and 3.3 V at 0.01,
+       0.03, 0.1, 0.3 and 1 V/us both ways at the three corners (datasheet
+       section 13.5). Rises up to 0.1 V/us hold ready with vref within
+       0.86 %; rises at 0.3 V/us hold it with vref 1.10 to 1.20 % off
+       (failed); rises at 1 V/us trip after 1.2 to 1.6 us with 0.89 to
+       1.00 %. Falls at 0.03 V/us hold (slow trips after 57 us, 0.17 %),
+       faster falls trip with vref within 0.68 %.
+     - R31, R40, R41
+   * - slew review (extracted refcore)
+     - review-slew
+     - Falls at 0.05 and 0.1 V/us and rises at 0.1 and 0.3 V/us at the
+       three corners, from a settled rail and 50 us after an opposite ramp
+       at 0.1 V/us. Every fall trips (after 5.1 to 23.5 us) with vref within
+       0.49 %, and the ramp after an opposite one reads within 0.1 % of the
+       settled case; rises at 0.1 V/us hold (at most 0.86 %) and at 0.3 V/us
+       hold with 1.05 to 1.20 % (the open rise miss).
+     - R40
+   * - vddh_slew at tt
+     - CI row vddh_slew_ok
+     - Whole macro, extracted refcore: after ready VDDH rises from 2.0 to
+       3.3 V at 0.1 V/us and falls back at 0.02 V/us with ready high and
+       vref within 0.59 % of its line, then rises at 1 V/us: ready falls
+       1.15 us into the rise with vref 0.74 % off, and returns after a
+       count 0.92 times as long as the first (vddh_slew_ok = 1,
+       ``signoff sim`` at tt).
+     - R31, R40
    * - supply_loss at tt
      - CI row supply_loss_ok
      - After the first ready VDDL drops to 0 V for 10 us and later VDDH

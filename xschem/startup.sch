@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------
-startup.sch         Core kick, core_ok delay, headroom and dip sense
+startup.sch         Core kick, core_ok delay, headroom and VDDH slew sense
 ------------------------------------------------------------} -400 -400 0 0 0.4 0.4 {}
 C {devices/iopin.sym} 80 -260 0 1 {name=p1 lab=VDDH}
 C {devices/iopin.sym} 80 760 0 1 {name=p2 lab=VSS}

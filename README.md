@@ -50,7 +50,7 @@ The table below gives each row of the specification at the three corners of
 the sign-off (tt 2.0 V 27 C VDDL 1.2 V, slow ss 1.6 V 0 C VDDL 1.08 V, fast ff
 3.3 V 70 C VDDL 1.32 V). The figures are from the benches of the `signoff run`
 of `signoff/trickle_refclock.toml` in `.ci/run` on a clean clone of commit
-f8d12d6, read from the bench named in the last column. In every bench the
+97a475c, read from the bench named in the last column. In every bench the
 reference core (startup, ptat_core, vref_stage) is its extracted layout, and
 the other blocks are schematics with estimated wire loads, so the four rows
 that the specification binds on extracted transistors (ready time, settling,
@@ -59,48 +59,52 @@ real-number model with the transistor ring, and the logic rows come from
 Icarus and the OpenROAD flow. The power-down figures do not contain GIDL,
 which the kit's models leave out. Every row is met, and both configurations
 ended SIGNOFF PASS in that run. The open findings of the design review are
-listed in `signoff/pending`, among them a 1 us VDDH sag at the fast corner
-that moves vref 1.36 % before ready falls, against the 1 % that ready stands
-for. The datasheet, `doc/datasheet.rst`, gives the figures with the curves.
+listed in `signoff/pending`, among them rising VDDH ramps of about 0.2 to
+1 V/us and a 1 us sag to 1.0 V at the slow corner that move vref 1.0 to 1.2 %
+before ready falls, against the 1 % that ready stands for. The datasheet,
+`doc/datasheet.rst`, gives the figures with the curves, and its section 13.5
+the error of vref against VDDH slew (`make slew-curve`): ready holds with vref
+within 1 % for rises up to 0.1 V/us and falls up to 0.02 V/us at every corner.
 
 | Row | Limit | tt | slow | fast | Bench |
 |-----|-------|----|------|------|-------|
 | function_typical, function (whole macro wakes, settles and clocks) | at least 1 | 1 | 1 | 1 | wakeup |
-| ready_time (enable to ready) | at most 250 us | 145.6 us | 197.6 us | 135.8 us | wakeup |
-| vref_settled_at_ready (vref from final at ready) | at most 1 % | 0.012 % | 0.0014 % | 0.021 % | wakeup |
+| ready_time (enable to ready) | at most 250 us | 149.0 us | 201.4 us | 140.6 us | wakeup |
+| vref_settled_at_ready (vref from final at ready) | at most 1 % | 0.011 % | 0.0050 % | 0.010 % | wakeup |
 | startup (core starts on ramps and enable edge) | at least 1 | 1 | 1 | 1 | startup |
-| tempco (box, 0 to 70 C, VDDH 2.0 V) | at most 250 ppm/C | 18.9 ppm/C | 15.9 ppm/C | 22.5 ppm/C | tempco |
-| tempco_stretch | at most 120 ppm/C | 18.9 ppm/C | 15.9 ppm/C | 22.5 ppm/C | tempco |
-| vref_value (27 C, VDDH 2.0 V, not bound) | reported | 0.972 V | 1.014 V | 0.927 V | tempco |
-| line_sensitivity (VDDH 1.6 to 3.3 V) | at most 1 %/V | 0.49 %/V | 0.47 %/V | 0.52 %/V | line |
-| psrr_100hz (stretch) | at least 40 dB | 47.1 dB | 46.5 dB | 45.3 dB | psrr |
-| active_current (both rails, 2.0 V, 27 C) | at most 0.6 uA | 0.190 uA | | | current |
-| powerdown_current (VDDH, 70 C) | at most 20 nA | 0.028 nA | 0.010 nA | 0.191 nA | powerdown |
+| tempco (box, 0 to 70 C, VDDH 2.0 V) | at most 250 ppm/C | 21.7 ppm/C | 18.4 ppm/C | 26.5 ppm/C | tempco |
+| tempco_stretch | at most 120 ppm/C | 21.7 ppm/C | 18.4 ppm/C | 26.5 ppm/C | tempco |
+| vref_value (27 C, VDDH 2.0 V, not bound) | reported | 0.967 V | 1.009 V | 0.922 V | tempco |
+| line_sensitivity (VDDH 1.6 to 3.3 V) | at most 1 %/V | 0.087 %/V | 0.079 %/V | 0.098 %/V | line |
+| psrr_100hz (stretch) | at least 40 dB | 62.2 dB | 59.5 dB | 55.1 dB | psrr |
+| active_current (both rails, 2.0 V, 27 C) | at most 0.6 uA | 0.206 uA | | | current |
+| powerdown_current (VDDH, 70 C) | at most 20 nA | 0.038 nA | 0.021 nA | 0.209 nA | powerdown |
 | powerdown_vddl_leakage (VDDL, 70 C, not bound) | reported | 13.3 nA | 1.2 nA | 97.6 nA | powerdown |
-| vco_frequency | 50 to 150 kHz | 79.8 kHz | 65.5 kHz | 79.2 kHz | vco |
-| model_vco_agreement (model against transistor ring) | at most 3 % | 0.47 % | 0.51 % | 0.86 % | model |
+| vco_frequency | 50 to 150 kHz | 78.4 kHz | 64.8 kHz | 76.6 kHz | vco |
+| model_vco_agreement (model against transistor ring) | at most 3 % | 0.39 % | 0.53 % | 1.00 % | model |
 | logic_bench (sequencer bench failures) | 0 | 0 | | | sequencer |
 | logic_reset (unknown outputs after reset) | 0 | 0 | | | sequencer_reset |
 | flow_setup_slack (worst of slow and fast, 5 % derate) | at least 0 ns | 1797.9 ns | | | flow |
 | flow_hold_slack (worst of slow and fast, 5 % derate) | at least 0 ns | 0.118 ns | | | flow |
 | flow_violations (routed sequencer) | 0 | 0 | | | flow |
-| vco_mismatch (sigma/mean, 30 samples) | at most 0.05 | 0.0471 | | | vco |
+| vco_mismatch (sigma/mean, 30 samples) | at most 0.05 | 0.0460 | | | vco |
 
 The project's own rows follow, from the same CI run except the last, which is
-`make ready-mismatch` run outside CI on the same design.
+`make ready-mismatch` run outside CI on the design before this step.
 
 | Own row | Limit | Figure | Bench |
 |---------|-------|--------|-------|
-| active_current_3v3_tt (VDDH 3.3 V, tt, 27 C) | reported | 0.217 uA | current |
-| active_current_3v3_fast (VDDH 3.3 V, ff, 70 C) | reported | 0.396 uA | current |
-| ready_time_slow_vddl_1v32 (ss, 0 C, VDDH 1.6 V, VDDL 1.32 V) | at most 212.5 us | 204.2 us | wakeup |
-| ready_time_margin (every corner of the wakeup bench) | at most 212.5 us | 197.6 us worst | wakeup |
+| active_current_3v3_tt (VDDH 3.3 V, tt, 27 C) | reported | 0.231 uA | current |
+| active_current_3v3_fast (VDDH 3.3 V, ff, 70 C) | reported | 0.410 uA | current |
+| ready_time_slow_vddl_1v32 (ss, 0 C, VDDH 1.6 V, VDDL 1.32 V) | at most 212.5 us | 208.1 us | wakeup |
+| ready_time_margin (every corner of the wakeup bench) | at most 212.5 us | 201.4 us worst | wakeup |
 | supply_loss_ok (VDDL outage and VDDH sag at tt) | at least 1 | 1 | supply_loss |
-| vco_mismatch_slow (sigma/mean, 30 samples, slow) | at most 0.05 | 0.0459 | vco |
-| tempco_mismatch (each of 30 samples, tt, VDDH 2.0 V) | at most 250 ppm/C | 14.2 to 117.7 ppm/C | tempco |
-| line_mismatch (each of 30 samples, tt) | at most 1 %/V | 0.44 to 0.54 %/V | line |
-| vref_spread (sigma/mean, 30 samples, tt, 27 C) | reported | 0.0123 | tempco |
-| ready time under mismatch, slowest crossing, 10 samples | mean + 3 sigma at most 250 us | 220.0 us (`make ready-mismatch`) | wakeup |
+| vddh_slew_ok (VDDH ramps held at 0.1 V/us up and 0.02 V/us down, a 1 V/us rise drops ready, tt) | at least 1 | 1 | vddh_slew |
+| vco_mismatch_slow (sigma/mean, 30 samples, slow) | at most 0.05 | 0.0452 | vco |
+| tempco_mismatch (each of 30 samples, tt, VDDH 2.0 V) | at most 250 ppm/C | 14.9 to 78.7 ppm/C | tempco |
+| line_mismatch (each of 30 samples, tt) | at most 1 %/V | 0.075 to 0.097 %/V | line |
+| vref_spread (sigma/mean, 30 samples, tt, 27 C) | reported | 0.0087 | tempco |
+| ready time under mismatch, slowest crossing, 10 samples | mean + 3 sigma at most 250 us | 220.0 us (`make ready-mismatch` on the design before the VDDH-slew step, not run again) | wakeup |
 
 The reference core is judged on its own in `signoff/refcore.toml` (kind
 analog), whose `signoff run` in the same `.ci/run` gave these figures: zero
@@ -108,7 +112,7 @@ DRC errors in the kit's deck, an LVS match, start-up of the extracted core on
 a 1 us and a 1 ms VDDH ramp and on an enable edge at all three corners, and
 0 violations of each of the project's own LU.b and wide-line spacing rows
 (`scripts/layout_rules.py`, which counts a substrate tap only where its metal
-reaches the VSS label). That run ended SIGNOFF PASS in under two minutes and
+reaches the VSS label). That run ended SIGNOFF PASS in about three minutes and
 caught its planted fault (a mirror source wired to the wrong net in the
 layout). The run of `signoff/trickle_refclock.toml` ended SIGNOFF PASS and
 caught its three planted faults (a start-up kick cut off in schematic and
@@ -119,8 +123,8 @@ prints, lists the open findings of the design review.
 ## 3 Layout of the reference core
 
 The reference core is drawn by `layout/refcore.tcl` in Magic from the kit's
-device generators (`make layout`). Its area is 12134 um2 (142.8 um by
-85.0 um), the figure refcore.area_um2 of the same `signoff run`. Every NMOS
+device generators (`make layout`). Its area is 13876 um2 (142.8 um by
+97.2 um), the figure refcore.area_um2 of the same `signoff run`. Every NMOS
 guard ring is wired to VSS and every PMOS ring to VDDH, and the project's
 LU.b script counts a tap only where its metal reaches the VSS label. The PMOS
 devices on the mirror gate pg form one array with dummy ends, the loop devices
@@ -164,15 +168,17 @@ make test
 configuration on seven cores side by side with the other configurations on
 the eighth, draws the wake-up plot from its own run and prints
 `signoff/pending`. Its last clean-clone run, with an empty HOME on this
-machine's eight cores, took 2654 s (44 minutes), against the 30 minutes aimed
-at: the run folders of the macro's configuration add up to 4.6 core-hours of
-simulation, 44 % of it in the 60 mismatch samples of the vco bench (design
-notes, sections 8.5 and 8.9). signoff's last line is the verdict, and only
+machine's eight cores, took 1875 s (31 minutes; two review runs of this
+step shared the machine for its first minutes), against the 30 minutes aimed
+at; the run before it took 2654 s on the machine where that step was made
+(design notes, sections 8.5 and 8.9). signoff's last line is the verdict, and only
 SIGNOFF PASS is signed off.
 
 Longer runs are make targets whose results are recorded:
 `make model-check` (the model's wake-up against the transistors at each
-corner, in the datasheet), `make ready-mismatch` (the whole macro at the
+corner, in the datasheet), `make slew-curve` and `make review-slew` (vref's
+error against VDDH slew and the slew sense's trips at the three corners, in
+the datasheet and the design review), `make ready-mismatch` (the whole macro at the
 slowest crossing over ten mismatch samples, in the design review), `make crossings` and `make review` (the blocks at
 the crossings of the specified ranges and the review runs, in
 `doc/design_review.rst`), `make datasheet-runs` and `make datasheet-plots`
