@@ -429,7 +429,7 @@ next clock-low phase. ready follows vref's 1 % settling by 108 us at tt,
 104 us at slow and 98 us at fast. At the slowest crossing of the ranges (ss,
 0 C, VDDH 1.6 V, VDDL 1.32 V), where the ring runs slowest, ready comes
 208.1 us after en (own row ready_time_slow_vddl_1v32 of the same run), and
-ten mismatch samples there gave a mean plus three sigma of @RM@
+ten mismatch samples there gave a mean plus three sigma of 221.3 us
 (``make ready-mismatch``, design review section 4).
 
 6 Power-down
@@ -644,52 +644,54 @@ with COUNT = 3). The last two rows take the typical parameter file to VDDH
      - Ring, model
      - Ring, transistors
    * - tt
-     - 143.9 us
-     - 145.6 us
-     - -1.17 %
-     - 0.9718 V
-     - 0.9719 V
-     - 80.13 kHz
-     - 79.82 kHz
+     - 147.2 us
+     - 149.0 us
+     - -1.22 %
+     - 0.9668 V
+     - 0.9670 V
+     - 78.66 kHz
+     - 78.35 kHz
    * - slow
-     - 194.5 us
-     - 197.6 us
-     - -1.58 %
-     - 1.0112 V
-     - 1.0113 V
-     - 65.84 kHz
-     - 65.43 kHz
+     - 198.2 us
+     - 201.4 us
+     - -1.57 %
+     - 1.0080 V
+     - 1.0081 V
+     - 65.10 kHz
+     - 64.75 kHz
    * - fast
-     - 135.5 us
-     - 135.8 us
-     - -0.25 %
-     - 0.9318 V
-     - 0.9320 V
-     - 79.89 kHz
-     - 79.21 kHz
+     - 139.9 us
+     - 140.6 us
+     - -0.56 %
+     - 0.9217 V
+     - 0.9218 V
+     - 77.38 kHz
+     - 76.61 kHz
    * - tt, 1.6 V
-     - 166.8 us
-     - 168.8 us
-     - -1.18 %
-     - 0.9700 V
-     - 0.9700 V
-     - 79.35 kHz
-     - 78.88 kHz
+     - 169.5 us
+     - 172.4 us
+     - -1.70 %
+     - 0.9665 V
+     - 0.9665 V
+     - 78.29 kHz
+     - 77.92 kHz
    * - tt, 3.3 V
-     - 145.2 us
-     - 146.9 us
-     - -1.15 %
-     - 0.9776 V
-     - 0.9779 V
-     - 82.68 kHz
-     - 82.36 kHz
+     - 150.4 us
+     - 151.3 us
+     - -0.65 %
+     - 0.9679 V
+     - 0.9680 V
+     - 79.84 kHz
+     - 79.57 kHz
 
 core_ok's VDDH slopes are fitted at each corner from the core's own runs at
 1.6 and 3.3 V. At tt the transistors' core_ok comes 24 % later at 1.6 V than
 at 2.0 V and 3 % later at 3.3 V, because the headroom sense holds core_ok at
 the bottom of the range, so t_ok_low is 0.58 per volt and t_ok_high 0.05 per
-volt there. With them the model's ready is within 1.2 % at both ends of the
-VDDH range, and vref and the ring follow VDDH within 0.6 %. Before the slopes
+volt there (fitted on the design before this step). In the latest run, on
+this step's design, the model's ready is within 1.7 % at both ends of the
+VDDH range and within 1.6 % at the corners, and vref and the ring follow
+VDDH within 0.5 %. Before the slopes
 the model's core_ok grew as VDDH and its ready was 25.6 % early at 1.6 V and
 36.6 % late at 3.3 V.
 

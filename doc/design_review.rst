@@ -867,10 +867,12 @@ VDDL 1.32 V) gave ready at 200.1 us, and with the dip sense as well
 ``make ready-mismatch`` runs the whole macro at the slowest crossing (ss,
 0 C, VDDH 1.6 V, VDDL 1.32 V) with the extracted refcore over ten fixed-seed
 mismatch samples and takes mean, sigma and mean plus three sigma of
-ready_time. Its latest run was made on the final design of this step (COUNT
-3, the new flag, ls_up and dip sense, CT 14 um), five samples at a time, in
-26 minutes. The first run, with COUNT 3 before those changes, gave a mean of
-198.1 us, a sigma of 5.38 us and 214.2 us for mean plus three sigma.
+ready_time. Its latest run was made on the design of the VDDH-slew step
+(follower drains on vb, the two-way slew sense, MCNB), five samples at a
+time, in 24 minutes. The run before, on the supply-loss step's design with
+the dip sense, gave a mean of 205.3 us, a sigma of 4.89 us and 220.0 us for
+mean plus three sigma; the first, with COUNT 3 before those changes, gave
+198.1 us, 5.38 us and 214.2 us.
 
 .. list-table::
    :header-rows: 1
@@ -879,21 +881,20 @@ ready_time. Its latest run was made on the final design of this step (COUNT
    * - Figure
      - Value
    * - Nominal ready
-     - 204.2 us
+     - 208.1 us
    * - Samples, lowest to highest
-     - 200.4 to 214.8 us
+     - 203.9 to 218.4 us
    * - Mean
-     - 205.3 us
+     - 207.7 us
    * - Sigma
-     - 4.89 us
+     - 4.53 us
    * - Mean plus three sigma
-     - 220.0 us, 30.0 us under the 250 us limit
+     - 221.3 us, 28.7 us under the 250 us limit
    * - Mean less three sigma
-     - 190.7 us
+     - 194.1 us
 
-At the slow corner the ring's sigma over mean was 0.0459 over 30 samples of
-the vco bench in the CI run of this step (own row vco_mismatch_slow, limit
-0.05), whose samples put core_ok at 136.1 to 146.1 us with a sigma of
-2.84 us. A run of the same row before the new flag and dip sense gave 0.0376
-(datasheet, section 9).
+At the slow corner the ring's sigma over mean was 0.0452 over 30 samples of
+the vco bench in the CI run of the VDDH-slew step (own row vco_mismatch_slow,
+limit 0.05), against 0.0459 in the supply-loss step's run and 0.0376 before
+the new flag and dip sense (datasheet, section 9).
 

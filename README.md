@@ -90,7 +90,7 @@ within 1 % for rises up to 0.1 V/us and falls up to 0.02 V/us at every corner.
 | vco_mismatch (sigma/mean, 30 samples) | at most 0.05 | 0.0460 | | | vco |
 
 The project's own rows follow, from the same CI run except the last, which is
-`make ready-mismatch` run outside CI on the design before this step.
+`make ready-mismatch` run outside CI on the same design.
 
 | Own row | Limit | Figure | Bench |
 |---------|-------|--------|-------|
@@ -104,7 +104,7 @@ The project's own rows follow, from the same CI run except the last, which is
 | tempco_mismatch (each of 30 samples, tt, VDDH 2.0 V) | at most 250 ppm/C | 14.9 to 78.7 ppm/C | tempco |
 | line_mismatch (each of 30 samples, tt) | at most 1 %/V | 0.075 to 0.097 %/V | line |
 | vref_spread (sigma/mean, 30 samples, tt, 27 C) | reported | 0.0087 | tempco |
-| ready time under mismatch, slowest crossing, 10 samples | mean + 3 sigma at most 250 us | 220.0 us (`make ready-mismatch` on the design before the VDDH-slew step, not run again) | wakeup |
+| ready time under mismatch, slowest crossing, 10 samples | mean + 3 sigma at most 250 us | 221.3 us (`make ready-mismatch`) | wakeup |
 
 The reference core is judged on its own in `signoff/refcore.toml` (kind
 analog), whose `signoff run` in the same `.ci/run` gave these figures: zero
