@@ -886,8 +886,8 @@ holds ready high with vref within 1 % of its line for rising ramps up to
 and fast). A slew sense in startup drops core_ok, and so ready and clk, on
 faster ramps: falls trip between 0.03 and 0.05 V/us (at the slow corner a
 fall of 0.03 V/us trips after 57 us, with vref 0.17 % off) and rises between
-0.3 and 1 V/us. run_l then resets the sequencer, and ready returns after a fresh count
-once VDDH is steady. The sense keeps no memory of an earlier ramp: 50 us after
+0.3 and 1 V/us. run_l then resets the sequencer, and ready returns after a
+fresh count once VDDH is steady. The sense keeps no memory of an earlier ramp: 50 us after
 an opposite ramp at 0.1 V/us the same ramps trip or hold as from a settled
 rail, with vref's error within 0.1 % of the settled case (``make
 review-slew``).
@@ -898,7 +898,7 @@ and the time from the ramp's start to the trip where core_ok fell. It comes
 from ``make slew-curve`` on the extracted refcore with en_ctrl and the two
 ls_up gates on pg (refcore-only runs, core_ok standing in for ready, which
 follows it within the sequencer's reset path). The run was made on the
-design of this step before its CI run.
+design of commit 97a475c, the one of the CI run.
 
 .. image:: vref_slew.png
 

@@ -711,7 +711,9 @@ supply the same run gave 0.17 %: their gate-drain charge pushed C S from VDDH
 into g1 and g2, stack diodes that carry about 5 nA. The followers' drains now
 sit on vb, a node held 0.6 to 0.75 V from VSS by the clamp diode MVB and fed
 by MPVB (3/10 on pg, 3/2 I_P), 0.25 V or more above q3 at every corner. The
-same change took the schematic line sensitivity at tt from 0.46 to 0.08 %/V.
+followers' output conductance no longer sees VDDH either: the line
+sensitivity at tt in CI, on the extracted core, fell from 0.49 to 0.087 %/V
+and PSRR at 100 Hz rose from 47.1 to 62.2 dB.
 
 9.2 The drawn core's wiring on pg and beside the stack gates
 ------------------------------------------------------------
@@ -742,18 +744,19 @@ out; the VDDH tracks beside pg replaced it.
 9.4 Slew compensation on nb
 ---------------------------
 
-The error left after 9.2 grows with the slew in both directions, and a
-current C S pushed from VDDH into nb cancels it, because it raises the loop's
-sinks as the lag raises its sources. A 10 fF MIM from VDDH to nb, drawn with
+The error left after 9.2 grows with the slew in both directions. Deleting
+pg's 12 fF coupling to nb from the extraction had made it worse, and a
+current C S pushed from VDDH into nb cancels it in both directions; this was
+found by runs, and the loop's response to it was not analysed further. A 10 fF MIM from VDDH to nb, drawn with
 nb's spine beside VDDH's, added about 10 fF of spine coupling as well and
 over-compensated: falls at 0.05 V/us then left vref 3.4 % above its line after
 the ramp stopped. A PMOS 1.5/2.2 with its gate on nb and its channel on VDDH
 still over-compensated (2.4 %). MCNB, a 0.8/1.5 PMOS of the same kind, about
 7 fF in inversion, gave at most 0.19 % at 0.02 V/us and 0.95 % at 0.1 V/us at
 the three corners, extracted, in the cut before 9.5 to 9.7; the final curve
-is in the datasheet. On the schematic leaves, which lack the wiring
-it cancels, it over-compensates a little; the benches that hold refcore
-simulate its extraction.
+is in the datasheet. The schematic leaves, which lack the wiring it
+cancels, were not run with it on ramps; every bench that holds refcore
+simulates its extraction.
 
 9.5 The fall sense could not pull fo under a falling VDDH
 ---------------------------------------------------------

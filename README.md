@@ -169,8 +169,9 @@ configuration on seven cores side by side with the other configurations on
 the eighth, draws the wake-up plot from its own run and prints
 `signoff/pending`. Its last clean-clone run, with an empty HOME on this
 machine's eight cores, took 1875 s (31 minutes; two review runs of this
-step shared the machine for its first minutes), against the 30 minutes aimed
-at; the run before it took 2654 s on the machine where that step was made
+step shared the machine for its first minutes), and a second one, of the
+documentation commit 325ef36 with the machine to itself, 1962 s (33 minutes)
+with the same figures, against the 30 minutes aimed at; the run before it took 2654 s on the machine where that step was made
 (design notes, sections 8.5 and 8.9). signoff's last line is the verdict, and only
 SIGNOFF PASS is signed off.
 
