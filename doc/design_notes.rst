@@ -825,6 +825,20 @@ and its inverter have little headroom, and the level sense acts only near the
 end of the fall. This case is open and listed in ``signoff/pending`` as
 brownout_slow; the fast corner's 1 us sags, open before, are now within 1 %.
 
+9.11 Layout slips of the new devices
+------------------------------------
+
+The first drawing of the new devices failed LVS and DRC: the small plates of
+CF and CR sat at the column's common centre, so their top-plate straps missed
+the plates (f and r split in two) and one strap came within the TopMetal1
+space of a plate. Each plate is now centred between the spines of its two
+nets. MNFI drawn 0.3/12 failed the Metal1 area and Via1 enclosure rules at
+0.3 um width and went back to 0.5/10. MPVB at 6/20 and the two 20 um devices
+first placed in the follower row widened the core to 178 um (16,699 um2);
+MPVB is 3/10 (the same W/L) and the long devices were moved to rows with
+room, for 13,876 um2 in all, with the cap column compressed (1.6 um to the
+strap pad and 2.7 um to the next plate) so that CRO fits.
+
 10 Open points
 ==============
 

@@ -163,15 +163,13 @@ foreach row $rows {
     }
     if {$x > $right} {set right $x}
 
-    # Tracks cover the row and a channel above it, one per net. Nets that
-    # follow VDDH come first, pg between VDDH and en_h, then VSS as a shield,
-    # then the nets held from VSS, so that pg's tracks load it little against
-    # VSS (its lag on a ramp is C S / gm) and a ramp couples into none of the
-    # stack's gate nodes (g1, g2, vg), where 2 fF moved vref by 0.3 % at
-    # 0.1 V/us.
-    # Where pg has a track, VDDH tracks run on both sides of it over pg's
-    # whole span (the second one, VDDHs, is VDDH too), so that the track's
-    # side coupling goes to VDDH rather than to a net held from VSS.
+    # Tracks cover the row and a channel above it, one per net. Where pg has a
+    # track it runs between two VDDH tracks over its whole span (the second,
+    # VDDHs, is VDDH too), then come the other nets that follow VDDH, VSS as a
+    # shield, the nets held from VSS, and last the stack's gate nodes. So pg's
+    # tracks load it little against VSS (its lag on a ramp is C S / gm), and a
+    # ramp couples into none of g1, g2 and vg, where 2 fF moved vref by 0.3 %
+    # at 0.1 V/us.
     set nets [lsort -unique [lmap p $rowpins {lindex $p 0}]]
     set order {}
     if {"pg" in $nets} {
