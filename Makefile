@@ -46,6 +46,22 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
 	@test -s $@
 
+# ---- ptat_core with pg split -------------------------------------------------
+# benches/loop_gain.sp breaks the mirror loop at pg. In this copy every PMOS
+# whose gate is on pg and whose drain is not (MP1, MP3, MPB) takes its gate
+# from a new port pgm, while the diodes MP2A/B and the drains of M2 and M4
+# stay on pg. The rule fails if it finds no such device.
+
+PG_SPLIT := build/netlist/ptat_core_pgm.spice
+
+netlists: $(PG_SPLIT)
+
+$(PG_SPLIT): build/netlist/ptat_core.spice
+	awk '/^\.subckt ptat_core / { $$2 = "ptat_core_pgm"; $$0 = $$0 " pgm"; heads++ } \
+	     /^X/ && $$6 == "sg13_hv_pmos" && $$3 == "pg" && $$2 != "pg" { $$3 = "pgm"; moved++ } \
+	     { print } \
+	     END { if (heads != 1 || moved == 0) exit 1 }' $< > $@ || { rm -f $@; exit 1; }
+
 # ---- sequencer ---------------------------------------------------------------
 
 COUNT    ?= 3
@@ -132,11 +148,16 @@ test:
 
 # ---- main job ------------------------------------------------------------------
 
-WAKEUP_RUN := build/signoff/trickle_refclock.sim.wakeup/spec/wakeup/tt
+# The plot goes to build/. The datasheet's doc/wakeup_tt.png is drawn by
+# datasheet-plots from the whole run that gave the datasheet's tables.
+# --at holds the job to one run at tt's own VDDL, because the row at VDDL
+# 1.32 V would add a second whole-macro run at tt that nothing reads.
+
+WAKEUP_RUN := build/signoff/trickle_refclock.sim.wakeup/spec/wakeup/tt_vddl_1.2
 
 wakeup: setup all
-	signoff sim $(CONFIG) wakeup --corner tt
-	python3 scripts/plot_wakeup.py $(WAKEUP_RUN)/wakeup.dat doc/wakeup_tt.png \
+	signoff sim $(CONFIG) wakeup --corner tt --at vddl=1.2
+	python3 scripts/plot_wakeup.py $(WAKEUP_RUN)/wakeup.dat build/wakeup_tt.png \
 	  "make wakeup at tt, extracted refcore, other blocks schematic"
 
 # ---- review runs -------------------------------------------------------------
@@ -234,12 +255,12 @@ crossings: all build/extracted/refcore.spice
 
 # ---- wake-up time under mismatch ---------------------------------------------------
 # Outside CI: the whole macro at ss, 0 C, VDDH 1.6 V and VDDL 1.32 V, refcore
-# extracted, over fixed-seed mismatch samples on three cores. signoff draws
+# extracted, over 30 fixed-seed mismatch samples on three cores. signoff draws
 # mismatch only for a row with samples, so the rows go in a configuration of
 # their own under build/ that includes the macro's.
 
 MISMATCH_RUN := build/ready_mismatch
-SAMPLES      ?= 10
+SAMPLES      ?= 30
 
 define MISMATCH_ROWS
 include = "$(CONFIG)"
@@ -282,6 +303,60 @@ ready-mismatch: all
 	  --samples $(SAMPLES) -j $(or $(JOBS),3) --out $(MISMATCH_RUN)/run
 	@grep -E '^ready_time_(mean|sigma|3sigma),' $(MISMATCH_RUN)/run/spec/values.csv
 
+# ---- ring mismatch by device group ---------------------------------------------------
+# Outside CI: the vco bench over fixed-seed mismatch samples at tt, once for
+# each device group of scripts/vco_contrib.py with every other device's
+# mismatch switched off (mm_ok=0), once with the deck's own devices alone and
+# once with every device. An including configuration cannot replace [library],
+# so each group's configuration stands alone on the locked limits, with its own
+# copies of the netlists and refcore's extraction taken in as a netlist.
+# Switched-off devices draw nothing, so each group's samples are fresh draws.
+# A group with a failed sample gets no figure, and the target fails after the
+# other groups have run.
+
+CONTRIB_RUN     := build/vco_contrib
+CONTRIB_GROUPS  := core mpb mnb mnm starving rest bench full
+CONTRIB_CORNER  ?= tt
+CONTRIB_SAMPLES ?= 30
+CONTRIB_LEAVES  := en_ctrl vco_bias vco_stage vco_squarer ls_down
+SPICE_OPTIONS   := $(shell sed -n 's/^options *= *//p' $(CONFIG))
+comma           := ,
+space           := $(subst ,, )
+
+define CONTRIB_CONFIG
+include = "signoff/trickle_refclock.limits.toml"
+
+[spice]
+options = $(SPICE_OPTIONS)
+include = ["$(CONTRIB_RUN)/@GROUP@/sg13g2_stdcell.spice"]
+
+[library]
+cells     = [$(subst $(space),$(comma) ,$(patsubst %,"%",refcore $(CONTRIB_LEAVES)))]
+schematic = "$(CONTRIB_RUN)/@GROUP@/{cell}.spice"
+
+[[cell]]
+name    = "refcore"
+netlist = "$(CONTRIB_RUN)/@GROUP@/refcore.spice"
+
+[[bench]]
+name = "vco"
+deck = "benches/vco.sp"
+endef
+export CONTRIB_CONFIG
+
+.PHONY: vco-contrib
+
+vco-contrib: netlists build/extracted/refcore.spice
+	@test -n '$(SPICE_OPTIONS)' || { echo "no [spice] options in $(CONFIG)" >&2; exit 1; }
+	for group in $(CONTRIB_GROUPS); do \
+	  python3 scripts/vco_contrib.py netlists $$group $(CONTRIB_RUN)/$$group build/extracted/refcore.spice \
+	    $(CONTRIB_LEAVES:%=build/netlist/%.spice) $(STDCELLS) || exit 1; \
+	  printf '%s\n' "$$CONTRIB_CONFIG" | sed "s|@GROUP@|$$group|g" > $(CONTRIB_RUN)/$$group/vco_contrib.toml; \
+	  signoff sim $(CONTRIB_RUN)/$$group/vco_contrib.toml vco --corner $(CONTRIB_CORNER) \
+	    --samples $(CONTRIB_SAMPLES) -j $(or $(JOBS),3) --out $(CONTRIB_RUN)/$$group/run; \
+	done
+	python3 scripts/vco_contrib.py table $(CONTRIB_RUN) $(CONTRIB_CORNER) $(CONTRIB_GROUPS)
+
 # ---- model against transistors --------------------------------------------------
 # Outside CI: the model and wakeup benches at tt, slow and fast on three cores,
 # and the model's own wake-up from each corner's parameters, in one table.
@@ -299,7 +374,7 @@ model-check: all
 DATASHEET := build/datasheet
 RUN_SPEC  := build/signoff/trickle_refclock/spec
 
-.PHONY: datasheet-runs datasheet-plots
+.PHONY: datasheet-runs datasheet-plots core-minutes
 
 datasheet-runs: all
 	signoff sim $(CONFIG) vco --corner tt --samples 0 --at temp=0,35,70 --out $(DATASHEET)/vco_temp -j 3
@@ -308,6 +383,13 @@ datasheet-runs: all
 datasheet-plots:
 	python3 scripts/plot_datasheet.py $(RUN_SPEC) $(DATASHEET) doc \
 	  "extracted refcore, other blocks schematic"
+	python3 scripts/plot_wakeup.py $(RUN_SPEC)/wakeup/tt/wakeup.dat doc/wakeup_tt.png \
+	  "signoff run at tt, extracted refcore, other blocks schematic"
+
+# Core-minutes of each bench in the same run. The flow runs OpenROAD on two
+# threads (NUM_CORES in scripts/flow.sh), so its minutes count twice, an upper bound.
+core-minutes:
+	@python3 scripts/core_minutes.py $(RUN_SPEC) --threads flow=2
 
 # ---- schematic plots ----------------------------------------------------------------
 # Outside CI: each leaf as a PNG for the datasheet. xschem writes SVG without an

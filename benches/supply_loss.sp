@@ -107,24 +107,7 @@ let w = 0
 while w lt 3
   let t_from = windows_from[w]
   let t_to = windows_to[w]
-  let edges = 0
-  if t_from gt 0
-    if t_to gt t_from
-      let k = 1
-      while k le 40
-        let t_edge = -1
-        meas tran t_edge when v(xdut.clk_ring)=$&half_l rise=$&k td=$&t_from
-        if t_edge le t_from
-          break
-        end
-        if t_edge gt t_to
-          break
-        end
-        let edges = edges + 1
-        let k = k + 1
-      end
-    end
-  end
+.include $ROOT/benches/clock_edges.inc
   let counts[w] = edges
   let w = w + 1
 end

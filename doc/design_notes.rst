@@ -839,7 +839,62 @@ MPVB is 3/10 (the same W/L) and the long devices were moved to rows with
 room, for 13,876 um2 in all, with the cap column compressed (1.6 um to the
 strap pad and 2.7 um to the next plate) so that CRO fits.
 
-10 Open points
+10 Loops, ring mismatch and CI time
+===================================
+
+10.1 The settled-core vco deck
+------------------------------
+
+The vco bench ran the core through its start-up and the core_ok timer before
+timing six periods, 79 s a run at tt on an idle core. The first cut of the
+shorter deck took its operating point with VDDH and en up and VDDL at 0 V, and
+let en_ctrl's VDDL power-on path release the ring. Ramping VDDL then coupled
+pbias up to 1.15 V, and MNM's I_S took about 40 us to pull it back, so the
+first period read 21.9 us against 12.8 us. The deck now takes its operating
+point with both rails up and the ring held, and releases run_h through an hv
+inverter 1 us into the run. The first period after release is within 0.3 % of
+the later ones, and the deck times periods two and three, 29 to 36 s a run.
+
+Under mismatch the operating point failed in 3 of 30 samples at tt
+(timestep too small at the initial point, every node NaN). Nodesets on the
+logic nodes saved one of them. ``.option itl1=1000 itl6=1000`` saved all
+three, and 30 samples at tt and 30 at slow then ran without a failure.
+
+10.2 Benches that simulated a start-up for an operating point
+-------------------------------------------------------------
+
+The tempco bench ran a 300 us start-up transient at each of nine
+temperatures, and vref was still falling by about 35 uV at its end. The line
+bench ramped VDDH from 1.6 to 3.3 V in 2 ms, which read up to 88 uV high at
+the top of the ramp in a mismatch sample, several percent of its small
+figure. Both now take the operating point from the core's nodesets with the
+core current checked (nine points for tempco, a DC sweep of VDDH for line),
+6.8 s and 1.7 s a run at tt against 80 s and 13.6 s. The model bench's stage
+chain now idles until just before its measuring window, and its three
+temperature runs are operating points.
+
+10.3 The mirror loop's gain
+---------------------------
+
+The loop bench (``benches/loop_gain.sp``, Tian's method on the schematic
+leaves) reads the vref to MR gate loop at 0.316, 0.320 and 0.310 at tt, slow
+and fast, and the loop broken between pg and the mirror gates at 0.505,
+0.509 and 0.496, against 0.5. Neither loop peaks, so the largest magnitude is
+the DC value. With vg held, the mirror loop alone gives 0.276, and the two
+loops add as touching loops (0.276 plus 0.229 through vg), so the pg figure
+is one less the core's loop determinant.
+
+Three changes were run on copies of the leaves at tt and not kept. A wider
+MTG (1/36) with a shorter MR (48 um) for about the same I_S gave 0.506, and
+M2 and M4 twice as wide gave 0.501 with I_S 28 % higher. A longer MR
+(70 um) gave 0.480, but only because I_S fell 22 % to 9.3 nA, while the
+core_ok timer and the ring period scale as 1/I_S and the slow crossing's
+wake-up has 4.4 us of margin. The gain fell only where I_S fell, so
+lowering it at the same current needs the core's devices resized, with the
+stack re-tuned for tempco and the core redrawn, which this step did not
+attempt. loop_gain_pg is listed in ``signoff/pending``.
+
+11 Open points
 ==============
 
 The ring's mismatch spread read 0.0471 (tt) and 0.0459 (slow) in the CI run

@@ -340,9 +340,13 @@ of section 3. Where a finding is not covered yet, the table says so.
      - Only the start-up of the self-biased loops is shown, not their
        stability.
      - Serious
-     - Judged by the magnitude of the loop gain as in R36. The loop bench
-       is built in the next step of the work order.
-     - Open. Listed in ``signoff/pending`` as loop-stability.
+     - Judged by the magnitude of the loop gain as in R36.
+       ``benches/loop_gain.sp`` breaks both loops by Tian's method on the
+       schematic leaves. The vg loop reads 0.316, 0.320 and 0.310 (tt, slow,
+       fast). The mirror loop at pg reads 0.505, 0.509 and 0.496, over
+       0.5 at tt and slow (design notes, section 10.3).
+     - Own rows loop_gain_vg and loop_gain_pg at the three corners in CI.
+       loop_gain_pg is open in ``signoff/pending``.
    * - R30
      - Mismatch of the ring was judged only at the typical corner, while
        I_S spreads most at ss, 0 C, 1.6 V (4.4 % against 3.2 %).
@@ -406,8 +410,10 @@ of section 3. Where a finding is not covered yet, the table says so.
      - Minor
      - Both self-biased loops are judged by the magnitude of their loop
        gain, 0.5 or less at every frequency and corner, broken in the
-       schematic leaves. Built in the next step of the work order.
-     - Open. Listed in ``signoff/pending`` as loop-stability.
+       schematic leaves because vg and pg are internal to the drawn core.
+       Neither loop peaks, so the worst magnitude is the DC value, and
+       both fall 3 dB between 20 and 30 kHz.
+     - The loop bench in CI, as in R29.
    * - R37
      - The routed sequencer holds 17 clock-tree cells more than the netlist
        converted to SPICE, so LVS of the assembled macro against it would

@@ -69,12 +69,32 @@ module trickle_refclock (
         real   value;
         int    fd, count, index, line_number;
         bit    seen [NUMBER];
+        logic  [8*1024-1:0] buffer;
 
-        names = '{"vddh_ref", "vddl_ref", "temp_ref", "i_s", "i_s_per_i_p",
-                  "i_temp_exp", "i_line", "vref_final", "vref_tc1", "vref_tc2",
-                  "vref_line", "t_core_ok", "t_ok_low", "t_ok_high", "vref_delay",
-                  "vref_tau", "pd_delay", "pd_tau", "t_rise", "t_fall", "t_rise_first",
-                  "t_fall_first", "vddl_present"};
+        // One element at a time, because Icarus 12 can't assign a whole array
+        names[0]  = "vddh_ref";
+        names[1]  = "vddl_ref";
+        names[2]  = "temp_ref";
+        names[3]  = "i_s";
+        names[4]  = "i_s_per_i_p";
+        names[5]  = "i_temp_exp";
+        names[6]  = "i_line";
+        names[7]  = "vref_final";
+        names[8]  = "vref_tc1";
+        names[9]  = "vref_tc2";
+        names[10] = "vref_line";
+        names[11] = "t_core_ok";
+        names[12] = "t_ok_low";
+        names[13] = "t_ok_high";
+        names[14] = "vref_delay";
+        names[15] = "vref_tau";
+        names[16] = "pd_delay";
+        names[17] = "pd_tau";
+        names[18] = "t_rise";
+        names[19] = "t_fall";
+        names[20] = "t_rise_first";
+        names[21] = "t_fall_first";
+        names[22] = "vddl_present";
         foreach (seen[i])
             seen[i] = 1'b0;
 
@@ -84,24 +104,30 @@ module trickle_refclock (
         if (fd == 0)
             $fatal(1, "trickle_refclock: can't open %s", file);
 
+        // Each line goes through a 1 KiB vector, because Icarus 12's $fgets
+        // takes no string. The lines of a parameter file are far shorter.
         line_number = 0;
-        while ($fgets(line, fd) != 0) begin
+        while ($fgets(buffer, fd) != 0) begin
+            line = string'(buffer);
             line_number++;
             name = "";
             count = $sscanf(line, "%s %f %s", name, value, extra);
-            if (count <= 0 || name.len() == 0 || name.substr(0, 0) == "#")
-                continue;
-            if (count == 3 && extra.substr(0, 0) != "#")
-                $fatal(1, "%s:%0d: %s after the value of %s", file, line_number, extra, name);
-            if (count < 2 || value != value)
-                $fatal(1, "%s:%0d: not a name and a number: %s", file, line_number, line);
-            index = index_of(name);
-            if (index < 0)
-                $fatal(1, "%s:%0d: unknown parameter %s", file, line_number, name);
-            if (seen[index])
-                $fatal(1, "%s:%0d: %s given twice", file, line_number, name);
-            seen[index] = 1'b1;
-            values[index] = value;
+
+            // Blank and comment lines are passed over. Icarus 12 can't parse
+            // continue, so the check is an if around the rest of the loop.
+            if (count > 0 && name.len() != 0 && name.substr(0, 0) != "#") begin
+                if (count == 3 && extra.substr(0, 0) != "#")
+                    $fatal(1, "%s:%0d: %s after the value of %s", file, line_number, extra, name);
+                if (count < 2 || value != value)
+                    $fatal(1, "%s:%0d: not a name and a number: %s", file, line_number, line);
+                index = index_of(name);
+                if (index < 0)
+                    $fatal(1, "%s:%0d: unknown parameter %s", file, line_number, name);
+                if (seen[index])
+                    $fatal(1, "%s:%0d: %s given twice", file, line_number, name);
+                seen[index] = 1'b1;
+                values[index] = value;
+            end
         end
         $fclose(fd);
 

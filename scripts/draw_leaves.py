@@ -145,12 +145,12 @@ def vco_bias(folder):
     s.pin("opin", "p6", XR, 40, "run_b")
 
     # I_S mirror
-    s.mos("n", "MNB", 200, 200, "10u", "10u", "ibias", "ibias", "VSS", "VSS", flip=1)
-    s.text(10, 290, "10/10: I_S diode,\nmatching area here,\nnever clamped (R6)")
-    s.mos("n", "MNM", 400, 200, "5u", "20u", "pbias", "ibias", "VSS", "VSS")
-    s.text(440, 290, "5/20: I_S/4 to the PMOS\ndiode, 100 um2 for mismatch")
-    s.mos("p", "MPB", 400, -100, "5u", "20u", "pbias", "pbias", "VDDL", "VDDL")
-    s.text(440, -30, "5/20: bias diode at I_S/4,\n100 um2, never clamped (R6)")
+    s.mos("n", "MNB", 200, 200, "20u", "20u", "ibias", "ibias", "VSS", "VSS", flip=1)
+    s.text(10, 290, "20/20: I_S diode,\n400 um2, weighs on\nboth ring currents,\nnever clamped (R6)")
+    s.mos("n", "MNM", 400, 200, "11u", "20u", "pbias", "ibias", "VSS", "VSS")
+    s.text(240, 290, "11/20: I_S/2 to the\nPMOS diode, so pbias\nsettles before core_ok")
+    s.mos("p", "MPB", 400, -100, "7u", "14u", "pbias", "pbias", "VDDL", "VDDL")
+    s.text(440, -30, "7/14: diode at I_S/2, 98 um2\nfor a fast pbias, never\nclamped (R6)")
 
     s.wire("ibias", (0, 140), (180, 140), (240, 140), (240, 200))
     s.wire("ibias", (180, 140), (180, 170))
@@ -199,14 +199,14 @@ def vco_stage(folder):
 
     # starved inverter
     s.mos("p", "MPS", 400, -180, "3.2u", "3.2u", "sp", "pbias", "VDDL", "VDDL")
-    s.text(160, -150, "3.2/3.2: starving device,\n10 um2, carries I_S")
+    s.text(160, -150, "3.2/3.2: starving device,\nsmall for a fast pbias")
     s.mos("p", "MP", 400, -60, "0.5u", "0.45u", "out", "in", "sp", "VDDL")
     s.mos("n", "MN", 400, 80, "0.5u", "0.45u", "out", "in", "nc", "VSS")
     s.text(160, -10, "0.5/0.45: small load on in")
     s.mos("n", "MNC", 400, 200, "0.5u", "0.45u", "nc", "hold_l", "sn", "VSS")
     s.text(530, 150, "0.5/0.45: opens the pull-down\nwhile hold_l is low")
-    s.mos("n", "MNS", 400, 320, "3.2u", "3.2u", "sn", "ibias", "VSS", "VSS")
-    s.text(440, 370, "3.2/3.2: starving device,\n10 um2, carries I_S")
+    s.mos("n", "MNS", 400, 320, "6.4u", "8.5u", "sn", "ibias", "VSS", "VSS")
+    s.text(440, 370, "6.4/8.5: starving device,\n54 um2, L sets 0.63 I_S")
 
     s.wire("pbias", (0, -180), (380, -180))
     s.wire("in", (0, 20), (340, 20))
@@ -292,8 +292,8 @@ def vco_squarer(folder):
     s.mos("n", "MQN2", 400, 80, "0.3u", "0.45u", "qx", "in", "qn", "VSS")
     s.mos("n", "MQN1", 400, 200, "0.3u", "0.45u", "qn", "in", "qsn", "VSS")
     s.mos("n", "MQNS", 400, 320, "3.2u", "3.2u", "qsn", "ibias", "VSS", "VSS")
-    s.text(160, -270, "3.2/3.2: starving\ndevice, I_S")
-    s.text(160, 350, "3.2/3.2: starving\ndevice, I_S")
+    s.text(160, -270, "3.2/3.2: starving\ndevice, sets only\nthe squarer delay")
+    s.text(160, 350, "3.2/3.2: starving\ndevice, sets only\nthe squarer delay")
     s.text(160, -10, "0.3/0.45: Schmitt input,\nsmall load on in")
 
     s.wire("pbias", (0, -300), (380, -300))

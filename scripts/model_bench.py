@@ -16,11 +16,14 @@ ROOT = Path(__file__).resolve().parents[1]
 # en rises at 10 us and falls at T_OFF. The stage chain is clocked at 80 kHz,
 # the centre of the ring, and its delays are averaged over the edges of the
 # last WINDOW before en falls, where the core has settled at every corner.
+# The chain idles until T_CLOCK, some periods ahead of the window, because its
+# edges cost most of the run's time steps and none before the window is read.
 
 T_EN     = 10e-6
 T_OFF    = 380e-6
 T_END    = 392e-6
 WINDOW   = 90e-6
+T_CLOCK  = 257.5e-6
 AVERAGE  = 20e-6
 PERIOD   = 12.5e-6
 SPREAD   = 0.02
@@ -313,7 +316,7 @@ def inline_deck(deck_text, root, defined):
     inlined without the subcircuits that the bench's netlist already holds."""
     body = []
     for line in deck_text.splitlines()[1:]:
-        if line.strip().lower().startswith(".end") and not line.strip().lower().startswith(".ends"):
+        if line.strip().lower() == ".end":
             break
         if not line.strip().lower().startswith(".include"):
             body.append(line.replace("$ROOT", str(root)))
@@ -361,7 +364,7 @@ xw_run_l run_l 0 cparasitic c=4f
 * ---- stage chain ------------------------------------------------------------
 * The chain plays ring stages 4, 5, 1 and 2: the driver, the measured stage,
 * the stage that also drives the squarer, and its load.
-vpulse  pulse 0 pulse(0 {{vddl}} 20u 20n 20n {PERIOD / 2 * 1e6:g}u {PERIOD * 1e6:g}u)
+vpulse  pulse 0 pulse(0 {{vddl}} {T_CLOCK * 1e6:g}u 20n 20n {PERIOD / 2 * 1e6:g}u {PERIOD * 1e6:g}u)
 xdrv_p  drive pulse vddl vddl sg13_hv_pmos w=4u l=0.5u ng=1
 xdrv_n  drive pulse 0    0    sg13_hv_nmos w=2u l=0.6u ng=1
 xbias   ibias run_l vddl 0 pbias run_b vco_bias
@@ -400,22 +403,18 @@ def vddh_points(vdd):
     return sorted(set(VDDHS) | {round(vdd, 3)})
 
 
-def points_deck(header, netlist, vdd, temp):
+def points_deck(header, netlist, vdd):
     runs = []
     for vddh in vddh_points(vdd):
         runs.append(f"alterparam point_vdd = {vddh:g}\nreset\ntran 1u {T_POINT * 1e6:g}u\n"
                     + core_ok_measures(vddh_tag(vddh), vddh / 2)
                     + measures(vddh_tag(vddh)))
-    runs.append(f"alterparam point_vdd = {vdd:g}\nreset\n")
-    for point in TEMPS:
-        runs.append(f"option temp = {point:g}\ntran 1u {T_POINT * 1e6:g}u\n"
-                    + measures(f"temp_{point:g}"))
-    runs.append(f"option temp = {temp:g}\nalterparam point_vddl_start = 0\nreset\n"
+    runs.append(f"alterparam point_vdd = {vdd:g}\nalterparam point_vddl_start = 0\nreset\n"
                 f"tran 1u {T_POINT * 1e6 + 200:g}u\n"
                 "let vddl_at_run = -1\n"
                 "meas tran vddl_at_run find v(vddl) when v(run_h)=$&half_h rise=1\n"
                 "let vddl_present_v = vddl_at_run\nprint vddl_present_v\ndestroy all\n")
-    return f"""* model bench: reference core at temperature and VDDH points
+    return f"""* model bench: reference core at VDDH points and on a VDDL ramp
 .include {header}
 .include {netlist}
 
@@ -442,6 +441,46 @@ xcvref   vref 0 cap_cmim w=18.26u l=18.26u
 
 .control
 save v(vref) i(vis) v(run_h) v(vddl) v(en) v(core_ok)
+{"".join(runs)}.endc
+
+.end
+"""
+
+
+def temperature_deck(header, netlist):
+    """vref and I_S at each temperature point, one operating point each."""
+    runs = []
+    for point in TEMPS:
+        tag = f"temp_{point:g}"
+        runs.append(f"option temp = {point:g}\nop\n"
+                    f"let vref_{tag} = v(vref)\nlet i_s_{tag} = i(vis)\n"
+                    f"print vref_{tag} i_s_{tag}\ndestroy all\n")
+    return f"""* model bench: reference core at the temperature points
+.include {header}
+.include {netlist}
+
+* ---- supplies and enable ----------------------------------------------------
+vh  vddh 0 {{vdd}}
+vl  vddl 0 {{vddl}}
+ven en_b 0 0
+xen_p en en_b vddh vddh sg13_hv_pmos w=4u l=0.5u ng=1
+xen_n en en_b 0    0    sg13_hv_nmos w=2u l=0.6u ng=1
+
+* ---- core with the ring's bias as its load ----------------------------------
+xen_ctrl en core_ok pg vddl vddh 0 en_h pd_h run_h en_ctrl
+xrefcore vddh 0 en_h pd_h vref ibias_core core_ok pg refcore
+xls_down run_h vddl 0 run_l ls_down
+vis      ibias_core ibias 0
+xbias    ibias run_l vddl 0 pbias run_b vco_bias
+xcvref   vref 0 cap_cmim w=18.26u l=18.26u
+
+* ---- conducting state -------------------------------------------------------
+* Each point is steered away from the zero-current state of the core. One that
+* lands there all the same reads vref under 0.1 V, which stops the bench.
+.nodeset v(pg)={{vdd-0.68}} v(xrefcore.vg)=1.06 v(xrefcore.nb)=0.55 v(vref)=0.98
+
+.control
+save v(vref) i(vis)
 {"".join(runs)}.endc
 
 .end
@@ -668,7 +707,8 @@ def main():
         # ---- block transient and point set
         run_spice(folder, "stage", stage_deck(header, netlist))
         stage = measure_stage(read_table(folder / "stage.dat"), vdd, vddl)
-        points = parse_figures(run_spice(folder, "points", points_deck(header, netlist, vdd, temp)),
+        points = parse_figures(run_spice(folder, "points", points_deck(header, netlist, vdd))
+                               + run_spice(folder, "temperatures", temperature_deck(header, netlist)),
                                point_names(vdd))
         values = model_parameters(stage, points, mirror_ratio(netlist_text), vdd, vddl, temp)
         parameters = folder / "model_params.txt"
@@ -686,7 +726,7 @@ def main():
         # ---- transistor ring
         ring = parse_figures(
             run_spice(folder, "ring", ring_deck(header, netlist, ROOT, subckt_names(netlist_text))),
-            ["f_khz", "t_core_ok_us"])
+            ["f_khz"])
         if ring["f_khz"] <= 0:
             raise BenchError("the transistor ring gave no frequency")
     except BenchError as error:

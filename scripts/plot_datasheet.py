@@ -140,11 +140,9 @@ def plot_all(run_dir, sweep_dir, out_dir, source):
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for corner in CORNERS:
         data = read_wrdata(corner_file(run_dir, "line", corner, "line.dat"))
-        # The sweep starts at 300 us, once the core has settled at 1.6 V.
-        pairs = [(h, v) for t, h, v in zip(data["time"], data["v(vddh)"], data["v(vref)"])
-                 if t >= 300e-6]
-        if not pairs:
-            raise ValueError(f"line.dat at {corner}: no points of the sweep")
+        if "v(vddh)" not in data or "v(vref)" not in data:
+            raise ValueError(f"line.dat at {corner}: no v(vddh) or v(vref)")
+        pairs = list(zip(data["v(vddh)"], data["v(vref)"]))
         low = pairs[0][1]
         axis.plot([h for h, _ in pairs], [(v / low - 1) * 100 for _, v in pairs],
                   linewidth=0.9, label=f"{corner}, {low:.3f} V at 1.6 V")

@@ -205,8 +205,7 @@ def test_included_cells_already_in_the_netlist_are_dropped(tmp_path):
     body = bench.inline_deck(deck, tmp_path, {"leaf"})
     assert ".subckt leaf a b" not in body
     assert ".subckt top a b" in body and "xdut 1 0 top" in body
-    assert not any(line.startswith(".end") and not line.startswith(".ends")
-                   and line != ".endc" for line in body)
+    assert body[-2:] == ["run", ".endc"]
 
 
 # ---- the model in Icarus ------------------------------------------------------------
@@ -358,10 +357,23 @@ def test_core_ok_that_never_rose_fails():
 
 
 def test_points_deck_measures_core_ok_at_each_vddh(tmp_path):
-    deck = bench.points_deck(tmp_path / "h.spice", tmp_path / "n.spice", 2.0, 27.0)
+    deck = bench.points_deck(tmp_path / "h.spice", tmp_path / "n.spice", 2.0)
     for vddh, level in ((1.6, 0.8), (2.0, 1.0), (3.3, 1.65)):
         tag = bench.vddh_tag(vddh)
         assert f"meas tran t_ok_{tag} when v(core_ok)={level:g} rise=1" in deck
         assert f"print t_en_{tag} t_ok_{tag}" in deck
     assert "t_ok_vddh_2" in bench.point_names(2.0)
     assert "t_ok_vddh_2" not in bench.point_names(1.6)
+
+
+def test_temperature_deck_takes_an_operating_point_at_each_temperature(tmp_path):
+    deck = bench.temperature_deck(tmp_path / "h.spice", tmp_path / "n.spice")
+    control = deck.split(".control", 1)[1]
+    assert "tran" not in control and control.count("\nop\n") == len(bench.TEMPS)
+    for point in bench.TEMPS:
+        assert f"option temp = {point:g}\nop\n" in control
+        assert f"print vref_temp_{point:g} i_s_temp_{point:g}" in control
+    printed = {name for line in control.splitlines() if line.startswith("print")
+               for name in line.split()[1:]}
+    assert printed == {name for name in bench.point_names(2.0) if "_temp_" in name}
+    assert "option temp" not in bench.points_deck(tmp_path / "h.spice", tmp_path / "n.spice", 2.0)

@@ -15,36 +15,39 @@ C {devices/iopin.sym} 0 400 0 1 {name=p4 lab=VSS}
 C {devices/opin.sym} 900 480 0 0 {name=p5 lab=pbias}
 C {devices/opin.sym} 900 40 0 0 {name=p6 lab=run_b}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 1 {name=MNB
-l=10u
-w=10u
+l=20u
+w=20u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {10/10: I_S diode,
-matching area here,
+T {20/20: I_S diode,
+400 um2, weighs on
+both ring currents,
 never clamped (R6)} 10 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=MNM
 l=20u
-w=5u
+w=11u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {5/20: I_S/4 to the PMOS
-diode, 100 um2 for mismatch} 440 290 0 0 0.2 0.2 {}
+T {11/20: I_S/2 to the
+PMOS diode, so pbias
+settles before core_ok} 240 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -100 0 0 {name=MPB
-l=20u
-w=5u
+l=14u
+w=7u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-T {5/20: bias diode at I_S/4,
-100 um2, never clamped (R6)} 440 -30 0 0 0.2 0.2 {}
+T {7/14: diode at I_S/2, 98 um2
+for a fast pbias, never
+clamped (R6)} 440 -30 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 300 200 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 -100 0 0 {name=MRP
 l=0.45u

@@ -65,9 +65,11 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 T {3.2/3.2: starving
-device, I_S} 160 -270 0 0 0.2 0.2 {}
+device, sets only
+the squarer delay} 160 -270 0 0 0.2 0.2 {}
 T {3.2/3.2: starving
-device, I_S} 160 350 0 0 0.2 0.2 {}
+device, sets only
+the squarer delay} 160 350 0 0 0.2 0.2 {}
 T {0.3/0.45: Schmitt input,
 small load on in} 160 -10 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 420 -230 3 0 {name=l1 sig_type=std_logic lab=qsp}

@@ -26,7 +26,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 T {3.2/3.2: starving device,
-10 um2, carries I_S} 160 -150 0 0 0.2 0.2 {}
+small for a fast pbias} 160 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -60 0 0 {name=MP
 l=0.45u
 w=0.5u
@@ -55,15 +55,15 @@ spiceprefix=X
 T {0.5/0.45: opens the pull-down
 while hold_l is low} 530 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 320 0 0 {name=MNS
-l=3.2u
-w=3.2u
+l=8.5u
+w=6.4u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {3.2/3.2: starving device,
-10 um2, carries I_S} 440 370 0 0 0.2 0.2 {}
+T {6.4/8.5: starving device,
+54 um2, L sets 0.63 I_S} 440 370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 60 -230 0 1 {name=l1 sig_type=std_logic lab=run_l}
 C {devices/lab_wire.sym} 420 -100 3 0 {name=l2 sig_type=std_logic lab=sp}
 C {devices/lab_wire.sym} 420 160 3 0 {name=l3 sig_type=std_logic lab=nc}

@@ -37,7 +37,6 @@ ven     en_in  0 pwl(0 0 2u {vdd} 10u {vdd} 10.02u 0)
 
 .control
 save v(vddl) v(clk) v(ready) v(xdut.run_l) v(xdut.ready_l) v(xdut.clk_l) v(xdut.clk_ring)
-save v(xdut.xen_ctrl.vddl_ok)
 tran 100n $&t_end
 compose starts values $&start_1 $&start_2 $&start_3 $&start_4
 
@@ -48,20 +47,7 @@ meas tran t_run0 when v(xdut.run_l)=$&half_l rise=1
 meas tran t_rdy0 when v(ready)=$&half_h rise=1
 let t_from = t_run0
 let t_to = t_rdy0
-let edges = 0
-let k = 1
-while k le 40
-  let t_edge = -1
-  meas tran t_edge when v(xdut.clk_ring)=$&half_l rise=$&k td=$&t_from
-  if t_edge le t_from
-    break
-  end
-  if t_edge gt t_to
-    break
-  end
-  let edges = edges + 1
-  let k = k + 1
-end
+.include ../clock_edges.inc
 let count_first = edges
 let r28_ok = 1
 if t_rdy0 le 0
@@ -73,13 +59,11 @@ let dip = 0
 while dip lt n_dips
   let t_start = starts[dip]
   let t_cross = -1
-  let t_flag = -1
   let t_ready_low = -1
   let t_back = -1
   let t_run = -1
   let t_ready = -1
   meas tran t_cross when v(vddl)=$&vtrip_top fall=1 td=$&t_start
-  meas tran t_flag when v(xdut.xen_ctrl.vddl_ok)=$&half_h fall=1 td=$&t_start
   meas tran t_ready_low when v(ready)=$&tenth_h fall=1 td=$&t_start
   meas tran t_back when v(vddl)=$&vtrip_top rise=1 td=$&t_start
   meas tran t_ready when v(ready)=$&half_h rise=1 td=$&t_start
@@ -120,20 +104,9 @@ while dip lt n_dips
     let window = (time gt t_hold) * (time lt t_rearm)
     let clk_max = vecmax(v(clk)*window)
     let ready_max = vecmax(v(ready)*window)
-    let edges = 0
-    let k = 1
-    while k le 40
-      let t_edge = -1
-      meas tran t_edge when v(xdut.clk_ring)=$&half_l rise=$&k td=$&t_run
-      if t_edge le t_run
-        break
-      end
-      if t_edge gt t_ready
-        break
-      end
-      let edges = edges + 1
-      let k = k + 1
-    end
+    let t_from = t_run
+    let t_to = t_ready
+.include ../clock_edges.inc
     let count = edges
   end
 

@@ -44,7 +44,6 @@ meas tran t_ready when v(ready)=$&half_h rise=1 td=20u
 let trip_rise = 0
 let vddl_at_run_h = 0
 let seq_at_run = 1e3
-let count = 0
 if t_flag_up gt 20e-6
   meas tran trip_rise find v(vddl) at=$&t_flag_up
 end
@@ -57,21 +56,10 @@ if t_run_l gt 20e-6
   meas tran clk_l_at find v(xdut.clk_l) at=$&t_probe
   let seq_at_run = max(ready_l_at, clk_l_at)
 end
-if t_ready gt t_run_l
-  let k = 1
-  while k le 40
-    let t_edge = -1
-    meas tran t_edge when v(xdut.clk_ring)=$&half_l rise=$&k td=$&t_run_l
-    if t_edge le t_run_l
-      break
-    end
-    if t_edge gt t_ready
-      break
-    end
-    let count = count + 1
-    let k = k + 1
-  end
-end
+let t_from = t_run_l
+let t_to = t_ready
+.include $ROOT/benches/clock_edges.inc
+let count = edges
 
 * ---- verdict ---------------------------------------------------------------------------
 * run_h and the flag cross mid-rail some ns apart, so run_h is judged by the

@@ -141,8 +141,8 @@ The main job is the whole-macro wake-up at the typical corner. It creates the
 virtual environment `.venv` with the Python packages of `requirements.txt`
 (make puts its bin first on PATH, so a distribution's own python3 serves),
 builds the netlists, the sequencer and
-the layout, runs the wakeup bench through `signoff sim` and plots en, vref,
-clk and ready to `doc/wakeup_tt.png`:
+the layout, runs the wakeup bench through `signoff sim` at tt with VDDL
+1.2 V and plots en, vref, clk and ready to `build/wakeup_tt.png`:
 
 ```
 make wakeup
@@ -150,8 +150,8 @@ make wakeup
 
 ![Wake-up at the typical corner](doc/wakeup_tt.png)
 
-The plot above was drawn by `scripts/plot_wakeup.py` from the tt wakeup run
-of the `signoff run` that gave the tables above (extracted refcore, other
+The plot above was drawn by `make datasheet-plots` (`scripts/plot_wakeup.py`)
+from the tt wakeup run of the `signoff run` that gave the tables above (extracted refcore, other
 blocks schematic). en rises at 10 us, vref settles within 1 % 62.5 us
 after it, the ring starts
 once core_ok has risen, and ready and the clock follow once the count of three
@@ -189,7 +189,8 @@ PNGs). `make flow` runs the OpenROAD flow of the sequencer alone.
 ## 5 Tools
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem,
-Magic, Yosys, Icarus Verilog 13 (version 12 does not compile the model),
+Magic, Yosys, Icarus Verilog 13 (version 12 compiles the model and passes
+`make test`, but the sequencer's logic benches need 13),
 Verilator, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, default
 `/opt/orfs/flow`) and KLayout, Python 3 with its venv module (Debian package
 python3-venv), in which `make setup` installs the packages of
