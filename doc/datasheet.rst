@@ -228,12 +228,14 @@ en is driven by an hv inverter on VDDH with 20 ns edges in every testbench.
 ============================
 
 The figures below come from the ``signoff run`` of
-``signoff/trickle_refclock.toml`` in ``.ci/run`` on a clean clone of commit 97a475c of this
+``signoff/trickle_refclock.toml`` in ``.ci/run`` on a clean clone of commit dffbec4 of this
 step, from the bench named in each row. Source E means that the
 reference core is its extracted layout and every other block a schematic with
 estimated wire loads, which is how every bench of that run simulates the
-macro. Source M is the real-number model and source L the logic in Icarus or
-the OpenROAD flow. Limits are those of the specification.
+macro. Source S means the reference core's three schematic leaves, which the
+loop bench joins itself because it breaks nets inside the drawn core. Source M
+is the real-number model and source L the logic in Icarus or the OpenROAD
+flow. Limits are those of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -248,16 +250,16 @@ the OpenROAD flow. Limits are those of the specification.
      - Bench
    * - Enable to ready
      - at most 250 us
-     - 149.0 us
-     - 201.4 us
-     - 140.6 us
+     - 145.6 us
+     - 197.0 us
+     - 139.6 us
      - E
      - wakeup
    * - vref from final when ready rises
      - at most 1 %
+     - 0.013 %
+     - 0.0052 %
      - 0.011 %
-     - 0.0050 %
-     - 0.010 %
      - E
      - wakeup
    * - vref within 1 % of final, from en
@@ -269,9 +271,9 @@ the OpenROAD flow. Limits are those of the specification.
      - wakeup
    * - First ring edge, from en
      -
-     - 98.1 us
-     - 139.6 us
-     - 88.7 us
+     - 98.0 us
+     - 139.4 us
+     - 88.6 us
      - E
      - wakeup
    * - Core start-up on 1 us and 1 ms ramps and on en
@@ -291,14 +293,14 @@ the OpenROAD flow. Limits are those of the specification.
    * - Temperature coefficient, box method, 0 to 70 C
      - at most 250 ppm/C
      - 21.7 ppm/C
-     - 18.4 ppm/C
-     - 26.5 ppm/C
+     - 18.3 ppm/C
+     - 26.6 ppm/C
      - E
      - tempco
    * - Line sensitivity, VDDH 1.6 to 3.3 V
      - at most 1 %/V
      - 0.087 %/V
-     - 0.079 %/V
+     - 0.080 %/V
      - 0.098 %/V
      - E
      - line
@@ -309,18 +311,32 @@ the OpenROAD flow. Limits are those of the specification.
      - 55.1 dB
      - E
      - psrr
+   * - Loop gain, vref to MR gate loop broken at vg, largest magnitude
+     - at most 0.5
+     - 0.316
+     - 0.320
+     - 0.310
+     - S
+     - loop_gain
+   * - Loop gain, mirror loop broken at pg, largest magnitude
+     - at most 0.5
+     - 0.505
+     - 0.509
+     - 0.496
+     - S
+     - loop_gain
    * - Active current, VDDH and VDDL summed, 2.0 V, 27 C
      - at most 0.6 uA
-     - 0.206 uA
+     - 0.214 uA
      -
      -
      - E
      - current
    * - Active current at VDDH 3.3 V
      -
-     - 0.231 uA
+     - 0.242 uA
      -
-     - 0.410 uA
+     - 0.421 uA
      - E
      - current
    * - VDDH current in power-down, 70 C
@@ -339,16 +355,16 @@ the OpenROAD flow. Limits are those of the specification.
      - powerdown
    * - Ring frequency
      - 50 to 150 kHz
-     - 78.4 kHz
-     - 64.8 kHz
-     - 76.6 kHz
+     - 83.6 kHz
+     - 69.4 kHz
+     - 77.9 kHz
      - E
      - vco
    * - Model ring frequency against the transistor ring
      - at most 3 %
-     - 0.39 %
-     - 0.53 %
-     - 1.00 %
+     - 0.27 %
+     - 0.19 %
+     - 1.17 %
      - M
      - model
    * - Sequencer bench failures, unknown outputs after reset
@@ -373,8 +389,11 @@ the OpenROAD flow. Limits are those of the specification.
      - L
      - flow
 
-The noise of vref was not simulated. ngspice's devices are silent in
-transient, and the reference is not characterised with ``.noise``.
+Both self-biased loops are positive-feedback loops whose gain falls 3 dB
+between 20 and 30 kHz without a peak, so the worst magnitude is the DC value
+and no phase margin exists to quote. The noise of vref is given in section
+7.1 and the clock's period jitter, an estimate from ``.noise``, in section
+8.1.
 
 5 Wake-up
 =========
@@ -412,25 +431,26 @@ of the same run (source E). All are counted from en rising.
      - 134.8 us
      - 86.3 us
    * - First ring edge
-     - 98.1 us
-     - 139.6 us
-     - 88.7 us
+     - 98.0 us
+     - 139.4 us
+     - 88.6 us
    * - ready
-     - 149.0 us
-     - 201.4 us
-     - 140.6 us
+     - 145.6 us
+     - 197.0 us
+     - 139.6 us
 
 .. image:: wakeup_tt.png
 
 The plot above is the tt wakeup run of the same ``signoff run`` (source E).
 en rises at 10 us. The ring starts at core_ok, ready rises after five ring
 cycles (two of the synchroniser and three counted) and clk follows from the
-next clock-low phase. ready follows vref's 1 % settling by 108 us at tt,
-104 us at slow and 98 us at fast. At the slowest crossing of the ranges (ss,
+next clock-low phase. ready follows vref's 1 % settling by 104 us at tt,
+100 us at slow and 97 us at fast. At the slowest crossing of the ranges (ss,
 0 C, VDDH 1.6 V, VDDL 1.32 V), where the ring runs slowest, ready comes
-208.1 us after en (own row ready_time_slow_vddl_1v32 of the same run), and
-ten mismatch samples there gave a mean plus three sigma of 221.3 us
-(``make ready-mismatch``, design review section 4).
+202.9 us after en (own row ready_time_slow_vddl_1v32 of the same run), and
+30 mismatch samples there gave a mean of 203.7 us, a sigma of 5.65 us and a
+mean plus three sigma of 220.6 us (``make ready-mismatch``, design review
+section 4).
 
 6 Power-down
 ============
@@ -441,10 +461,10 @@ only after run_h has fallen and then clamps every PMOS gate of the core to
 VDDH, every NMOS gate to VSS and vref to VSS. The ring is clamped with its
 squarer output low. No node on either rail floats in power-down.
 
-In power-down the macro draws 0.027 nA from VDDH at tt and 70 C and
-0.185 nA at fast (source E, powerdown bench, from a transient with en low).
+In power-down the macro draws 0.038 nA from VDDH at tt and 70 C and
+0.209 nA at fast (source E, powerdown bench, from a transient with en low).
 The kit's models leave out GIDL, which these figures therefore lack. The
-logic rail leaks 16.2 nA at tt and 118.4 nA at fast, mostly in the flip-flops
+logic rail leaks 13.3 nA at tt and 97.6 nA at fast, mostly in the flip-flops
 and the latch of the sequencer, and that figure is reported, not bound. When
 en falls on a running macro, ready and clk fall 96 ns (tt), 200 ns (slow) and
 34 ns (fast) before vref leaves its 1 % band, from the power-down order runs
@@ -463,20 +483,57 @@ VDDH at the three corners.
 .. image:: vref_vddh.png
 
 Both curves come from the ``signoff run`` of ``.ci/run`` (source E). The
-temperature curve is the tempco bench, one start-up transient at each of nine
-temperatures at VDDH 2.0 V. vref is curved with its maximum near 27 C at every
-corner, which is the residue of the threshold cancellation. The VDDH curve is
-the line bench, in which VDDH ramps from 1.6 to 3.3 V in 2 ms once the core has
-settled at 1.6 V. The small step at the start of that curve is the ramp's own
-dynamic error, and the line sensitivity is read over the whole ramp, so it
-contains it. With the followers' drains on vb the line is 0.08 to 0.10 %/V,
-against 0.47 to 0.52 %/V before this step.
+temperature curve is the tempco bench, the conducting operating point at each
+of nine temperatures at VDDH 2.0 V, with the core current checked at each.
+vref is curved with its maximum near 27 C at every corner, which is the
+residue of the threshold cancellation. The VDDH curve is the line bench, a DC
+sweep of VDDH from 1.6 to 3.3 V in 10 mV steps from the conducting operating
+point at 1.6 V. With the followers' drains on vb the line is 0.08 to
+0.10 %/V.
+
+7.1 Noise
+---------
+
+The noise bench runs ``.noise`` on the extracted core at its operating point,
+with vref loaded by its 18.26 um square MIM capacitor and the output taken at
+vref (input source VDDH's). The table below gives the output noise density
+at two spot frequencies and the noise integrated from 0.1 to 10 Hz, from the
+``signoff run`` of ``.ci/run`` (source E, stretch rows without a limit).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Output noise of vref
+     - tt
+     - slow
+     - fast
+   * - Density at 100 Hz
+     - 4948 nV/sqrt(Hz)
+     - 5116 nV/sqrt(Hz)
+     - 4790 nV/sqrt(Hz)
+   * - Density at 1 kHz
+     - 3666 nV/sqrt(Hz)
+     - 3784 nV/sqrt(Hz)
+     - 3568 nV/sqrt(Hz)
+   * - 0.1 to 10 Hz, rms
+     - 84.2 uV
+     - 87.2 uV
+     - 80.9 uV
+
+The largest contributions at tt come from the nb diode M1, its mirror MP1,
+and MPT and MPA2 of the stack, read from one ``.noise`` run outside the bench.
 
 8 Oscillator
 ============
 
 The ring has five identical current-starved stages on VDDL, each starved by
-I_S mirrored from the core and loaded by a 3.2 um square MIM capacitor. While
+I_S mirrored from the core and loaded by a 3.2 um square MIM capacitor. The
+NMOS starving device MNS (6.4/8.5) mirrors ibias from MNB (20/20) at a W/L
+ratio of 0.75, and the PMOS starving device MPS (3.2/3.2) mirrors pbias from
+the 7/14 diode, which MNM (11/20) feeds with 0.55 I_S, so the PMOS side runs
+at about 1.1 I_S. The sizes put the area where the frequency's mismatch
+weighs (section 9). While
 run_l is low, stage 1 is held high and the other stages settle to alternate
 levels behind it, so the ring always starts from one state, and the Schmitt
 squarer holds clk_ring low. The period is the sum of the stage delays,
@@ -487,13 +544,53 @@ tt over temperature and over VDDL.
 
 .. image:: vco_sweep.png
 
-The sweep comes from ``make datasheet-runs`` at tt (source E, vco bench): the
-ring runs at 74.3, 79.2 and 81.2 kHz at 0, 35 and 70 C, and at 89.1, 78.4 and
-68.4 kHz with VDDL at 1.08, 1.2 and 1.32 V. The ring's swing still follows
-VDDL, about -110 %/V at tt, because no local ring rail was built. Both VDDL
-crossings stay inside the 50 to 150 kHz row, with 105.5 kHz at ff, 70 C,
-VDDL 1.08 V and 59.9 kHz at ss, 0 C, VDDL 1.32 V (``make crossings``, run
-before this step and not run again).
+The sweep comes from ``make datasheet-runs`` at tt on commit dffbec4 (source
+E, vco bench, which starts from the settled core with the ring held): the
+ring runs at 80.6, 84.1 and 84.7 kHz at 0, 35 and 70 C, and at 96.1, 83.6
+and 72.0 kHz with VDDL at 1.08, 1.2 and 1.32 V. The ring's swing still
+follows VDDL, about -120 %/V at tt, because no local ring rail was built.
+Both VDDL crossings stay inside the 50 to 150 kHz row, with 109.1 kHz at ff,
+70 C, VDDL 1.08 V and 66.1 kHz at ss, 0 C, VDDL 1.32 V (``make review-r9``
+on the resized ring).
+
+8.1 Period jitter
+-----------------
+
+ngspice's devices make no noise in a transient, so the period jitter is an
+estimate from ``.noise``, not a simulated jitter. The ring_jitter bench holds
+one stage at its trip point (input at the level where its output crosses
+VDDL/2, biased by vco_bias from a core of its own and loaded by a second
+stage) and integrates its output noise from f_low = 1/(2 pi^2 t_d) upward,
+with t_d one tenth of the period, which counts the noise gathered on the
+node during one stage delay and leaves out the slow wander of the frequency.
+That noise over the slope of a running ring's edge at VDDL/2 gives the timing
+error of one edge, and ten edges summed as independent give the period's.
+The table below is from the ``signoff run`` of ``.ci/run`` (source E, ring
+schematic, stretch rows).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Estimate
+     - tt
+     - slow
+     - fast
+   * - Period jitter, rms
+     - 20.2 ns
+     - not measured
+     - 24.2 ns
+   * - Relative to the period
+     - 1685 ppm
+     - not measured
+     - 1884 ppm
+
+Both branches conduct at the held trip point, which overstates the noise of
+a switching edge. The shared bias (MNB and the core's MPB) is common to every
+stage, so the sum of independent edges understates its part, which was about
+30 % of the noise power at 100 kHz at tt in a run made before the ring's bias
+devices were resized. The falling edges are about half as steep as the
+rising ones and set most of the figure.
 
 9 Mismatch and crossings
 ========================
@@ -513,27 +610,68 @@ of every typical sample.
      - 30 samples
    * - Ring frequency, sigma over mean, tt
      - at most 0.05
-     - 0.0460 (71.3 to 85.3 kHz)
+     - 0.0343 (78.2 to 88.7 kHz)
    * - Ring frequency, sigma over mean, slow (own row)
      - at most 0.05
-     - 0.0452
+     - 0.0389 (64.0 to 73.6 kHz)
    * - Temperature coefficient, each sample
      - at most 250 ppm/C
-     - 14.9 to 78.7 ppm/C
+     - 14.9 to 78.8 ppm/C
    * - Line sensitivity, each sample
      - at most 1 %/V
-     - 0.075 to 0.097 %/V
+     - 0.079 to 0.092 %/V
    * - vref at 27 C, sigma over mean (not bound)
      -
      - 0.0087
 
-The ring's spread is closer to its limit than in the runs before the
-supply-loss step, which gave 0.0377 at tt and 0.0376 at slow on the netlists
-before the new flag, dip sense and tied rings. The cause was not isolated,
-and the devices added ahead of the ring in each step re-draw the samples. A
-sigma taken from 30 samples has a standard error of about 13 %. The quiet
-supply of the stack's followers took the reference's own spread at 27 C from
-0.0123 to 0.0087 and the worst sample's tempco from 117.7 to 78.7 ppm/C.
+The ring's spread is budgeted by device group from ``make vco-contrib``,
+which runs the vco bench over 30 samples at tt with one group's mismatch at
+a time. The table below gives each group's share on the resized ring and
+before it (design notes, section 10.4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Group
+     - Devices
+     - Before
+     - Now
+   * - Core current I_P
+     - refcore except MPB
+     - 3.89 %
+     - 3.91 %
+   * - I_S source
+     - MPB 3/20 of ptat_core
+     - 1.09 %
+     - 1.10 %
+   * - Bias diode of both ring sides
+     - MNB 20/20 (10/10)
+     - 2.27 %
+     - 1.14 %
+   * - PMOS side of the chain
+     - MNM 11/20, diode 7/14 (5/20, 5/20)
+     - 1.10 %
+     - 0.88 %
+   * - Starving devices
+     - MNS 6.4/8.5 (3.2/3.2), MPS 3.2/3.2
+     - 1.73 %
+     - 0.98 %
+   * - Every other device
+     -
+     - not measured
+     - 0.57 %
+
+The ring's own chain now adds 1.8 % in quadrature, against 3.1 % before,
+and the core current's share of 3.9 % sets the spread. The groups sum in
+quadrature to 4.45 %, over the 4 % aimed at, while the run with every device
+at once gave 3.43 %, and this CI run 0.0343 at tt and 0.0389 at slow. Each
+group's 30 samples know its sigma to about 13 %. The vco bench now draws
+each sample's devices in a new order, because its run_h inverter stands
+ahead of the core, so its samples differ from those of the runs before.
+The quiet supply of the stack's followers took the reference's own spread at
+27 C from 0.0123 to 0.0087 and the worst sample's tempco from 117.7 to
+78.7 ppm/C.
 
 The spread of the core current is set mostly by the stack sinks MS1 to MS3,
 which are therefore built as two parallel strings of two series units each.
@@ -965,23 +1103,28 @@ ready before vref leaves 1 % and be followed by a fresh count.
 14 Limitations
 ==============
 
-Every row is met in the ``signoff run`` of ``.ci/run`` of this step, and
-``signoff/pending`` lists the open findings of the design review. The
-following is not modelled or not done.
+Every row is met in the ``signoff run`` of ``.ci/run`` of this step except
+loop_gain_pg at tt and slow, and ``signoff/pending`` lists it with the open
+findings of the design review. The following is not modelled or not done.
 
 * Only the reference core is drawn and extracted. en_ctrl, the vco, the level
   shifters and the routed sequencer are simulated as schematics or gate
   netlists with estimated wire loads, and the macro has no top-level layout.
 * The kit's models leave out GIDL, so the power-down figures lack it.
-* Noise of vref and jitter of the clock were not simulated.
+* The period jitter is an estimate from ``.noise`` of one held stage
+  (section 8.1), because ngspice's devices make no noise in a transient.
 * The ring's frequency follows VDDL (about -110 %/V at tt).
 * A fall of VDDH from 1.6 to 1.0 V in 1 us at the slow corner moves vref up
   to 1.06 % from its settled value before ready falls (section 13.4).
 * Rising VDDH ramps between about 0.2 and 1 V/us move vref 1.0 to 1.2 % from
   its line before ready falls (section 13.5).
-* refcore's area (13,876 um2) is over its 12,134 um2 line since the follower
-  supply, the two-way slew sense and the pg shield tracks were added.
-* The self-biased loops' stability is not shown yet.
+* refcore's area (13,876 um2) is over the 12,134 um2 of the macro's
+  floorplan sketch since the follower supply, the two-way slew sense and the
+  pg shield tracks were added, and the macro's area is judged only when the
+  top is placed.
+* The mirror loop's gain at pg is 0.505 at tt and 0.509 at slow, over the
+  0.5 that both self-biased loops must keep (section 4), on the schematic
+  leaves. Both loop gains are measured on the schematic leaves only.
 * The model's stage delays have no VDDL term. It is exact at the VDDL of its
   block runs and warns when run at another.
 * The length of the triode resistor MR (60 um) has not been checked against

@@ -894,20 +894,97 @@ lowering it at the same current needs the core's devices resized, with the
 stack re-tuned for tempco and the core redrawn, which this step did not
 attempt. loop_gain_pg is listed in ``signoff/pending``.
 
+10.4 The ring's mismatch by device group
+----------------------------------------
+
+``make vco-contrib`` runs the vco bench over 30 fixed-seed samples at tt
+once for each device group, with every other device's mismatch switched off
+(mm_ok=0), and once with every device. The table below gives each group's
+sigma over mean before and after the ring's bias devices were resized
+(MNB 10/10 to 20/20, MNM 5/20 to 11/20 with the PMOS diode 5/20 to 7/14, so
+the PMOS side runs at I_S/2, and the NMOS starving devices 3.2/3.2 to
+6.4/8.5). Each group's samples are fresh draws. The run of every other
+device before the resize lost one sample to a failed operating point, the
+failure that section 10.1 mends, and the full run before it is the vco
+bench's own 30 samples at tt on the old sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Group
+     - Before
+     - After
+   * - Core (refcore without MPB)
+     - 3.89 %
+     - 3.91 %
+   * - MPB of ptat_core (I_S source)
+     - 1.09 %
+     - 1.10 %
+   * - MNB
+     - 2.27 %
+     - 1.14 %
+   * - MNM and the PMOS diode
+     - 1.10 %
+     - 0.88 %
+   * - Starving devices
+     - 1.73 %
+     - 0.98 %
+   * - Every other device
+     - not measured
+     - 0.57 %
+   * - Sum in quadrature
+     - 5.07 % without the rest
+     - 4.45 %
+   * - Every device at once
+     - 4.06 %
+     - 3.43 %
+
+The ring's own chain (MNB, MNM with its diode, the starving devices and the
+rest) fell from 3.1 % (without the rest) to 1.8 %, and with MPB from 3.3 to
+2.1 %. The core's
+share, 3.9 % against the 3.2 % of the hand budget, now sets the figure, so
+the sum of the groups stays over the 4 % aimed at, while the run with every
+device gave 3.43 %. The groups' 30 samples each know sigma to about 13 %,
+which covers most of the gap between the sum and the full run.
+
+With the PMOS side at I_S/2 and the NMOS starving devices 8.5 um long, the
+ring runs at 83.6, 69.4 and 77.9 kHz at tt, slow and fast (78.3, 64.7 and
+76.5 kHz before), and at 109.1 and 66.1 kHz at the two VDDL crossings of
+``make review-r9``. The wake-up at the slow crossing came 5 us earlier, at
+202.9 us.
+
+10.5 Slips in the new benches
+-----------------------------
+
+ngspice rejects ``meas`` on a noise plot, and the error voids the run, so the
+noise bench reads its spot densities at exact points of the sweep. A ``save``
+placed before the operating point hid the vectors that the later analyses
+needed, and plot numbers moved between runs, so the decks carry values across
+plots in variables. The ring_jitter bench finds the held stage's trip point
+with one DC sweep in 2 mV steps, because a finer second sweep near the trip
+did not converge. On the resized ring at slow the stage's gain there is so
+high that the interpolated level put its output at 0.671 V instead of
+0.54 V, and the script refuses that point, so the slow figure is missing and
+listed in ``signoff/pending``.
+
 11 Open points
 ==============
 
-The ring's mismatch spread read 0.0471 (tt) and 0.0459 (slow) in the CI run
-of the supply-loss step, against 0.0377 and 0.0376 before the new flag, dip
-sense and tied rings, while both rows allow 0.05. The devices added ahead of
-the ring in this step re-draw every sample.
+The core current's share of the ring's mismatch, 3.9 % from 30 samples,
+stands over the 3.2 % of the hand budget, and it alone keeps the sum of the
+device groups over 4 %. The CI run of commit dffbec4 gave 0.0343 at tt and
+0.0389 at slow against the 0.05 of both rows.
 
-The wake-up at the slow corner moved from 197.6 to 201.4 us and at the slow
-corner with VDDL 1.32 V from 204.2 to 208.1 us in this step, 4.4 us under
-the 212.5 us of ready_time_slow_vddl_1v32, and ``make ready-mismatch`` (ten
-samples there) gave a mean plus three sigma of 221.3 us against 250 us. The ring's own leaves did not change,
-and the cause was not isolated; a sigma from 30 samples has a standard error
-of about 13 %.
+The wake-up at the slow crossing moved from 208.1 to 202.9 us with the
+resized ring, 9.6 us under the 212.5 us of ready_time_slow_vddl_1v32, and
+``make ready-mismatch`` (30 samples there) gave a mean plus three sigma of
+220.6 us against 250 us.
+
+CI's clean-clone run of commit dffbec4 took 2182 s with about five other
+simulations on the machine, so its 214.5 core-minutes are an upper bound, and
+no run of it on an otherwise idle machine was made. The ring_jitter bench's
+trip search fails at slow on the resized ring (section 10.5).
 
 MR is drawn as one 0.5/60 device. Its length has not been checked against the
 range over which the kit's hv models were fitted. The kick limiter, once

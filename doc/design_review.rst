@@ -15,7 +15,9 @@ the first cut's netlists and runs, and a third (R21 to R26) from building the
 model, the logic benches and the flow. A fourth round (R27 to R39, m7 to m9)
 came from reading the landed netlists and layout and from running cases that
 no bench ran, such as a lost logic rail and a sagging VDDH, and R40, R41 and
-m10 from ramping VDDH inside its range on the drawn core. Each finding below
+m10 from ramping VDDH inside its range on the drawn core. R42 to R44 and m11
+came from the mismatch and run times of the supply-loss step's CI run and from
+a floorplan sketch of the macro. Each finding below
 gives the failing case, its severity, the fix (or the reason for none) and the
 test or run that covers it. Runs named ``make review-*`` are whole-macro runs
 recorded in section 2, and ``make crossings`` runs the blocks at the crossings
@@ -400,7 +402,7 @@ of section 3. Where a finding is not covered yet, the table says so.
      - COUNT cut to 3, because vref has settled long before core_ok at
        every column. Own rows ready_time_margin (every corner) and
        ready_time_slow_vddl_1v32 hold 212.5 us. ``make ready-mismatch`` runs
-       the slowest crossing over ten fixed-seed samples (section 4).
+       the slowest crossing over 30 fixed-seed samples (section 4).
      - ready_time_margin and ready_time_slow_vddl_1v32 in CI, and
        ``make ready-mismatch``.
    * - R36
@@ -476,6 +478,46 @@ of section 3. Where a finding is not covered yet, the table says so.
        the loop.
      - ``make slew-curve`` at the three corners, recorded in datasheet
        section 13.5.
+   * - R42
+     - The ring's frequency mismatch sat at 4.6 % by hand budget against
+       the 5 % row, and every device added ahead of the ring re-draws the
+       samples, so the row would pass or fail by the seed set.
+     - Serious
+     - Area where the weight is: MNB 20/20, MNM 11/20 feeding the PMOS
+       diode 7/14 at I_S/2, and the NMOS starving devices 6.4/8.5. The
+       contribution runs (``make vco-contrib``, 30 samples at tt with one
+       group's mismatch at a time) took the ring chain's share from
+       3.1 % to 1.8 %, while the core's own share,
+       3.9 %, is unchanged, so the sum is 4.45 %, over the 4 %
+       aimed at (design notes, section 10.4).
+     - vco_mismatch and vco_mismatch_slow in CI (0.0343 and
+       0.0389), and ``make vco-contrib``.
+   * - R43
+     - CI took 44 minutes where the supply-loss step was made, and 160
+       core-minutes of spec runs, 67 of them in the 60 vco mismatch
+       samples, each running the core through its start-up and core_ok
+       timer.
+     - Serious
+     - The vco bench starts from the settled core with the ring held and
+       times two periods, the tempco and line benches take operating
+       points, and the model bench idles its stage chain
+       (design notes, sections 10.1 and 10.2). ``make core-minutes`` reads
+       each bench's core time from the run folders.
+     - The README's core-minutes table from the clean-clone run it names:
+       214.5 core-minutes in all and 2182 s on a clean clone, read on a
+       machine shared with about five other simulations, so about 1.5
+       times what the same runs take on cores of their own. 100
+       core-minutes and 30 minutes are not shown yet.
+   * - R44
+     - The area budget did not close: refcore stood at 12,134 um2 against
+       its 11,400 line, and the blocks and rails did not fit the die.
+     - Minor
+     - Re-budgeted from a floorplan sketch at 26,500 um2, refcore counted
+       as drawn. refcore has since grown to 13,876 um2 (97.2 um tall) for
+       the slew sense and the pg shield tracks, so the sketch must be
+       checked again when the top is placed.
+     - The macro's area figure, when the top is drawn. Open in
+       ``signoff/pending`` under macro_layout.
    * - m10
      - pg ran from refcore to en_ctrl and both ls_up with no wire load.
      - Minor
@@ -501,6 +543,13 @@ of section 3. Where a finding is not covered yet, the table says so.
        threshold.
      - r28_dips_tt: ready falls 0.51 us after VDDL passes 0.95 V in the
        dips to 0.7 V.
+   * - m11
+     - Ten samples of ``make ready-mismatch`` know sigma to about 24 %, so
+       their 221.3 us was no mean-plus-three-sigma bound.
+     - Minor
+     - 30 fixed-seed samples at ss, 0 C, VDDH 1.6 V, VDDL 1.32 V.
+     - ``make ready-mismatch``: mean 203.7 us, sigma 5.65 us, mean
+       plus three sigma 220.6 us against 250 us.
    * - m9
      - Only the macro configuration simulates the whole extraction, so
        rows bound on extracted transistors must be judged there.
@@ -871,14 +920,12 @@ VDDL 1.32 V) gave ready at 200.1 us, and with the dip sense as well
 =============================
 
 ``make ready-mismatch`` runs the whole macro at the slowest crossing (ss,
-0 C, VDDH 1.6 V, VDDL 1.32 V) with the extracted refcore over ten fixed-seed
+0 C, VDDH 1.6 V, VDDL 1.32 V) with the extracted refcore over 30 fixed-seed
 mismatch samples and takes mean, sigma and mean plus three sigma of
-ready_time. Its latest run was made on the design of the VDDH-slew step
-(follower drains on vb, the two-way slew sense, MCNB), five samples at a
-time, in 24 minutes. The run before, on the supply-loss step's design with
-the dip sense, gave a mean of 205.3 us, a sigma of 4.89 us and 220.0 us for
-mean plus three sigma; the first, with COUNT 3 before those changes, gave
-198.1 us, 5.38 us and 214.2 us.
+ready_time. Its latest run was made on the design of commit dffbec4 (the
+ring's bias resized), three samples at a time beside other runs, in about 95 minutes. The run
+before, ten samples on the VDDH-slew step's design, gave a mean of 207.7 us,
+a sigma of 4.53 us and 221.3 us for mean plus three sigma.
 
 .. list-table::
    :header-rows: 1
@@ -887,20 +934,20 @@ mean plus three sigma; the first, with COUNT 3 before those changes, gave
    * - Figure
      - Value
    * - Nominal ready
-     - 208.1 us
+     - 202.9 us
    * - Samples, lowest to highest
-     - 203.9 to 218.4 us
+     - 191.8 to 217.1 us
    * - Mean
-     - 207.7 us
+     - 203.7 us
    * - Sigma
-     - 4.53 us
+     - 5.65 us
    * - Mean plus three sigma
-     - 221.3 us, 28.7 us under the 250 us limit
+     - 220.6 us, 29.4 us under the 250 us limit
    * - Mean less three sigma
-     - 194.1 us
+     - 186.8 us
 
-At the slow corner the ring's sigma over mean was 0.0452 over 30 samples of
-the vco bench in the CI run of the VDDH-slew step (own row vco_mismatch_slow,
-limit 0.05), against 0.0459 in the supply-loss step's run and 0.0376 before
-the new flag and dip sense (datasheet, section 9).
+At the slow corner the ring's sigma over mean was 0.0389 over 30 samples of
+the vco bench in the CI run of commit dffbec4 (own row vco_mismatch_slow,
+limit 0.05), against 0.0452 in the VDDH-slew step's run before the ring's
+bias was resized (datasheet, section 9).
 

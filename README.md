@@ -50,16 +50,19 @@ The table below gives each row of the specification at the three corners of
 the sign-off (tt 2.0 V 27 C VDDL 1.2 V, slow ss 1.6 V 0 C VDDL 1.08 V, fast ff
 3.3 V 70 C VDDL 1.32 V). The figures are from the benches of the `signoff run`
 of `signoff/trickle_refclock.toml` in `.ci/run` on a clean clone of commit
-97a475c, read from the bench named in the last column. In every bench the
+dffbec4, read from the bench named in the last column. In every bench the
 reference core (startup, ptat_core, vref_stage) is its extracted layout, and
 the other blocks are schematics with estimated wire loads, so the four rows
 that the specification binds on extracted transistors (ready time, settling,
 tempco, line) are judged on the extracted core. The model row compares the
 real-number model with the transistor ring, and the logic rows come from
 Icarus and the OpenROAD flow. The power-down figures do not contain GIDL,
-which the kit's models leave out. Every row is met, and both configurations
-ended SIGNOFF PASS in that run. The open findings of the design review are
-listed in `signoff/pending`, among them rising VDDH ramps of about 0.2 to
+which the kit's models leave out. Every row of the specification is met. Of
+the project's own rows, loop_gain_pg (the mirror loop's gain at pg) reads
+0.505 at tt and 0.509 at slow against 0.5, so the macro's configuration ended
+SIGNOFF OPEN with that row listed in `signoff/pending`, and the reference
+core's configuration SIGNOFF PASS. The other open findings of the design
+review are listed there too, among them rising VDDH ramps of about 0.2 to
 1 V/us and a 1 us sag to 1.0 V at the slow corner that move vref 1.0 to 1.2 %
 before ready falls, against the 1 % that ready stands for. The datasheet,
 `doc/datasheet.rst`, gives the figures with the curves, and its section 13.5
@@ -69,42 +72,47 @@ within 1 % for rises up to 0.1 V/us and falls up to 0.02 V/us at every corner.
 | Row | Limit | tt | slow | fast | Bench |
 |-----|-------|----|------|------|-------|
 | function_typical, function (whole macro wakes, settles and clocks) | at least 1 | 1 | 1 | 1 | wakeup |
-| ready_time (enable to ready) | at most 250 us | 149.0 us | 201.4 us | 140.6 us | wakeup |
-| vref_settled_at_ready (vref from final at ready) | at most 1 % | 0.011 % | 0.0050 % | 0.010 % | wakeup |
+| ready_time (enable to ready) | at most 250 us | 145.6 us | 197.0 us | 139.6 us | wakeup |
+| vref_settled_at_ready (vref from final at ready) | at most 1 % | 0.013 % | 0.0052 % | 0.011 % | wakeup |
 | startup (core starts on ramps and enable edge) | at least 1 | 1 | 1 | 1 | startup |
-| tempco (box, 0 to 70 C, VDDH 2.0 V) | at most 250 ppm/C | 21.7 ppm/C | 18.4 ppm/C | 26.5 ppm/C | tempco |
-| tempco_stretch | at most 120 ppm/C | 21.7 ppm/C | 18.4 ppm/C | 26.5 ppm/C | tempco |
+| tempco (box, 0 to 70 C, VDDH 2.0 V) | at most 250 ppm/C | 21.7 ppm/C | 18.3 ppm/C | 26.6 ppm/C | tempco |
+| tempco_stretch | at most 120 ppm/C | 21.7 ppm/C | 18.3 ppm/C | 26.6 ppm/C | tempco |
 | vref_value (27 C, VDDH 2.0 V, not bound) | reported | 0.967 V | 1.009 V | 0.922 V | tempco |
-| line_sensitivity (VDDH 1.6 to 3.3 V) | at most 1 %/V | 0.087 %/V | 0.079 %/V | 0.098 %/V | line |
+| line_sensitivity (VDDH 1.6 to 3.3 V) | at most 1 %/V | 0.087 %/V | 0.080 %/V | 0.098 %/V | line |
 | psrr_100hz (stretch) | at least 40 dB | 62.2 dB | 59.5 dB | 55.1 dB | psrr |
-| active_current (both rails, 2.0 V, 27 C) | at most 0.6 uA | 0.206 uA | | | current |
+| active_current (both rails, 2.0 V, 27 C) | at most 0.6 uA | 0.214 uA | | | current |
 | powerdown_current (VDDH, 70 C) | at most 20 nA | 0.038 nA | 0.021 nA | 0.209 nA | powerdown |
 | powerdown_vddl_leakage (VDDL, 70 C, not bound) | reported | 13.3 nA | 1.2 nA | 97.6 nA | powerdown |
-| vco_frequency | 50 to 150 kHz | 78.4 kHz | 64.8 kHz | 76.6 kHz | vco |
-| model_vco_agreement (model against transistor ring) | at most 3 % | 0.39 % | 0.53 % | 1.00 % | model |
+| vco_frequency | 50 to 150 kHz | 83.6 kHz | 69.4 kHz | 77.9 kHz | vco |
+| model_vco_agreement (model against transistor ring) | at most 3 % | 0.27 % | 0.19 % | 1.17 % | model |
 | logic_bench (sequencer bench failures) | 0 | 0 | | | sequencer |
 | logic_reset (unknown outputs after reset) | 0 | 0 | | | sequencer_reset |
 | flow_setup_slack (worst of slow and fast, 5 % derate) | at least 0 ns | 1797.9 ns | | | flow |
 | flow_hold_slack (worst of slow and fast, 5 % derate) | at least 0 ns | 0.118 ns | | | flow |
 | flow_violations (routed sequencer) | 0 | 0 | | | flow |
-| vco_mismatch (sigma/mean, 30 samples) | at most 0.05 | 0.0460 | | | vco |
+| vco_mismatch (sigma/mean, 30 samples) | at most 0.05 | 0.0343 | | | vco |
 
 The project's own rows follow, from the same CI run except the last, which is
 `make ready-mismatch` run outside CI on the same design.
 
 | Own row | Limit | Figure | Bench |
 |---------|-------|--------|-------|
-| active_current_3v3_tt (VDDH 3.3 V, tt, 27 C) | reported | 0.231 uA | current |
-| active_current_3v3_fast (VDDH 3.3 V, ff, 70 C) | reported | 0.410 uA | current |
-| ready_time_slow_vddl_1v32 (ss, 0 C, VDDH 1.6 V, VDDL 1.32 V) | at most 212.5 us | 208.1 us | wakeup |
-| ready_time_margin (every corner of the wakeup bench) | at most 212.5 us | 201.4 us worst | wakeup |
+| active_current_3v3_tt (VDDH 3.3 V, tt, 27 C) | reported | 0.242 uA | current |
+| active_current_3v3_fast (VDDH 3.3 V, ff, 70 C) | reported | 0.421 uA | current |
+| ready_time_slow_vddl_1v32 (ss, 0 C, VDDH 1.6 V, VDDL 1.32 V) | at most 212.5 us | 202.9 us | wakeup |
+| ready_time_margin (every corner of the wakeup bench) | at most 212.5 us | 197.0 us worst | wakeup |
 | supply_loss_ok (VDDL outage and VDDH sag at tt) | at least 1 | 1 | supply_loss |
 | vddh_slew_ok (VDDH ramps held at 0.1 V/us up and 0.02 V/us down, a 1 V/us rise drops ready, tt) | at least 1 | 1 | vddh_slew |
-| vco_mismatch_slow (sigma/mean, 30 samples, slow) | at most 0.05 | 0.0452 | vco |
-| tempco_mismatch (each of 30 samples, tt, VDDH 2.0 V) | at most 250 ppm/C | 14.9 to 78.7 ppm/C | tempco |
-| line_mismatch (each of 30 samples, tt) | at most 1 %/V | 0.075 to 0.097 %/V | line |
+| vco_mismatch_slow (sigma/mean, 30 samples, slow) | at most 0.05 | 0.0389 | vco |
+| loop_gain_vg (vref to MR gate loop, schematic leaves, tt, slow, fast) | at most 0.5 | 0.316, 0.320, 0.310 | loop_gain |
+| loop_gain_pg (mirror loop at pg, schematic leaves, tt, slow, fast) | at most 0.5 | 0.505, 0.509, 0.496 (not met at tt and slow) | loop_gain |
+| vref noise at 100 Hz and 1 kHz (tt) | reported | 4.95 and 3.67 uV/sqrt(Hz) | noise |
+| vref noise, 0.1 to 10 Hz, rms (tt, slow, fast) | reported | 84.2, 87.2, 80.9 uV | noise |
+| ring period jitter, estimate from .noise (tt, fast; slow not measured) | reported | 20.2, 24.2 ns rms | ring_jitter |
+| tempco_mismatch (each of 30 samples, tt, VDDH 2.0 V) | at most 250 ppm/C | 14.9 to 78.8 ppm/C | tempco |
+| line_mismatch (each of 30 samples, tt) | at most 1 %/V | 0.079 to 0.092 %/V | line |
 | vref_spread (sigma/mean, 30 samples, tt, 27 C) | reported | 0.0087 | tempco |
-| ready time under mismatch, slowest crossing, 10 samples | mean + 3 sigma at most 250 us | 221.3 us (`make ready-mismatch`) | wakeup |
+| ready time under mismatch, slowest crossing, 30 samples | mean + 3 sigma at most 250 us | 220.6 us (`make ready-mismatch`) | wakeup |
 
 The reference core is judged on its own in `signoff/refcore.toml` (kind
 analog), whose `signoff run` in the same `.ci/run` gave these figures: zero
@@ -114,8 +122,8 @@ a 1 us and a 1 ms VDDH ramp and on an enable edge at all three corners, and
 (`scripts/layout_rules.py`, which counts a substrate tap only where its metal
 reaches the VSS label). That run ended SIGNOFF PASS in about three minutes and
 caught its planted fault (a mirror source wired to the wrong net in the
-layout). The run of `signoff/trickle_refclock.toml` ended SIGNOFF PASS and
-caught its three planted faults (a start-up kick cut off in schematic and
+layout). The run of `signoff/trickle_refclock.toml` ended SIGNOFF OPEN on
+loop_gain_pg alone and caught its three planted faults (a start-up kick cut off in schematic and
 layout, ring stage capacitors drawn 4.2 um square, and the clock-gate latch
 made transparent while the clock is high). `signoff/pending`, which CI
 prints, lists the open findings of the design review.
@@ -152,7 +160,7 @@ make wakeup
 
 The plot above was drawn by `make datasheet-plots` (`scripts/plot_wakeup.py`)
 from the tt wakeup run of the `signoff run` that gave the tables above (extracted refcore, other
-blocks schematic). en rises at 10 us, vref settles within 1 % 62.5 us
+blocks schematic). en rises at 10 us, vref settles within 1 % 41.1 us
 after it, the ring starts
 once core_ok has risen, and ready and the clock follow once the count of three
 cycles ends.
@@ -167,20 +175,55 @@ make test
 (the model in Verilator and Icarus), runs `signoff run` on the macro's
 configuration on seven cores side by side with the other configurations on
 the eighth, draws the wake-up plot from its own run and prints
-`signoff/pending`. Its last clean-clone run, with an empty HOME on this
-machine's eight cores, took 1875 s (31 minutes; two review runs of this
-step shared the machine for its first minutes), and a second one, of the
-documentation commit 325ef36 with the machine to itself, 1962 s (33 minutes)
-with the same figures, against the 30 minutes aimed at; the run before it took 2654 s on the machine where that step was made
-(design notes, sections 8.5 and 8.9). signoff's last line is the verdict, and only
-SIGNOFF PASS is signed off.
+`signoff/pending`. Its last clean-clone run, of commit dffbec4 with an empty
+HOME on this machine's eight cores, took 2182 s (36 minutes) and exited 0.
+Two outside runs made for this step (`make ready-mismatch` on three cores and
+a contribution run of `make vco-contrib` on three) shared the machine for
+nearly all of it, so about 13 simulations ran on 8 cores, and the time is an
+upper bound. No run on an otherwise idle machine was made of this commit.
+The run before, of commit 325ef36 with the machine to itself, took 1962 s
+(33 minutes). signoff's last line is the verdict, and only SIGNOFF PASS is
+signed off.
+
+The table below gives each bench's simulation time in core-minutes in that
+run, read from its run folders by `make core-minutes` (`scripts/core_minutes.py`,
+the time from each run's log being opened to its folder's last write, one core
+a run and two for the flow; the planted faults' reruns are not counted).
+Because the machine was oversubscribed, each figure is wall-clock time on a
+shared core. The vco runs took 50 s each here, against 29 to 36 s each when
+four or five simulations shared the machine, so the total of 214.5 is about
+1.5 times what the same runs take on cores of their own, against the 100
+core-minutes aimed at. Before this step a vco run took 79 s and a tempco run
+80 s at tt with the machine nearly idle (design notes, sections 10.1 and
+10.2).
+
+| Bench | Runs | Core-minutes |
+|-------|-----:|-------------:|
+| vco (3 corners and 60 mismatch samples) | 63 | 52.1 |
+| wakeup | 4 | 45.4 |
+| current | 3 | 33.2 |
+| supply_loss | 1 | 19.3 |
+| model | 3 | 18.5 |
+| vddh_slew | 1 | 18.1 |
+| ring_jitter | 3 | 10.7 |
+| tempco (3 corners and 30 samples) | 33 | 4.4 |
+| startup | 3 | 4.2 |
+| flow | 1 | 3.6 |
+| powerdown | 3 | 2.9 |
+| line (3 corners and 30 samples) | 33 | 1.4 |
+| loop_gain | 3 | 0.3 |
+| noise | 3 | 0.2 |
+| psrr | 3 | 0.2 |
+| sequencer, sequencer_reset | 2 | 0.0 |
+| total | 162 | 214.5 |
 
 Longer runs are make targets whose results are recorded:
 `make model-check` (the model's wake-up against the transistors at each
 corner, in the datasheet), `make slew-curve` and `make review-slew` (vref's
 error against VDDH slew and the slew sense's trips at the three corners, in
 the datasheet and the design review), `make ready-mismatch` (the whole macro at the
-slowest crossing over ten mismatch samples, in the design review), `make crossings` and `make review` (the blocks at
+slowest crossing over 30 mismatch samples, in the design review), `make vco-contrib`
+(the ring's mismatch by device group, in the design notes), `make crossings` and `make review` (the blocks at
 the crossings of the specified ranges and the review runs, in
 `doc/design_review.rst`), `make datasheet-runs` and `make datasheet-plots`
 (the datasheet's curves) and `make schematic-plots` (the leaf schematics as
