@@ -666,7 +666,8 @@ The ring's own chain now adds 1.8 % in quadrature, against 3.1 % before,
 and the core current's share of 3.9 % sets the spread. The groups sum in
 quadrature to 4.45 %, over the 4 % aimed at, while the run with every device
 at once gave 3.43 %, and this CI run 0.0343 at tt and 0.0389 at slow. Each
-group's 30 samples know its sigma to about 13 %. The vco bench now draws
+group's 30 samples know its sigma to about 13 %. With 90 samples at tt the
+core group alone gave 3.57 % and every device 3.62 %, for a sum of 4.16 %. The vco bench now draws
 each sample's devices in a new order, because its run_h inverter stands
 ahead of the core, so its samples differ from those of the runs before.
 The quiet supply of the stack's followers took the reference's own spread at

@@ -943,10 +943,13 @@ bench's own 30 samples at tt on the old sizes.
 The ring's own chain (MNB, MNM with its diode, the starving devices and the
 rest) fell from 3.1 % (without the rest) to 1.8 %, and with MPB from 3.3 to
 2.1 %. The core's
-share, 3.9 % against the 3.2 % of the hand budget, now sets the figure, so
+share, 3.9 % from 30 samples (3.57 % from 90) against the 3.2 % of the hand budget, now sets the figure, so
 the sum of the groups stays over the 4 % aimed at, while the run with every
-device gave 3.43 %. The groups' 30 samples each know sigma to about 13 %,
-which covers most of the gap between the sum and the full run.
+device gave 3.43 %. The groups' 30 samples each know sigma to about 13 %.
+Runs of 90 samples at tt (``make vco-contrib CONTRIB_SAMPLES=90`` with
+CONTRIB_GROUPS="core full", sigma known to about 7.5 %) gave 3.57 % for the
+core group alone and 3.62 % with every device, which puts the sum of the
+groups at 4.16 % with the other groups' 30-sample figures, still over 4 %.
 
 With the PMOS side at I_S/2 and the NMOS starving devices 8.5 um long, the
 ring runs at 83.6, 69.4 and 77.9 kHz at tt, slow and fast (78.3, 64.7 and

@@ -489,7 +489,8 @@ of section 3. Where a finding is not covered yet, the table says so.
        group's mismatch at a time) took the ring chain's share from
        3.1 % to 1.8 %, while the core's own share,
        3.9 %, is unchanged, so the sum is 4.45 %, over the 4 %
-       aimed at (design notes, section 10.4).
+       aimed at (4.16 % with the core's share from 90 samples, 3.57 %;
+       design notes, section 10.4).
      - vco_mismatch and vco_mismatch_slow in CI (0.0343 and
        0.0389), and ``make vco-contrib``.
    * - R43
