@@ -551,7 +551,8 @@ and 72.0 kHz with VDDL at 1.08, 1.2 and 1.32 V. The ring's swing still
 follows VDDL, about -120 %/V at tt, because no local ring rail was built.
 Both VDDL crossings stay inside the 50 to 150 kHz row, with 109.1 kHz at ff,
 70 C, VDDL 1.08 V and 66.1 kHz at ss, 0 C, VDDL 1.32 V (``make review-r9``
-on the resized ring).
+on the resized ring, schematic refcore), and 106.3 and 63.9 kHz with the
+extracted refcore in the same decks.
 
 8.1 Period jitter
 -----------------
@@ -662,8 +663,12 @@ before it (design notes, section 10.4).
      - not measured
      - 0.57 %
 
-The ring's own chain now adds 1.8 % in quadrature, against 3.1 % before,
-and the core current's share of 3.9 % sets the spread. The groups sum in
+By hand with the kit's coefficients (7 mV um for hv NMOS and 4.5 mV um for
+hv PMOS in weak inversion, the weights of the ring's chain as in the plan),
+the budget is 3.96 %, against 4.62 % before the resize, with the core's
+3.2 % unchanged. In the contribution runs the ring's own chain now adds
+1.8 % in quadrature, against 3.1 % before, and the core current's share of
+3.9 % sets the spread. The groups sum in
 quadrature to 4.45 %, over the 4 % aimed at, while the run with every device
 at once gave 3.43 %, and this CI run 0.0343 at tt and 0.0389 at slow. Each
 group's 30 samples know its sigma to about 13 %. With 90 samples at tt the

@@ -954,7 +954,19 @@ groups at 4.16 % with the other groups' 30-sample figures, still over 4 %.
 With the PMOS side at I_S/2 and the NMOS starving devices 8.5 um long, the
 ring runs at 83.6, 69.4 and 77.9 kHz at tt, slow and fast (78.3, 64.7 and
 76.5 kHz before), and at 109.1 and 66.1 kHz at the two VDDL crossings of
-``make review-r9``. The wake-up at the slow crossing came 5 us earlier, at
+``make review-r9`` (schematic refcore; 106.3 and 63.9 kHz with the
+extracted one). The example sizes of the plan (MNM 10/40 with a 10/40 diode
+and 6.4/6.4 starving devices) left the PMOS side at I_S/4 into more gate
+area, and at ss, 0 C, 1.6 V, VDDL 1.32 V pbias settled 384 us after en
+against core_ok at 135.5 us, so ready never came within the deck. Growing
+only the ibias side (MNB 20/20, MNM 10/40, MNS 6.4/6.4) gave ready at
+223.5 us, because ibias settled 45 us later and held pbias back. Equal W/L
+did not give equal current either, because the hv NMOS threshold falls with
+size (20.7, 31.8 and 35.5 nA at a 0.5 V gate for 3.2/3.2, 10/10 and 20/20 at
+tt), and the ring ran 19 % fast. MNM at I_S/2 and MNS 8.5 um long mend both,
+and at the slow crossing ibias is within 5 mV of final 101 us after en and
+pbias 128 us, ahead of core_ok. The hand budget is 3.96 % against 4.62 %
+before. The wake-up at the slow crossing came 5 us earlier, at
 202.9 us.
 
 10.5 Slips in the new benches
