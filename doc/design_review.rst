@@ -484,8 +484,8 @@ of section 3. Where a finding is not covered yet, the table says so.
        samples, so the row would pass or fail by the seed set.
      - Serious
      - Area where the weight is: MNB 20/20, MNM 11/20 feeding the PMOS
-       diode 7/14 at I_S/2, and the NMOS starving devices 6.4/8.5. The
-       contribution runs (``make vco-contrib``, 30 samples at tt with one
+       diode 7/14 at I_S/2, and the NMOS starving devices 6.4/8.5, for a
+       hand budget of 3.96 % against 4.62 %. The contribution runs (``make vco-contrib``, 30 samples at tt with one
        group's mismatch at a time) took the ring chain's share from
        3.1 % to 1.8 %, while the core's own share,
        3.9 %, is unchanged, so the sum is 4.45 %, over the 4 %
