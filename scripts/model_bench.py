@@ -32,6 +32,16 @@ TEMPS    = (0.0, 35.0, 70.0)
 VDDHS    = (1.6, 3.3)
 T_POINT  = 300e-6
 
+# Both core decks load refcore with the ring's bias, as in the macro.
+CORE_WITH_BIAS = """* ---- core with the ring's bias as its load ----------------------------------
+xen_ctrl en core_ok pg vddl vddh 0 en_h pd_h run_h en_ctrl
+xrefcore vddh 0 en_h pd_h vref ibias_core core_ok pg refcore
+xls_down run_h vddl 0 run_l ls_down
+vis      ibias_core ibias 0
+xbias    ibias run_l vddl 0 pbias run_b vco_bias
+xcvref   vref 0 cap_cmim w=18.26u l=18.26u
+"""
+
 MODEL_SOURCES = ("model/wakeup_tb.sv", "model/trickle_refclock.sv", "rtl/sequencer.sv")
 RING_DECK     = "benches/vco.sp"
 
@@ -431,14 +441,7 @@ ven en_b 0 pwl(0 0 1u {{point_vdd}} 5u {{point_vdd}} 5.02u 0)
 xen_p en en_b vddh vddh sg13_hv_pmos w=4u l=0.5u ng=1
 xen_n en en_b 0    0    sg13_hv_nmos w=2u l=0.6u ng=1
 
-* ---- core with the ring's bias as its load ----------------------------------
-xen_ctrl en core_ok pg vddl vddh 0 en_h pd_h run_h en_ctrl
-xrefcore vddh 0 en_h pd_h vref ibias_core core_ok pg refcore
-xls_down run_h vddl 0 run_l ls_down
-vis      ibias_core ibias 0
-xbias    ibias run_l vddl 0 pbias run_b vco_bias
-xcvref   vref 0 cap_cmim w=18.26u l=18.26u
-
+{CORE_WITH_BIAS}
 .control
 save v(vref) i(vis) v(run_h) v(vddl) v(en) v(core_ok)
 {"".join(runs)}.endc
@@ -466,14 +469,7 @@ ven en_b 0 0
 xen_p en en_b vddh vddh sg13_hv_pmos w=4u l=0.5u ng=1
 xen_n en en_b 0    0    sg13_hv_nmos w=2u l=0.6u ng=1
 
-* ---- core with the ring's bias as its load ----------------------------------
-xen_ctrl en core_ok pg vddl vddh 0 en_h pd_h run_h en_ctrl
-xrefcore vddh 0 en_h pd_h vref ibias_core core_ok pg refcore
-xls_down run_h vddl 0 run_l ls_down
-vis      ibias_core ibias 0
-xbias    ibias run_l vddl 0 pbias run_b vco_bias
-xcvref   vref 0 cap_cmim w=18.26u l=18.26u
-
+{CORE_WITH_BIAS}
 * ---- conducting state -------------------------------------------------------
 * Each point is steered away from the zero-current state of the core. One that
 * lands there all the same reads vref under 0.1 V, which stops the bench.
