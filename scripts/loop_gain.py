@@ -17,39 +17,17 @@ import math
 import os
 import sys
 
+from number_rows import DataError, read_rows
+
 FAILED_ROW = 999.0
-
-
-class DataError(Exception):
-    pass
 
 
 def read_injection(path):
     """Frequency, node voltage and probe current of one AC run."""
-    if not os.path.isfile(path):
-        raise DataError(f"{path}: missing")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            if not line.strip():
-                continue
-            fields = line.split()
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise DataError(f"{path}:{number}: not a number row: {line.strip()}")
-            if len(values) != 6:
-                raise DataError(f"{path}:{number}: {len(values)} columns, 6 expected")
-            if not all(math.isfinite(value) for value in values):
-                raise DataError(f"{path}:{number}: value not finite")
-            rows.append(values)
-    if len(rows) < 3:
-        raise DataError(f"{path}: {len(rows)} rows, at least 3 expected")
-    frequency = [row[0] for row in rows]
+    rows = read_rows(path, 6)
     if any(row[3] != row[0] for row in rows):
         raise DataError(f"{path}: the two vectors have different frequencies")
-    if frequency[0] <= 0 or any(b <= a for a, b in zip(frequency, frequency[1:])):
-        raise DataError(f"{path}: frequencies not positive and rising")
+    frequency = [row[0] for row in rows]
     voltage = [complex(row[1], row[2]) for row in rows]
     current = [complex(row[4], row[5]) for row in rows]
     return frequency, voltage, current

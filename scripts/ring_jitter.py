@@ -21,15 +21,13 @@ import math
 import os
 import sys
 
+from number_rows import DataError, read_rows
+
 EDGE_FIGURES = ("conducting", "vddl_v", "v_trip", "out_trip",
                 "t_rise_45", "t_rise_50", "t_rise_55", "t_rise_next",
                 "t_fall_55", "t_fall_50", "t_fall_45")
 TRIP_TOLERANCE = 0.03
 SLOPE_SPAN = 0.1
-
-
-class DataError(Exception):
-    pass
 
 
 def read_figures(path):
@@ -60,26 +58,9 @@ def read_figures(path):
 
 def read_spectrum(path):
     """Frequency and output noise density (V/sqrt(Hz)) as wrdata writes them."""
-    if not os.path.isfile(path):
-        raise DataError(f"{path}: missing")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            if not line.strip():
-                continue
-            try:
-                values = [float(field) for field in line.split()]
-            except ValueError:
-                raise DataError(f"{path}:{number}: not a number row: {line.strip()}")
-            if len(values) != 2 or not all(math.isfinite(value) for value in values):
-                raise DataError(f"{path}:{number}: two finite columns expected")
-            rows.append(values)
-    if len(rows) < 3:
-        raise DataError(f"{path}: {len(rows)} rows, at least 3 expected")
+    rows = read_rows(path, 2)
     frequency = [row[0] for row in rows]
     density = [row[1] for row in rows]
-    if frequency[0] <= 0 or any(b <= a for a, b in zip(frequency, frequency[1:])):
-        raise DataError(f"{path}: frequencies not positive and rising")
     if any(value <= 0 for value in density):
         raise DataError(f"{path}: a noise density is zero or negative")
     return frequency, density
