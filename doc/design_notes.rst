@@ -981,7 +981,10 @@ with one DC sweep in 2 mV steps, because a finer second sweep near the trip
 did not converge. On the resized ring at slow the stage's gain there is so
 high that the interpolated level put its output at 0.671 V instead of
 0.54 V, and the script refuses that point, so the slow figure is missing and
-listed in ``signoff/pending``.
+listed in ``signoff/pending``. The model bench, which inlines the vco deck
+for its transistor ring, failed once the deck stopped printing t_core_ok_us
+and cut the deck at its first ``.endc``. It now reads f_khz alone and takes
+the deck up to ``.end``.
 
 11 Open points
 ==============
