@@ -213,8 +213,8 @@ capacitors wcs) and fast (ff, 3.3 V, 70 C, VDDL 1.32 V, capacitors bcs).
      - C
    * - Load on vref (MIM capacitor, no DC load)
      -
-     - 0.5
      -
+     - 0.5
      - pF
    * - Load on clk and ready (hv inverter n 2/0.6, p 4/0.5, and wiring)
      -
@@ -325,14 +325,14 @@ flow. Limits are those of the specification.
      - 0.496
      - S
      - loop_gain
-   * - Active current, VDDH and VDDL summed, 2.0 V, 27 C
+   * - Active current after ready, VDDH and VDDL summed, 2.0 V, 27 C
      - at most 0.6 uA
      - 0.214 uA
      -
      -
      - E
      - current
-   * - Active current at VDDH 3.3 V
+   * - Active current after ready at VDDH 3.3 V
      -
      - 0.242 uA
      -
@@ -388,6 +388,11 @@ flow. Limits are those of the specification.
      -
      - L
      - flow
+
+The active current is the steady current after ready, averaged over whole
+clock periods. From en to ready the macro draws more, because the inverter of
+the core_ok timer (MPO over MNO) conducts while its input tm ramps on CT, and
+the kick's inverter while st ramps on CS.
 
 Both self-biased loops are positive-feedback loops whose gain falls 3 dB
 between 20 and 30 kHz without a peak, so the worst magnitude is the DC value
@@ -676,8 +681,7 @@ core group alone gave 3.57 % and every device 3.62 %, for a sum of 4.16 %. The v
 each sample's devices in a new order, because its run_h inverter stands
 ahead of the core, so its samples differ from those of the runs before.
 The quiet supply of the stack's followers took the reference's own spread at
-27 C from 0.0123 to 0.0087 and the worst sample's tempco from 117.7 to
-78.7 ppm/C.
+27 C from 0.0123 to 0.0087.
 
 The spread of the core current is set mostly by the stack sinks MS1 to MS3,
 which are therefore built as two parallel strings of two series units each.
@@ -912,8 +916,9 @@ no overall area.
 
 vref has no DC drive. Its source is a diode-connected stack fed by about
 15 nA, so it must see only a capacitive load such as a comparator gate. The
-macro was simulated with 0.5 pF on vref, which also filters the supply.
-A resistive load of 100 Mohm would already draw about 10 nA and pull vref
+wake-up count is set for at most 0.5 pF on vref. ready is a timer and does
+not watch vref, so a larger capacitor can let ready rise before vref is
+within 1 % of its final value. A resistive load of 100 Mohm would already draw about 10 nA and pull vref
 down. clk and ready are CMOS outputs on VDDH that were simulated with an hv
 inverter and 100 fF each.
 

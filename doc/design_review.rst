@@ -519,6 +519,12 @@ of section 3. Where a finding is not covered yet, the table says so.
        checked again when the top is placed.
      - The macro's area figure, when the top is drawn. Open in
        ``signoff/pending`` under macro_layout.
+   * - R46
+     - More than 0.5 pF on vref: ready, a timer, can rise before vref is
+       within 1 %.
+     - Minor
+     - The datasheet gives 0.5 pF as the largest load.
+     - None. Every bench loads vref with 0.5 pF.
    * - m10
      - pg ran from refcore to en_ctrl and both ls_up with no wire load.
      - Minor

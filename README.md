@@ -80,7 +80,7 @@ within 1 % for rises up to 0.1 V/us and falls up to 0.02 V/us at every corner.
 | vref_value (27 C, VDDH 2.0 V, not bound) | reported | 0.967 V | 1.009 V | 0.922 V | tempco |
 | line_sensitivity (VDDH 1.6 to 3.3 V) | at most 1 %/V | 0.087 %/V | 0.080 %/V | 0.098 %/V | line |
 | psrr_100hz (stretch) | at least 40 dB | 62.2 dB | 59.5 dB | 55.1 dB | psrr |
-| active_current (both rails, 2.0 V, 27 C) | at most 0.6 uA | 0.214 uA | | | current |
+| active_current (both rails after ready, 2.0 V, 27 C) | at most 0.6 uA | 0.214 uA | | | current |
 | powerdown_current (VDDH, 70 C) | at most 20 nA | 0.038 nA | 0.021 nA | 0.209 nA | powerdown |
 | powerdown_vddl_leakage (VDDL, 70 C, not bound) | reported | 13.3 nA | 1.2 nA | 97.6 nA | powerdown |
 | vco_frequency | 50 to 150 kHz | 83.6 kHz | 69.4 kHz | 77.9 kHz | vco |
@@ -97,8 +97,8 @@ The project's own rows follow, from the same CI run except the last, which is
 
 | Own row | Limit | Figure | Bench |
 |---------|-------|--------|-------|
-| active_current_3v3_tt (VDDH 3.3 V, tt, 27 C) | reported | 0.242 uA | current |
-| active_current_3v3_fast (VDDH 3.3 V, ff, 70 C) | reported | 0.421 uA | current |
+| active_current_3v3_tt (after ready, VDDH 3.3 V, tt, 27 C) | reported | 0.242 uA | current |
+| active_current_3v3_fast (after ready, VDDH 3.3 V, ff, 70 C) | reported | 0.421 uA | current |
 | ready_time_slow_vddl_1v32 (ss, 0 C, VDDH 1.6 V, VDDL 1.32 V) | at most 212.5 us | 202.9 us | wakeup |
 | ready_time_margin (every corner of the wakeup bench) | at most 212.5 us | 197.0 us worst | wakeup |
 | supply_loss_ok (VDDL outage and VDDH sag at tt) | at least 1 | 1 | supply_loss |
