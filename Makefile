@@ -165,9 +165,9 @@ wakeup: setup all
 # Crossings outside the lock's corners, run once and recorded in the review table.
 REVIEW_TT := tt 2.0 1.2 27
 
-.PHONY: review review-r1 review-r3 review-r5 review-r9 review-r12 review-r28 review-ls-up wakeup
+.PHONY: review review-r1 review-r3 review-r5 review-r9 review-r12 review-r28 review-ls-up review-en-pulse wakeup
 
-review: review-r1 review-r3 review-r5 review-r9 review-r12 review-r28 review-ls-up review-slew
+review: review-r1 review-r3 review-r5 review-r9 review-r12 review-r28 review-ls-up review-slew review-en-pulse
 
 review-r1: all
 	scripts/review_run.sh benches/review/r1_vddl_late.sp r1_vddl_late $(REVIEW_TT)
@@ -188,6 +188,16 @@ review-r12: all build/extracted/refcore.spice
 	REFCORE=extracted scripts/review_run.sh benches/review/r12_powerdown_order.sp r12_tt tt 2.0 1.2 27
 	REFCORE=extracted scripts/review_run.sh benches/review/r12_powerdown_order.sp r12_slow ss 1.6 1.08 0
 	REFCORE=extracted scripts/review_run.sh benches/review/r12_powerdown_order.sp r12_fast ff 3.3 1.32 70
+
+# The core's own nodes through lows of en, and lows of other widths than the
+# en_pulse bench's on the whole macro, at the three corners
+review-en-pulse: all build/extracted/refcore.spice
+	REFCORE=extracted scripts/review_run.sh benches/review/en_low_core.sp en_low_core_tt tt 2.0 1.2 27
+	REFCORE=extracted scripts/review_run.sh benches/review/en_low_core.sp en_low_core_slow ss 1.6 1.08 0
+	REFCORE=extracted scripts/review_run.sh benches/review/en_low_core.sp en_low_core_fast ff 3.3 1.32 70
+	REFCORE=extracted scripts/review_run.sh benches/review/en_pulse_widths.sp en_pulse_tt tt 2.0 1.2 27
+	REFCORE=extracted scripts/review_run.sh benches/review/en_pulse_widths.sp en_pulse_slow ss 1.6 1.08 0
+	REFCORE=extracted scripts/review_run.sh benches/review/en_pulse_widths.sp en_pulse_fast ff 3.3 1.32 70
 
 # Logic rail outages and ramps on the extracted core. The trip levels of the
 # datasheet come from the r28_flag_trip runs.

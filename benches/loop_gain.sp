@@ -27,10 +27,11 @@ xdn en 0 0    0    sg13_hv_nmos w=2u l=0.6u
 * the vg break. pg keeps the mirror diodes MP2A/B and the drains of M2 and M4,
 * and pgm takes every mirror gate, en_ctrl's included, so every loop through
 * the mirror passes the pg break. The start-up leaf sits on pgm, because its
-* one drain on pg, the kick chain, is off while the core conducts.
+* drains on pg, the kick chain and the en-low pull-up, are off while the core
+* conducts.
 xen      en core_ok pgm vddl vddh 0 en_h pd_h run_h              en_ctrl
 xstartup vddh 0 en_h pd_h pgm core_ok                          startup
-xcore    vddh 0 en_h pd_h vg_core pg nb ib pgm                 ptat_core_pgm
+xcore    vddh 0 pd_h vg_core pg nb ib pgm                      ptat_core_pgm
 xstack   vddh 0 pd_h pgm nb vref vg_stage                      vref_stage
 
 * ---- loads -------------------------------------------------------------------

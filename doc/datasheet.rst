@@ -78,8 +78,10 @@ schematics, and the levels above them are SPICE subcircuits.
      - ``xschem/en_ctrl.sch``
    * - startup
      - VDDH
-     - Kick out of the zero-current state, core_ok once the core has headroom,
-       dropped by a VDDH level sense or a two-way VDDH slew sense
+     - Kick out of the zero-current state, re-armed with the core_ok timer
+       cleared on every low of en before pg is pulled up, core_ok once the
+       core has headroom, dropped by a VDDH level sense or a two-way VDDH
+       slew sense
      - ``xschem/startup.sch``
    * - ptat_core
      - VDDH
@@ -471,9 +473,43 @@ In power-down the macro draws 0.038 nA from VDDH at tt and 70 C and
 The kit's models leave out GIDL, which these figures therefore lack. The
 logic rail leaks 13.3 nA at tt and 97.6 nA at fast, mostly in the flip-flops
 and the latch of the sequencer, and that figure is reported, not bound. When
-en falls on a running macro, ready and clk fall 96 ns (tt), 200 ns (slow) and
-34 ns (fast) before vref leaves its 1 % band, from the power-down order runs
-on the extracted core (``make review-r12``, recorded in the design review).
+en falls on a running macro, ready and clk fall 101 ns (tt), 215 ns (slow)
+and 34 ns (fast) before vref leaves its 1 % band, from the power-down order
+runs on the extracted core (``make review-r12``, design notes, section 11.1).
+
+Every low of en, however short, starts a fresh wake-up. en_h clears the
+kick's capacitor CS at once, which arms the kick and, through kn, clears the
+core_ok timer, and only then may the start-up circuit pull pg to VDDH and
+stop the core. A low that ends sooner leaves the core conducting while the
+kick, the timer and the count run again. The table below gives the time from
+en's return to ready, and vref's distance from its settled value as ready
+rises, for lows of en given with ready high (en_pulse bench of the same
+``signoff run``, source E).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Low of en
+     - tt
+     - slow
+     - fast
+   * - 50 ns
+     - 104.8 us, 0.037 %
+     - 125.0 us, 0.026 %
+     - 125.5 us, 0.0053 %
+   * - 300 ns
+     - 144.9 us, 0.0022 %
+     - 154.1 us, 0.0043 %
+     - 140.1 us, 0.0024 %
+   * - 1 us
+     - 145.5 us, 0.0022 %
+     - 196.4 us, 0.00069 %
+     - 140.1 us, 0.0024 %
+
+Lows of 25 ns, 150 ns and 3 us gave ready 105.0 to 197.3 us after en's
+return, with vref at most 0.038 % from its settled value (``make
+review-en-pulse``, source E).
 
 7 Reference
 ===========
@@ -897,7 +933,7 @@ benches do not simulate.
 
 The reference core (startup, ptat_core and vref_stage) is drawn by
 ``layout/refcore.tcl`` in Magic from the kit's device generators. It measures
-142.8 um by 97.2 um, 13876 um2, with the MIM capacitors over the devices.
+144.8 um by 97.2 um, 14065 um2, with the MIM capacitors over the devices.
 The ``signoff run`` of ``signoff/refcore.toml`` in ``.ci/run`` found zero DRC
 errors in the kit's deck and an LVS match, simulated the extracted core's
 start-up at the three corners and measured zero violations of LU.b and of the
@@ -1129,10 +1165,10 @@ findings of the design review. The following is not modelled or not done.
   to 1.06 % from its settled value before ready falls (section 13.4).
 * Rising VDDH ramps between about 0.2 and 1 V/us move vref 1.0 to 1.2 % from
   its line before ready falls (section 13.5).
-* refcore's area (13,876 um2) is over the 12,134 um2 of the macro's
-  floorplan sketch since the follower supply, the two-way slew sense and the
-  pg shield tracks were added, and the macro's area is judged only when the
-  top is placed.
+* refcore's area (14,065 um2) is over the 12,134 um2 of the macro's
+  floorplan sketch since the follower supply, the two-way slew sense, the
+  pg shield tracks and the en-low re-arm were added, and the macro's area
+  is judged only when the top is placed.
 * The mirror loop's gain at pg is 0.505 at tt and 0.509 at slow, over the
   0.5 that both self-biased loops must keep (section 4), on the schematic
   leaves. Both loop gains are measured on the schematic leaves only.

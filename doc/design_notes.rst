@@ -986,7 +986,81 @@ for its transistor ring, failed once the deck stopped printing t_core_ok_us
 and cut the deck at its first ``.endc``. It now reads f_khz alone and takes
 the deck up to ``.end``.
 
-11 Open points
+11 Short lows of en
+===================
+
+11.1 A short low left the core stopped
+--------------------------------------
+
+A low of en shorter than the rise of pd_h stopped the core and left it
+stopped. MPC in ptat_core pulled pg to VDDH as soon as en_h fell, while the kick's capacitor CS and the core_ok timer's capacitor CT were
+cleared only by pd_h, whose pull-up MP11 in en_ctrl (0.5/20) is weak so that
+the clamps follow run_h. After a 50 ns low, st kept its charge, so kn stayed
+low with the kick disarmed, and tm kept its charge, so core_ok could rise
+again on the old charge while the core was still decaying. The en_pulse
+bench, run on the design before the repair with ready high and en low for
+50 ns, found no ready within 255 us of en's return at tt, slow and fast.
+
+The repair clears st on every low of en. An inverter of en_h in startup
+(MPEB over MNEB) drives MSE (2/0.6), which takes st to VSS at once. With st
+at VSS, kn rises and stays high after en returns, because MPS recharges CS
+over tens of microseconds, so the kick is armed and MTR clears the timer
+whatever the length of the low. The pull-up of pg moved from ptat_core into
+startup as MPCT (gate tm) from VDDH in series with MPCE (gate en_h) to pg, so
+pg is pulled to VDDH only while en is low and once the timer is cleared, and
+ptat_core no longer has an en_h port. MPCH (gate enb) holds the node between
+them at VDDH while en is high (section 11.2). In ``make review-en-pulse`` the extracted refcore
+with en_ctrl and a diode load on ibias (benches/review/en_low_core.sp, en low
+for 50 ns and 300 ns) took st below 0.1 V 15 to 26 ns after the driver's
+input edge, while pd_h was still below VSS from the edge's coupling, and kn
+passed mid-rail after about 0.1 us (fast), 0.2 us (tt) and 0.35 us (slow).
+
+A low that ends before the timer is cleared leaves the core conducting. In
+the same runs a 50 ns low at tt moved vref by 0.39 %, the kick then fired
+into the running core, took vref up to 17 % high and left it within 1 %
+again 47 us after en returned. At fast the same low let pd_h's clamps pull
+vref down to 0.63 V before the kick restarted the core. ready waits for the
+timer, and in the en_pulse bench it came 104.8 us after en returned at tt,
+with vref 0.037 % from its settled value. Lows of 300 ns and longer are
+ended by pd_h's clamps as before, and the wake-up that follows is a normal
+one.
+
+The power-down order (``make review-r12``, en falling on the running macro in
+a clock-high phase) now gives ready and clk low 100.8 ns (tt), 214.9 ns
+(slow) and 34.0 ns (fast) before vref leaves its 1 % band, against 96, 200
+and 34 ns before. At fast, vref leaves its band 38.4 ns after en falls,
+while pd_h's clamps turn on.
+
+11.2 A floating node between the series pull-up devices
+--------------------------------------------------------
+
+The first cut had MPCE (gate en_h) at VDDH and MPCT (gate tm) at pg, with
+nothing else on the node between them. While the macro runs both devices
+are off, so that node was set by their leakage alone. The benches that take
+the core's operating point from nodesets then failed: at tt the loop bench
+fell through gmin and source stepping into the zero-current state, psrr and
+noise found no operating point, and 29 of 30 tempco samples, 5 of 30 line
+samples and 1 of 30 vco samples failed. More Newton steps and nodesets on
+en_h and pd_h saved psrr and noise but not the samples. With the second
+device's gate tied to VDDH the tempco deck still failed, and without the two
+devices it passed. The order is now MPCT at VDDH and MPCE at pg, and MPCH holds the node
+at VDDH while en is high, so no node floats in any state and the benches
+find their operating points as before.
+
+11.3 Slips in the en_pulse bench
+--------------------------------
+
+The bench writes each low into the enable source while the run is paused. A
+PWL source sets its next breakpoint only when the run lands on one of its
+points, so in a first trial on an RC circuit the altered pulse was stepped
+over without a trace. The source now carries a flat grid of points 1 us apart,
+which every altered copy keeps outside the pulse. The first cut also took
+ready's next fall after each low as the start of its return, so after a low
+that had failed, the next one read a return that began with ready already
+low. ready must now be high when en falls and fall before en has been back
+for 1 us, or the low reads as failed.
+
+12 Open points
 ==============
 
 The core current's share of the ring's mismatch, 3.9 % from 30 samples,

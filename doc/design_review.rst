@@ -514,11 +514,18 @@ of section 3. Where a finding is not covered yet, the table says so.
        its 11,400 line, and the blocks and rails did not fit the die.
      - Minor
      - Re-budgeted from a floorplan sketch at 26,500 um2, refcore counted
-       as drawn. refcore has since grown to 13,876 um2 (97.2 um tall) for
-       the slew sense and the pg shield tracks, so the sketch must be
-       checked again when the top is placed.
+       as drawn. refcore has since grown to 14,065 um2 (97.2 um tall) for
+       the slew sense, the pg shield tracks and the en-low re-arm, so the
+       sketch must be checked again when the top is placed.
      - The macro's area figure, when the top is drawn. Open in
        ``signoff/pending`` under macro_layout.
+   * - R45
+     - en low 50 ns on the running macro: core stopped, kick disarmed,
+       timer kept, ready never returned.
+     - Serious
+     - MSE clears st at every en low, and pg is pulled up only after kn
+       clears the timer.
+     - en_pulse rows, ``make review-en-pulse``.
    * - R46
      - More than 0.5 pF on vref: ready, a timer, can rise before vref is
        within 1 %.

@@ -4,6 +4,6 @@
 
 .subckt refcore VDDH VSS en_h pd_h vref ibias core_ok pg
 xstartup  VDDH VSS en_h pd_h pg core_ok             startup
-xcore     VDDH VSS en_h pd_h vg pg nb ibias         ptat_core
+xcore     VDDH VSS pd_h vg pg nb ibias              ptat_core
 xstack    VDDH VSS pd_h pg nb vref vg               vref_stage
 .ends refcore

@@ -9,7 +9,6 @@ ptat_core.sch       PTAT loop with triode MOS resistor and clamps
 ------------------------------------------------------------} -400 -400 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -40 -260 0 1 {name=p1 lab=VDDH}
 C {devices/iopin.sym} -40 420 0 1 {name=p2 lab=VSS}
-C {devices/ipin.sym} -40 240 0 0 {name=p3 lab=en_h}
 C {devices/ipin.sym} -40 300 0 0 {name=p4 lab=pd_h}
 C {devices/ipin.sym} -40 360 0 0 {name=p5 lab=vg}
 C {devices/iopin.sym} -40 -110 0 1 {name=p6 lab=pg}
@@ -145,15 +144,6 @@ spiceprefix=X
 }
 T {pg follows fast VDDH steps; top plate on pg,
 so the bottom plate loads VDDH, not pg} 2060 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2280 -180 0 0 {name=MPC
-l=0.5u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2220 -180 0 0 {name=l8 sig_type=std_logic lab=en_h}
 T {mirror gate line} 0 -135 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -60 0 0 {name=MCNB
 l=1.5u
@@ -238,10 +228,6 @@ N 1860 -150 1860 -40 {}
 N 1860 -40 2400 -40 {}
 N 2040 -260 2040 -210 {}
 N 2040 -150 2040 -110 {}
-N 2300 -210 2300 -180 {}
-N 2300 -260 2300 -210 {}
-N 2300 -150 2300 -110 {}
-N 2220 -180 2260 -180 {}
 N -40 -110 340 -110 {}
 N 340 -110 620 -110 {}
 N 620 -110 780 -110 {}
@@ -252,15 +238,12 @@ N 1020 -110 1200 -110 {}
 N 1200 -110 1420 -110 {}
 N 1420 -110 1820 -110 {}
 N 1820 -110 2040 -110 {}
-N 2040 -110 2300 -110 {}
 N -40 -260 380 -260 {}
 N 380 -260 820 -260 {}
 N 820 -260 1020 -260 {}
 N 1020 -260 1460 -260 {}
 N 1460 -260 1860 -260 {}
 N 1860 -260 2040 -260 {}
-N 2040 -260 2300 -260 {}
-N 2300 -260 2320 -260 {}
 N -40 420 180 420 {}
 N 180 420 380 420 {}
 N 380 420 700 420 {}

@@ -516,6 +516,75 @@ spiceprefix=X
 T {r to VSS while kicking} 4640 660 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 4720 620 0 0 {name=l193 sig_type=std_logic lab=kn}
 C {devices/lab_pin.sym} 4780 700 0 1 {name=l194 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 200 0 0 {name=MPEB
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6000 420 0 0 {name=MNEB
+l=0.6u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 6020 150 0 1 {name=l195 sig_type=std_logic lab=VDDH}
+C {devices/lab_pin.sym} 6020 480 0 1 {name=l196 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5920 310 0 0 {name=l197 sig_type=std_logic lab=en_h}
+C {devices/lab_wire.sym} 6080 310 0 0 {name=l198 sig_type=std_logic lab=enb}
+T {0.5/0.5 over 0.5/0.6: en_h inverted} 5900 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6200 420 0 0 {name=MSE
+l=0.6u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 6220 300 0 1 {name=l199 sig_type=std_logic lab=st}
+C {devices/lab_pin.sym} 6220 480 0 1 {name=l200 sig_type=std_logic lab=VSS}
+T {2/0.6: st to VSS within tens of ns of en falling,
+ahead of pd_h, so every low of en arms the kick} 6160 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6360 200 0 0 {name=MPCH
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 6380 150 0 1 {name=l201 sig_type=std_logic lab=VDDH}
+C {devices/lab_pin.sym} 6300 200 0 0 {name=l202 sig_type=std_logic lab=enb}
+T {0.5/0.5: holds pcs at VDDH while en is high,
+so that it never floats} 6280 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6600 200 0 0 {name=MPCT
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6600 320 0 0 {name=MPCE
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 6620 150 0 1 {name=l203 sig_type=std_logic lab=VDDH}
+C {devices/lab_pin.sym} 6540 200 0 0 {name=l204 sig_type=std_logic lab=tm}
+C {devices/lab_pin.sym} 6540 320 0 0 {name=l205 sig_type=std_logic lab=en_h}
+C {devices/lab_wire.sym} 6620 260 0 0 {name=l206 sig_type=std_logic lab=pcs}
+C {devices/lab_pin.sym} 6620 400 0 1 {name=l207 sig_type=std_logic lab=pg}
+T {1/0.5 each: pg to VDDH only while en is low
+and once the timer is cleared (kn high)} 6740 170 0 0 0.2 0.2 {}
+T {en low: kick re-armed and timer cleared before the core stops} 5920 600 0 0 0.2 0.2 {}
 N 220 -210 220 -180 {}
 N 220 -260 220 -210 {}
 N 180 -180 180 -110 {}
@@ -784,3 +853,35 @@ N 4780 590 4780 540 {}
 N 4780 540 4860 540 {}
 N 4780 620 4780 650 {}
 N 4780 650 4780 700 {}
+N 6020 150 6020 170 {}
+N 6020 170 6020 200 {}
+N 6020 420 6020 450 {}
+N 6020 450 6020 480 {}
+N 6020 230 6020 310 {}
+N 6020 310 6020 390 {}
+N 5980 200 5960 200 {}
+N 5960 200 5960 310 {}
+N 5960 310 5960 420 {}
+N 5960 420 5980 420 {}
+N 5920 310 5960 310 {}
+N 6020 310 6140 310 {}
+N 6140 310 6140 420 {}
+N 6140 420 6180 420 {}
+N 6220 300 6220 390 {}
+N 6220 420 6220 450 {}
+N 6220 450 6220 480 {}
+N 6380 150 6380 170 {}
+N 6380 170 6380 200 {}
+N 6300 200 6340 200 {}
+N 6380 230 6380 260 {}
+N 6380 260 6620 260 {}
+N 6620 150 6620 170 {}
+N 6620 170 6620 200 {}
+N 6540 200 6580 200 {}
+N 6540 320 6580 320 {}
+N 6620 230 6620 260 {}
+N 6620 260 6620 290 {}
+N 6620 350 6620 400 {}
+N 6620 320 6628 320 {}
+N 6628 320 6628 150 {}
+N 6620 150 6628 150 {}
