@@ -933,7 +933,7 @@ benches do not simulate.
 
 The reference core (startup, ptat_core and vref_stage) is drawn by
 ``layout/refcore.tcl`` in Magic from the kit's device generators. It measures
-144.8 um by 97.2 um, 14065 um2, with the MIM capacitors over the devices.
+148.2 um by 97.2 um, 14399 um2, with the MIM capacitors over the devices.
 The ``signoff run`` of ``signoff/refcore.toml`` in ``.ci/run`` found zero DRC
 errors in the kit's deck and an LVS match, simulated the extracted core's
 start-up at the three corners and measured zero violations of LU.b and of the
@@ -1165,7 +1165,7 @@ findings of the design review. The following is not modelled or not done.
   to 1.06 % from its settled value before ready falls (section 13.4).
 * Rising VDDH ramps between about 0.2 and 1 V/us move vref 1.0 to 1.2 % from
   its line before ready falls (section 13.5).
-* refcore's area (14,065 um2) is over the 12,134 um2 of the macro's
+* refcore's area (14,399 um2) is over the 12,134 um2 of the macro's
   floorplan sketch since the follower supply, the two-way slew sense, the
   pg shield tracks and the en-low re-arm were added, and the macro's area
   is judged only when the top is placed.

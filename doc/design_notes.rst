@@ -1047,7 +1047,21 @@ devices it passed. The order is now MPCT at VDDH and MPCE at pg, and MPCH holds 
 at VDDH while en is high, so no node floats in any state and the benches
 find their operating points as before.
 
-11.3 Slips in the en_pulse bench
+11.3 The new devices' place in the layout
+-----------------------------------------
+
+The first placement put MSE and MNEB in the clamp row beside core_ok's
+pull-downs and the new PMOS devices in the middle of the last PMOS row. That
+raised core_ok's coupling to en_h from 8.4 to 14.0 fF and moved hs's spine
+between those of st and enb, which stay low while VDDH ramps up. In the 1 us
+ramp of the start-up bench of ``signoff/refcore.toml``, core_ok then reached
+0.53 of VDDH near 0.66 V, against 0.47 before, past the 0.5 that the bench
+reads as a first rise, and the start-up row failed at tt and slow. MSE and
+MNEB now sit in a row of the kick chain and the PMOS devices at the end of
+their row, which keeps hs's spine where it was, and core_ok stays under 0.48
+of VDDH. refcore grew to 14,399 um2.
+
+11.4 Slips in the en_pulse bench
 --------------------------------
 
 The bench writes each low into the enable source while the run is paused. A

@@ -514,7 +514,7 @@ of section 3. Where a finding is not covered yet, the table says so.
        its 11,400 line, and the blocks and rails did not fit the die.
      - Minor
      - Re-budgeted from a floorplan sketch at 26,500 um2, refcore counted
-       as drawn. refcore has since grown to 14,065 um2 (97.2 um tall) for
+       as drawn. refcore has since grown to 14,399 um2 (97.2 um tall) for
        the slew sense, the pg shield tracks and the en-low re-arm, so the
        sketch must be checked again when the top is placed.
      - The macro's area figure, when the top is drawn. Open in

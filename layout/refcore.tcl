@@ -54,7 +54,8 @@ lappend rows [list \
     {MNHC n 0.5 0.6 hr pd_h VSS} {MNHC0 n 0.5 0.6 hm pd_h VSS} \
     {MNN1 n 0.5 0.6 core_ok so VSS} {MNN2 n 0.5 0.6 core_ok hs VSS}]
 lappend rows [list {MKK5 n 0.5 50 kk4 kn kk5} {MKK6 n 0.5 50 kk5 kn kk6} {MHS n 0.75 20 hs hm VSS}]
-lappend rows [list {MKK3 n 0.5 50 kk2 kn kk3} {MKK4 n 0.5 50 kk3 kn kk4} {MH0 n 0.5 20 hm hm VSS}]
+lappend rows [list {MKK3 n 0.5 50 kk2 kn kk3} {MKK4 n 0.5 50 kk3 kn kk4} {MH0 n 0.5 20 hm hm VSS} \
+    {MSE n 2 0.6 st enb VSS} {MNEB n 0.5 0.6 enb en_h VSS}]
 lappend rows [list {MH1 n 0.5 20 hr hr hm} {MKK2 n 0.5 50 kk1 kn kk2} {MKK1 n 0.5 50 pg kn kk1}]
 lappend rows [list \
     {MT n 1 4.67 vref vref q3} \
@@ -63,8 +64,8 @@ lappend rows [list \
     {MNCV4 n 0.5 0.6 g2 pd_h VSS} {MNCV5 n 0.5 0.6 q1 pd_h VSS} {MNCV6 n 0.5 0.6 q2 pd_h VSS} \
     {MNCV7 n 0.5 0.6 q3 pd_h VSS} {MNCV8 n 0.5 0.6 vb pd_h VSS} {MNN3 n 0.5 0.6 core_ok fd VSS} \
     {MNFC n 0.5 0.6 fd pd_h VSS} {MNN4 n 0.5 0.6 core_ok ro VSS} {MNRC n 0.5 0.6 ro pd_h VSS} \
-    {MFK n 0.5 0.6 f kn VSS} {MRK n 0.5 0.6 r kn VSS} {MSE n 2 0.6 st enb VSS} \
-    {MNEB n 0.5 0.6 enb en_h VSS} [gap 0.7] {MPFU p 1 20 fo pg VDDH} \
+    {MFK n 0.5 0.6 f kn VSS} \
+    {MRK n 0.5 0.6 r kn VSS} [gap 0.7] {MPFU p 1 20 fo pg VDDH} \
     {MPFC p 0.5 0.5 fo en_h VDDH} {MPFI p 3 0.5 fd fo VDDH} {MPRU p 0.5 20 ro pg VDDH}]
 
 # Stack sinks, each two strings of two units, upper and lower units in two
@@ -99,16 +100,16 @@ lappend rows $pairs
 
 # PMOS on pg, one array in three rows with dummy ends
 lappend rows [list [dp 2 2] {MPA1 p 2 30 g1 pg VDDH} {MPG p 2 30 vg pg VDDH} \
-    {MPA2 p 2 30 g2 pg VDDH} [dp 2 2] {MPHL p 0.5 20 hs pg VDDH} [dp 0.5 2] \
-    {MPEB p 0.5 0.5 enb en_h VDDH}]
+    {MPA2 p 2 30 g2 pg VDDH} [dp 2 2] {MPHL p 0.5 20 hs pg VDDH} [dp 0.5 2]]
 lappend rows [list [dp 4 2] {MPS p 4 20 st pg VDDH} {MPTV p 4 20 vref pg VDDH} \
     {MPB p 3 20 ibias pg VDDH} {MPT p 1 20 tm pg VDDH} {MPH p 1 20 hr pg VDDH} [dp 1 2] \
     {MPVB p 3 10 vb pg VDDH}]
 lappend rows [list [dp 4 2] {MP2A p 4 20 pg pg VDDH} {MP1 p 4 20 nb pg VDDH} \
     {MP3 p 4 20 c pg VDDH} {MP2B p 4 20 pg pg VDDH} [dp 4 2] {MCNB p 0.8 1.5 VDDH nb VDDH} \
     {MPK p 0.5 4 kn st VDDH} {MPO p 1.5 0.5 so tm VDDH} \
-    {MPCT p 1 0.5 pcs tm VDDH} {MPCH p 0.5 0.5 pcs enb VDDH} {MPCE p 1 0.5 pg en_h pcs} \
-    {MPHC p 0.5 0.5 hs en_h VDDH} {MPN1 p 0.5 2 nn so VDDH} {MPN2 p 0.5 2 core_ok hs nn}]
+    {MPHC p 0.5 0.5 hs en_h VDDH} {MPN1 p 0.5 2 nn so VDDH} {MPN2 p 0.5 2 core_ok hs nn} \
+    {MPEB p 0.5 0.5 enb en_h VDDH} {MPCT p 1 0.5 pcs tm VDDH} {MPCH p 0.5 0.5 pcs enb VDDH} \
+    {MPCE p 1 0.5 pg en_h pcs}]
 
 # ---- placement -------------------------------------------------------------------
 
@@ -130,7 +131,7 @@ proc place {name type w l x y} {
 # whose coupling to them turns a VDDH ramp into an error of vref. st and tm
 # sit near VDDH but are held by their capacitors, so on a ramp they stand
 # still and count as held nets.
-set moving {VDDH pg en_h core_ok nn fo pcs}
+set moving {VDDH pg en_h core_ok nn fo}
 set sensitive {x nb c q1 q2 q3 vref g1 g2 vg}
 
 set serial 0

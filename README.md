@@ -131,7 +131,7 @@ prints, lists the open findings of the design review.
 ## 3 Layout of the reference core
 
 The reference core is drawn by `layout/refcore.tcl` in Magic from the kit's
-device generators (`make layout`). Its area is 14065 um2 (144.8 um by
+device generators (`make layout`). Its area is 14399 um2 (148.2 um by
 97.2 um), the figure refcore.area_um2 of the same `signoff run`. Every NMOS
 guard ring is wired to VSS and every PMOS ring to VDDH, and the project's
 LU.b script counts a tap only where its metal reaches the VSS label. The PMOS
