@@ -63,6 +63,10 @@ xw_clk    clk_ring   VSS cparasitic c=4f
 * ---- conducting state --------------------------------------------------------
 .nodeset v(pg)={vdd-0.68} v(xrefcore.vg)=1.06 v(xrefcore.nb)=0.55 v(vref)=0.98
 .nodeset v(pg_s)={vdd-0.68} v(xref_s.vg)=1.06 v(xref_s.nb)=0.55 v(vref_s)=0.98
+* en_ctrl and its Schmitt start enabled, without which the slow corner's
+* operating point fell into the zero-current state.
+.nodeset v(en_h)={vdd} v(pd_h)=0 v(xen_ctrl.sn)=0 v(xen_ctrl.nm)=0
+.nodeset v(en_h_s)={vdd} v(pd_h_s)=0 v(xen_s.sn)=0 v(xen_s.nm)=0
 .nodeset v(out_s)={vddl/2}
 
 * The held stage has a gain of several tens at its trip point, so each

@@ -872,10 +872,10 @@ core_ok's VDDH slopes are fitted at each corner from the core's own runs at
 1.6 and 3.3 V. At tt the transistors' core_ok comes 24 % later at 1.6 V than
 at 2.0 V and 3 % later at 3.3 V, because the headroom sense holds core_ok at
 the bottom of the range, so t_ok_low is 0.58 per volt and t_ok_high 0.05 per
-volt there (fitted on the design before this step). In the latest run, on
-this step's design, the model's ready is within 1.7 % at both ends of the
-VDDH range and within 1.6 % at the corners, and vref and the ring follow
-VDDH within 0.5 %. Before the slopes
+volt there (fitted on the design before this step). In the latest run, the
+model's ready is within 1.7 % at both ends of the VDDH range and within
+1.6 % at the corners, and vref and the ring follow VDDH within 0.5 %. That
+run predates the en-low repair of section 6 and was not made again. Before the slopes
 the model's core_ok grew as VDDH and its ready was 25.6 % early at 1.6 V and
 36.6 % late at 3.3 V.
 

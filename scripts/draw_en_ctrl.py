@@ -74,6 +74,13 @@ s.label("lab_wire", 300, 180, "nm", name="l3")
 wire_load("C0", "en", 100, 230, 160, "10f", "input\nwire", (108, 240))
 wire_load("C4", "sn", 600, 80, 20, "5f")
 
+# sp is held only by MP3 while en is high. Without its wire load a transient
+# stalled there (timestep too small) as core_ok rose.
+s.cap(CPARA, "C8", 290, -60, "sp", "VSS", "model=cparasitic C=1f")
+s.wire("sp", (290, -120), (290, -90))
+s.wire("VSS", (290, -30), (290, -10))
+s.label("lab_pin", 290, -10, "VSS", flip=1, name="l28")
+
 # ---- enable buffers ---------------------------------------------------------------
 s.mos("p", "MP4", 680, -180, "1u", "0.5u", "en_h", "sn", "VDDH", "VDDH")
 s.mos("n", "MN4", 680, 400, "0.5u", "0.6u", "en_h", "sn", "VSS", "VSS")

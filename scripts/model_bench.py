@@ -471,9 +471,12 @@ xen_n en en_b 0    0    sg13_hv_nmos w=2u l=0.6u ng=1
 
 {CORE_WITH_BIAS}
 * ---- conducting state -------------------------------------------------------
-* Each point is steered away from the zero-current state of the core. One that
-* lands there all the same reads vref under 0.1 V, which stops the bench.
+* Each point is steered away from the zero-current state of the core, with
+* en_ctrl and its Schmitt in the enabled state, without which the slow corner's
+* 0 C point landed there. One that lands there all the same reads vref under
+* 0.1 V, which stops the bench.
 .nodeset v(pg)={{vdd-0.68}} v(xrefcore.vg)=1.06 v(xrefcore.nb)=0.55 v(vref)=0.98
+.nodeset v(en_h)={{vdd}} v(pd_h)=0 v(xen_ctrl.sn)=0 v(xen_ctrl.nm)=0
 
 .control
 save v(vref) i(vis)

@@ -88,6 +88,11 @@ C {sg13g2_pr/cap_cpara.sym} 600 80 0 0 {name=C4
 model=cparasitic C=5f
 spiceprefix=X
 }
+C {sg13g2_pr/cap_cpara.sym} 290 -60 0 0 {name=C8
+model=cparasitic C=1f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 290 -10 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 680 -180 0 0 {name=MP4
 l=0.5u
 w=1u
@@ -467,8 +472,10 @@ N 2680 -260 2840 -260 {}
 N 2840 -260 2940 -260 {}
 N 220 -150 220 -120 {}
 N 220 -120 220 -90 {}
-N 220 -120 380 -120 {}
+N 220 -120 290 -120 {}
+N 290 -120 380 -120 {}
 N 380 -120 380 -70 {}
+N 290 -120 290 -90 {}
 N 220 -30 220 20 {}
 N 220 20 220 70 {}
 N 220 20 320 20 {}
@@ -499,6 +506,7 @@ N 540 150 548 150 {}
 N 548 150 548 600 {}
 N 100 260 100 600 {}
 N 600 110 600 600 {}
+N 290 -30 290 -10 {}
 N 700 400 700 430 {}
 N 700 430 700 600 {}
 N 960 400 960 430 {}
