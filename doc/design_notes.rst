@@ -1061,7 +1061,21 @@ MNEB now sit in a row of the kick chain and the PMOS devices at the end of
 their row, which keeps hs's spine where it was, and core_ok stays under 0.48
 of VDDH. refcore grew to 14,399 um2.
 
-11.4 Slips in the en_pulse bench
+11.4 Runs that the change tipped over
+-------------------------------------
+
+In the clean-clone CI run after the repair, three runs failed that had
+passed before, with no fault in the design. The startup bench at tt stopped
+with timestep too small at en_ctrl's node sp as core_ok rose. sp is held only
+by MP3 while en is high and was the one net of the Schmitt without a wire
+load, and 1 fF of cparasitic on it cured the run. The model bench's 0 C
+operating point at slow and the ring_jitter bench's at slow fell into the
+core's zero-current state. Nodesets that start en_ctrl's outputs and its
+Schmitt (sn, nm) in the enabled state brought both back, as en_h and pd_h
+already did in the vco deck. The ops of these decks depend on the path
+that Newton takes, so a small change of the extracted core can move them.
+
+11.5 Slips in the en_pulse bench
 --------------------------------
 
 The bench writes each low into the enable source while the run is paused. A

@@ -119,7 +119,10 @@ def bench_minutes(spec, threads=None):
 
 
 def format_table(table):
-    rows = sorted(table.items(), key=lambda item: (-item[1][1], item[0]))
+    # Sorted on the minutes as printed, so that benches which show the same
+    # figure stand in name order; the times come from the file system at
+    # nanosecond steps and two equal runs can differ in the last of them.
+    rows = sorted(table.items(), key=lambda item: (-round(item[1][1], 1), item[0]))
     total_runs = sum(count for count, _ in table.values())
     total_minutes = sum(minutes for _, minutes in table.values())
     width = max(len("Bench"), len("total"), *(len(bench) for bench in table))

@@ -89,6 +89,13 @@ def test_equal_minutes_sort_by_name(tmp_path):
     assert [row.split("|")[1].strip() for row in rows] == ["current", "wakeup"]
 
 
+def test_minutes_that_print_alike_sort_by_name():
+    # Two runs a few nanoseconds apart print the same figure and keep name order.
+    table = {"wakeup": (1, 1.0 + 1e-9), "current": (1, 1.0), "line": (1, 0.3)}
+    rows = core.format_table(table).splitlines()[2:5]
+    assert [row.split("|")[1].strip() for row in rows] == ["current", "wakeup", "line"]
+
+
 # ---- inputs that must fail -------------------------------------------------------------
 
 def failure(spec, capsys, *options):
