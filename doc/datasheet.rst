@@ -473,7 +473,7 @@ In power-down the macro draws 0.038 nA from VDDH at tt and 70 C and
 The kit's models leave out GIDL, which these figures therefore lack. The
 logic rail leaks 13.3 nA at tt and 97.6 nA at fast, mostly in the flip-flops
 and the latch of the sequencer, and that figure is reported, not bound. When
-en falls on a running macro, ready and clk fall 101 ns (tt), 215 ns (slow)
+en falls on a running macro, ready and clk fall 99 ns (tt), 212 ns (slow)
 and 34 ns (fast) before vref leaves its 1 % band, from the power-down order
 runs on the extracted core (``make review-r12``, design notes, section 11.1).
 
@@ -507,8 +507,8 @@ rises, for lows of en given with ready high (en_pulse bench of the same
      - 196.4 us, 0.00069 %
      - 140.1 us, 0.0024 %
 
-Lows of 25 ns, 150 ns and 3 us gave ready 105.0 to 197.3 us after en's
-return, with vref at most 0.038 % from its settled value (``make
+Lows of 25 ns, 150 ns and 3 us gave ready 105.1 to 197.0 us after en's
+return, with vref at most 0.037 % from its settled value (``make
 review-en-pulse``, source E).
 
 7 Reference

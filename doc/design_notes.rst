@@ -1011,24 +1011,24 @@ pg is pulled to VDDH only while en is low and once the timer is cleared, and
 ptat_core no longer has an en_h port. MPCH (gate enb) holds the node between
 them at VDDH while en is high (section 11.2). In ``make review-en-pulse`` the extracted refcore
 with en_ctrl and a diode load on ibias (benches/review/en_low_core.sp, en low
-for 50 ns and 300 ns) took st below 0.1 V 15 to 26 ns after the driver's
+for 50 ns and 300 ns) took st below 0.1 V 15 to 24 ns after the driver's
 input edge, while pd_h was still below VSS from the edge's coupling, and kn
 passed mid-rail after about 0.1 us (fast), 0.2 us (tt) and 0.35 us (slow).
 
 A low that ends before the timer is cleared leaves the core conducting. In
-the same runs a 50 ns low at tt moved vref by 0.39 %, the kick then fired
-into the running core, took vref up to 17 % high and left it within 1 %
-again 47 us after en returned. At fast the same low let pd_h's clamps pull
-vref down to 0.63 V before the kick restarted the core. ready waits for the
+the same runs a 50 ns low at tt moved vref by 0.20 %, the kick then fired
+into the running core, took vref up to 16 % high and left it within 1 %
+again 46 us after en returned. At fast the same low let pd_h's clamps pull
+vref down to 0.62 V before the kick restarted the core. ready waits for the
 timer, and in the en_pulse bench it came 104.8 us after en returned at tt,
 with vref 0.037 % from its settled value. Lows of 300 ns and longer are
 ended by pd_h's clamps as before, and the wake-up that follows is a normal
 one.
 
 The power-down order (``make review-r12``, en falling on the running macro in
-a clock-high phase) now gives ready and clk low 100.8 ns (tt), 214.9 ns
-(slow) and 34.0 ns (fast) before vref leaves its 1 % band, against 96, 200
-and 34 ns before. At fast, vref leaves its band 38.4 ns after en falls,
+a clock-high phase) now gives ready and clk low 99.0 ns (tt), 211.5 ns
+(slow) and 33.8 ns (fast) before vref leaves its 1 % band, against 96, 200
+and 34 ns before. At fast, vref leaves its band 38.2 ns after en falls,
 while pd_h's clamps turn on.
 
 11.2 A floating node between the series pull-up devices
