@@ -230,7 +230,7 @@ en is driven by an hv inverter on VDDH with 20 ns edges in every testbench.
 ============================
 
 The figures below come from the ``signoff run`` of
-``signoff/trickle_refclock.toml`` in ``.ci/run`` on a clean clone of commit dffbec4 of this
+``signoff/trickle_refclock.toml`` in ``.ci/run`` on a clean clone of commit 0a6f175 of this
 step, from the bench named in each row. Source E means that the
 reference core is its extracted layout and every other block a schematic with
 estimated wire loads, which is how every bench of that run simulates the
@@ -252,30 +252,30 @@ flow. Limits are those of the specification.
      - Bench
    * - Enable to ready
      - at most 250 us
-     - 145.6 us
-     - 197.0 us
-     - 139.6 us
+     - 146.0 us
+     - 197.4 us
+     - 140.4 us
      - E
      - wakeup
    * - vref from final when ready rises
      - at most 1 %
-     - 0.013 %
-     - 0.0052 %
-     - 0.011 %
+     - 0.0095 %
+     - 0.0027 %
+     - 0.0075 %
      - E
      - wakeup
    * - vref within 1 % of final, from en
      -
-     - 41.1 us
-     - 97.1 us
-     - 43.0 us
+     - 40.1 us
+     - 96.0 us
+     - 42.8 us
      - E
      - wakeup
    * - First ring edge, from en
      -
-     - 98.0 us
-     - 139.4 us
-     - 88.6 us
+     - 98.5 us
+     - 139.8 us
+     - 89.4 us
      - E
      - wakeup
    * - Core start-up on 1 us and 1 ms ramps and on en
@@ -336,7 +336,7 @@ flow. Limits are those of the specification.
      - current
    * - Active current after ready at VDDH 3.3 V
      -
-     - 0.242 uA
+     - 0.247 uA
      -
      - 0.421 uA
      - E
@@ -345,7 +345,7 @@ flow. Limits are those of the specification.
      - at most 20 nA
      - 0.038 nA
      - 0.021 nA
-     - 0.209 nA
+     - 0.210 nA
      - E
      - powerdown
    * - VDDL leakage in power-down, 70 C (not bound)
@@ -365,8 +365,8 @@ flow. Limits are those of the specification.
    * - Model ring frequency against the transistor ring
      - at most 3 %
      - 0.27 %
-     - 0.19 %
-     - 1.17 %
+     - 0.18 %
+     - 1.16 %
      - M
      - model
    * - Sequencer bench failures, unknown outputs after reset
@@ -430,33 +430,34 @@ of the same run (source E). All are counted from en rising.
      - slow
      - fast
    * - vref within 1 % of final
-     - 41.1 us
-     - 97.1 us
-     - 43.0 us
+     - 40.1 us
+     - 96.0 us
+     - 42.8 us
    * - core_ok
-     - 94.5 us
-     - 134.8 us
-     - 86.3 us
+     - 95.0 us
+     - 135.2 us
+     - 87.1 us
    * - First ring edge
-     - 98.0 us
-     - 139.4 us
-     - 88.6 us
+     - 98.5 us
+     - 139.8 us
+     - 89.4 us
    * - ready
-     - 145.6 us
-     - 197.0 us
-     - 139.6 us
+     - 146.0 us
+     - 197.4 us
+     - 140.4 us
 
 .. image:: wakeup_tt.png
 
 The plot above is the tt wakeup run of the same ``signoff run`` (source E).
 en rises at 10 us. The ring starts at core_ok, ready rises after five ring
 cycles (two of the synchroniser and three counted) and clk follows from the
-next clock-low phase. ready follows vref's 1 % settling by 104 us at tt,
-100 us at slow and 97 us at fast. At the slowest crossing of the ranges (ss,
+next clock-low phase. ready follows vref's 1 % settling by 106 us at tt,
+101 us at slow and 98 us at fast. At the slowest crossing of the ranges (ss,
 0 C, VDDH 1.6 V, VDDL 1.32 V), where the ring runs slowest, ready comes
-202.9 us after en (own row ready_time_slow_vddl_1v32 of the same run), and
-30 mismatch samples there gave a mean of 203.7 us, a sigma of 5.65 us and a
-mean plus three sigma of 220.6 us (``make ready-mismatch``, design review
+203.3 us after en (own row ready_time_slow_vddl_1v32 of the same run), and
+30 mismatch samples there, run on the design before the en-low repair, gave
+a mean of 203.7 us, a sigma of 5.65 us and a mean plus three sigma of
+220.6 us (``make ready-mismatch``, design review
 section 4).
 
 6 Power-down
@@ -469,7 +470,7 @@ VDDH, every NMOS gate to VSS and vref to VSS. The ring is clamped with its
 squarer output low. No node on either rail floats in power-down.
 
 In power-down the macro draws 0.038 nA from VDDH at tt and 70 C and
-0.209 nA at fast (source E, powerdown bench, from a transient with en low).
+0.210 nA at fast (source E, powerdown bench, from a transient with en low).
 The kit's models leave out GIDL, which these figures therefore lack. The
 logic rail leaks 13.3 nA at tt and 97.6 nA at fast, mostly in the flip-flops
 and the latch of the sequencer, and that figure is reported, not bound. When
@@ -495,17 +496,17 @@ rises, for lows of en given with ready high (en_pulse bench of the same
      - slow
      - fast
    * - 50 ns
-     - 104.8 us, 0.037 %
-     - 125.0 us, 0.026 %
-     - 125.5 us, 0.0053 %
+     - 105.1 us, 0.037 %
+     - 125.4 us, 0.026 %
+     - 126.3 us, 0.0059 %
    * - 300 ns
-     - 144.9 us, 0.0022 %
-     - 154.1 us, 0.0043 %
-     - 140.1 us, 0.0024 %
+     - 145.3 us, 0.0013 %
+     - 159.0 us, 0.0021 %
+     - 140.2 us, 0.0015 %
    * - 1 us
-     - 145.5 us, 0.0022 %
-     - 196.4 us, 0.00069 %
-     - 140.1 us, 0.0024 %
+     - 145.8 us, 0.0013 %
+     - 196.8 us, 0.00030 %
+     - 140.3 us, 0.0014 %
 
 Lows of 25 ns, 150 ns and 3 us gave ready 105.1 to 197.0 us after en's
 return, with vref at most 0.037 % from its settled value (``make
@@ -585,7 +586,7 @@ tt over temperature and over VDDL.
 
 .. image:: vco_sweep.png
 
-The sweep comes from ``make datasheet-runs`` at tt on commit dffbec4 (source
+The sweep comes from ``make datasheet-runs`` at tt on commit 0a6f175 (source
 E, vco bench, which starts from the settled core with the ring held): the
 ring runs at 80.6, 84.1 and 84.7 kHz at 0, 35 and 70 C, and at 96.1, 83.6
 and 72.0 kHz with VDDL at 1.08, 1.2 and 1.32 V. The ring's swing still
@@ -652,19 +653,19 @@ of every typical sample.
      - 30 samples
    * - Ring frequency, sigma over mean, tt
      - at most 0.05
-     - 0.0343 (78.2 to 88.7 kHz)
+     - 0.0445 (75.2 to 94.2 kHz)
    * - Ring frequency, sigma over mean, slow (own row)
      - at most 0.05
-     - 0.0389 (64.0 to 73.6 kHz)
+     - 0.0437 (63.2 to 78.2 kHz)
    * - Temperature coefficient, each sample
      - at most 250 ppm/C
-     - 14.9 to 78.8 ppm/C
+     - 16.1 to 194.7 ppm/C
    * - Line sensitivity, each sample
      - at most 1 %/V
-     - 0.079 to 0.092 %/V
+     - 0.070 to 0.093 %/V
    * - vref at 27 C, sigma over mean (not bound)
      -
-     - 0.0087
+     - 0.0141
 
 The ring's spread is budgeted by device group from ``make vco-contrib``,
 which runs the vco bench over 30 samples at tt with one group's mismatch at
@@ -711,13 +712,44 @@ the budget is 3.96 %, against 4.62 % before the resize, with the core's
 1.8 % in quadrature, against 3.1 % before, and the core current's share of
 3.9 % sets the spread. The groups sum in
 quadrature to 4.45 %, over the 4 % aimed at, while the run with every device
-at once gave 3.43 %, and this CI run 0.0343 at tt and 0.0389 at slow. Each
-group's 30 samples know its sigma to about 13 %. With 90 samples at tt the
+at once gave 3.43 %. Each group's 30 samples know its sigma to about 13 %. With 90 samples at tt the
 core group alone gave 3.57 % and every device 3.62 %, for a sum of 4.16 %. The vco bench now draws
 each sample's devices in a new order, because its run_h inverter stands
 ahead of the core, so its samples differ from those of the runs before.
 The quiet supply of the stack's followers took the reference's own spread at
-27 C from 0.0123 to 0.0087.
+27 C from 0.0123 to 0.0087 in the CI runs of that time.
+
+The devices that the en-low repair added to the start-up circuit (section 6)
+change the order in which the extracted core lists its devices, and the
+kit's mismatch draws follow that order, so the 30 samples of this CI run are
+drawn anew. The new devices carry no current into the core while it runs,
+and in the sample with the largest tempco, cutting their drains from pg and
+st left tempco and vref the same to the printed digit. 90 samples at tt,
+run outside CI with ``signoff sim`` on this design and on the design before
+the repair, give the table below (source E, design notes, section 11.6).
+Sample 66 gives no tempco in either design, because its operating point at
+0 C falls into the core's zero-current state; in a transient with VDDH
+ramped in 1 us at 0 C its core started.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - 90 samples at tt
+     - Before the repair
+     - This design
+   * - Ring frequency, sigma over mean
+     - 0.0362
+     - 0.0422
+   * - Temperature coefficient, 89 samples
+     - 14.9 to 105.4 ppm/C
+     - 14.4 to 194.7 ppm/C
+   * - Samples over 120 ppm/C
+     - 0
+     - 5
+   * - vref at 27 C, sigma over mean
+     - 0.0114
+     - 0.0131
 
 The spread of the core current is set mostly by the stack sinks MS1 to MS3,
 which are therefore built as two parallel strings of two series units each.
@@ -925,7 +957,7 @@ RTL and on the gate netlist with the kit's cell models. The kit's stock
 OpenROAD flow (``scripts/flow.sh``, corners slow and fast, 5 % derate, clk_ring
 constrained at 6.0 us against the fastest allowed period of 6.67 us) routes
 the synthesised netlist with 0 violations, 1797.9 ns of setup slack and
-0.123 ns of hold slack. The clock tree adds 17 buffers that the whole-macro
+0.118 ns of hold slack. The clock tree adds 17 buffers that the whole-macro
 benches do not simulate.
 
 12 Layout

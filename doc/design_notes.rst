@@ -1088,22 +1088,76 @@ that had failed, the next one read a return that began with ready already
 low. ready must now be high when en falls and fall before en has been back
 for 1 us, or the low reads as failed.
 
+11.6 Mismatch samples drawn anew
+--------------------------------
+
+The CI run of commit 0a6f175 gave a ring spread of 0.0445 at tt and 0.0437
+at slow (0.0343 and 0.0389 before the repair), tempco from 16.1 to
+194.7 ppm/C over 30 samples with three over 150 ppm/C (14.9 to 78.8 before)
+and a vref spread of 0.0141 (0.0087). The six devices that the repair added
+to startup change the order in which the extracted refcore lists its
+devices, and the kit's mismatch draws follow that order, so every sample was
+drawn anew. They do not reach the core at DC: sample 19 (194.7 ppm/C, vref
+1.0104 V) run again with the drains of MPCE and MSE moved off pg and st,
+the netlist order kept, gave the same tempco and vref to the printed digit.
+
+Runs of 90 samples at tt, outside CI with ``signoff sim`` (tempco and vco,
+``--samples 90``), on this design and on commit fa34598 before the repair,
+gave the table below. Sample 66 gives no tempco in either design, because
+the operating point at 0 C falls into the zero-current state after gmin
+and source stepping fail; a transient of the new design's sample 66 at 0 C
+with VDDH ramped in 1 us started the core (core_ok at 97.5 us, 10.3 nA,
+vref 0.959 V). Its vref at 27 C is counted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - 90 samples at tt
+     - fa34598
+     - 0a6f175
+   * - Ring frequency, sigma over mean
+     - 0.0362
+     - 0.0422
+   * - Tempco, 89 samples
+     - 14.9 to 105.4 ppm/C
+     - 14.4 to 194.7 ppm/C
+   * - Tempco, median, samples over 120 ppm/C
+     - 30.1 ppm/C, 0
+     - 26.8 ppm/C, 5
+   * - vref at 27 C, sigma over mean
+     - 0.0114
+     - 0.0131
+
+The 30-sample thirds of one design differ about as much as the two designs
+do (ring 0.0343, 0.0420 and 0.0328 before, 0.0445,
+0.0401 and 0.0429 now; vref 0.0087, 0.0115 and 0.0137 before, 0.0141, 0.0135
+and 0.0118 now). Five samples over 120 ppm/C in one set and none in
+the other, from five in all, come about one time in sixteen by chance. The
+largest, 194.7 ppm/C, is under the 250 ppm/C of tempco_mismatch, and the
+stretch limit of 120 ppm/C binds the nominal core only.
+
 12 Open points
 ==============
 
 The core current's share of the ring's mismatch, 3.9 % from 30 samples,
 stands over the 3.2 % of the hand budget, and it alone keeps the sum of the
-device groups over 4 %. The CI run of commit dffbec4 gave 0.0343 at tt and
-0.0389 at slow against the 0.05 of both rows.
+device groups over 4 %. The CI run of commit 0a6f175 gave 0.0445 at tt and
+0.0437 at slow against the 0.05 of both rows, and 90 samples at tt 0.0422
+(section 11.6).
 
 The wake-up at the slow crossing moved from 208.1 to 202.9 us with the
-resized ring, 9.6 us under the 212.5 us of ready_time_slow_vddl_1v32, and
-``make ready-mismatch`` (30 samples there) gave a mean plus three sigma of
-220.6 us against 250 us.
+resized ring and reads 203.3 us in the CI run of commit 0a6f175, 9.2 us under
+the 212.5 us of ready_time_slow_vddl_1v32. ``make ready-mismatch`` (30
+samples there) gave a mean plus three sigma of 220.6 us against 250 us on
+commit dffbec4 and was not run again after the en-low repair.
 
-CI's clean-clone run of commit dffbec4 took 2182 s with about five other
-simulations on the machine, so its 214.5 core-minutes are an upper bound, and
-no run of it on an otherwise idle machine was made. The ring_jitter bench's
+The tempco of single samples reaches 194.7 ppm/C in CI's 30 samples and in
+90 samples run outside CI (section 11.6), against 250 ppm/C.
+
+CI's clean-clone run of commit 0a6f175 took 2319 s with the machine to
+itself, and its benches took 213.2 core-minutes, more than twice the 100
+aimed at; the en_pulse bench added 46.2 of them. The ring_jitter bench's
 trip search fails at slow on the resized ring (section 10.5).
 
 MR is drawn as one 0.5/60 device. Its length has not been checked against the

@@ -491,8 +491,9 @@ of section 3. Where a finding is not covered yet, the table says so.
        3.9 %, is unchanged, so the sum is 4.45 %, over the 4 %
        aimed at (4.16 % with the core's share from 90 samples, 3.57 %;
        design notes, section 10.4).
-     - vco_mismatch and vco_mismatch_slow in CI (0.0343 and
-       0.0389), and ``make vco-contrib``.
+     - vco_mismatch and vco_mismatch_slow in CI (0.0445 and
+       0.0437 on samples drawn anew, design notes 11.6), and
+       ``make vco-contrib``.
    * - R43
      - CI took 44 minutes where the supply-loss step was made, and 160
        core-minutes of spec runs, 67 of them in the 60 vco mismatch
@@ -505,10 +506,9 @@ of section 3. Where a finding is not covered yet, the table says so.
        (design notes, sections 10.1 and 10.2). ``make core-minutes`` reads
        each bench's core time from the run folders.
      - The README's core-minutes table from the clean-clone run it names:
-       214.5 core-minutes in all and 2182 s on a clean clone, read on a
-       machine shared with about five other simulations, so about 1.5
-       times what the same runs take on cores of their own. 100
-       core-minutes and 30 minutes are not shown yet.
+       213.2 core-minutes in all and 2319 s on a clean clone with the
+       machine to itself. 100 core-minutes and 30 minutes are not shown
+       yet.
    * - R44
      - The area budget did not close: refcore stood at 12,134 um2 against
        its 11,400 line, and the blocks and rails did not fit the die.
@@ -988,5 +988,6 @@ a sigma of 4.53 us and 221.3 us for mean plus three sigma.
 At the slow corner the ring's sigma over mean was 0.0389 over 30 samples of
 the vco bench in the CI run of commit dffbec4 (own row vco_mismatch_slow,
 limit 0.05), against 0.0452 in the VDDH-slew step's run before the ring's
-bias was resized (datasheet, section 9).
+bias was resized, and 0.0437 in the CI run of commit 0a6f175, whose samples
+are drawn anew (datasheet, section 9).
 

@@ -50,7 +50,7 @@ The table below gives each row of the specification at the three corners of
 the sign-off (tt 2.0 V 27 C VDDL 1.2 V, slow ss 1.6 V 0 C VDDL 1.08 V, fast ff
 3.3 V 70 C VDDL 1.32 V). The figures are from the benches of the `signoff run`
 of `signoff/trickle_refclock.toml` in `.ci/run` on a clean clone of commit
-dffbec4, read from the bench named in the last column. In every bench the
+0a6f175, read from the bench named in the last column. In every bench the
 reference core (startup, ptat_core, vref_stage) is its extracted layout, and
 the other blocks are schematics with estimated wire loads, so the four rows
 that the specification binds on extracted transistors (ready time, settling,
@@ -72,8 +72,8 @@ within 1 % for rises up to 0.1 V/us and falls up to 0.02 V/us at every corner.
 | Row | Limit | tt | slow | fast | Bench |
 |-----|-------|----|------|------|-------|
 | function_typical, function (whole macro wakes, settles and clocks) | at least 1 | 1 | 1 | 1 | wakeup |
-| ready_time (enable to ready) | at most 250 us | 145.6 us | 197.0 us | 139.6 us | wakeup |
-| vref_settled_at_ready (vref from final at ready) | at most 1 % | 0.013 % | 0.0052 % | 0.011 % | wakeup |
+| ready_time (enable to ready) | at most 250 us | 146.0 us | 197.4 us | 140.4 us | wakeup |
+| vref_settled_at_ready (vref from final at ready) | at most 1 % | 0.0095 % | 0.0027 % | 0.0075 % | wakeup |
 | startup (core starts on ramps and enable edge) | at least 1 | 1 | 1 | 1 | startup |
 | tempco (box, 0 to 70 C, VDDH 2.0 V) | at most 250 ppm/C | 21.7 ppm/C | 18.3 ppm/C | 26.6 ppm/C | tempco |
 | tempco_stretch | at most 120 ppm/C | 21.7 ppm/C | 18.3 ppm/C | 26.6 ppm/C | tempco |
@@ -81,37 +81,42 @@ within 1 % for rises up to 0.1 V/us and falls up to 0.02 V/us at every corner.
 | line_sensitivity (VDDH 1.6 to 3.3 V) | at most 1 %/V | 0.087 %/V | 0.080 %/V | 0.098 %/V | line |
 | psrr_100hz (stretch) | at least 40 dB | 62.2 dB | 59.5 dB | 55.1 dB | psrr |
 | active_current (both rails after ready, 2.0 V, 27 C) | at most 0.6 uA | 0.214 uA | | | current |
-| powerdown_current (VDDH, 70 C) | at most 20 nA | 0.038 nA | 0.021 nA | 0.209 nA | powerdown |
+| powerdown_current (VDDH, 70 C) | at most 20 nA | 0.038 nA | 0.021 nA | 0.210 nA | powerdown |
 | powerdown_vddl_leakage (VDDL, 70 C, not bound) | reported | 13.3 nA | 1.2 nA | 97.6 nA | powerdown |
 | vco_frequency | 50 to 150 kHz | 83.6 kHz | 69.4 kHz | 77.9 kHz | vco |
-| model_vco_agreement (model against transistor ring) | at most 3 % | 0.27 % | 0.19 % | 1.17 % | model |
+| model_vco_agreement (model against transistor ring) | at most 3 % | 0.27 % | 0.18 % | 1.16 % | model |
 | logic_bench (sequencer bench failures) | 0 | 0 | | | sequencer |
 | logic_reset (unknown outputs after reset) | 0 | 0 | | | sequencer_reset |
 | flow_setup_slack (worst of slow and fast, 5 % derate) | at least 0 ns | 1797.9 ns | | | flow |
 | flow_hold_slack (worst of slow and fast, 5 % derate) | at least 0 ns | 0.118 ns | | | flow |
 | flow_violations (routed sequencer) | 0 | 0 | | | flow |
-| vco_mismatch (sigma/mean, 30 samples) | at most 0.05 | 0.0343 | | | vco |
+| vco_mismatch (sigma/mean, 30 samples) | at most 0.05 | 0.0445 | | | vco |
 
 The project's own rows follow, from the same CI run except the last, which is
-`make ready-mismatch` run outside CI on the same design.
+`make ready-mismatch` run outside CI on the design of commit dffbec4, before
+the en-low repair, and not made again since.
 
 | Own row | Limit | Figure | Bench |
 |---------|-------|--------|-------|
-| active_current_3v3_tt (after ready, VDDH 3.3 V, tt, 27 C) | reported | 0.242 uA | current |
+| en_pulse_ready_50ns, _300ns, _1us (ready after a low of en on the running macro, tt) | at most 250 us | 105.1, 145.3, 145.8 us | en_pulse |
+| the same at slow | at most 250 us | 125.4, 159.0, 196.8 us | en_pulse |
+| the same at fast | at most 250 us | 126.3, 140.2, 140.3 us | en_pulse |
+| en_pulse_vref_50ns, _300ns, _1us (vref from final as ready rises, worst corner) | at most 1 % | 0.037, 0.0021, 0.0014 % | en_pulse |
+| active_current_3v3_tt (after ready, VDDH 3.3 V, tt, 27 C) | reported | 0.247 uA | current |
 | active_current_3v3_fast (after ready, VDDH 3.3 V, ff, 70 C) | reported | 0.421 uA | current |
-| ready_time_slow_vddl_1v32 (ss, 0 C, VDDH 1.6 V, VDDL 1.32 V) | at most 212.5 us | 202.9 us | wakeup |
-| ready_time_margin (every corner of the wakeup bench) | at most 212.5 us | 197.0 us worst | wakeup |
+| ready_time_slow_vddl_1v32 (ss, 0 C, VDDH 1.6 V, VDDL 1.32 V) | at most 212.5 us | 203.3 us | wakeup |
+| ready_time_margin (every corner of the wakeup bench) | at most 212.5 us | 197.4 us worst | wakeup |
 | supply_loss_ok (VDDL outage and VDDH sag at tt) | at least 1 | 1 | supply_loss |
 | vddh_slew_ok (VDDH ramps held at 0.1 V/us up and 0.02 V/us down, a 1 V/us rise drops ready, tt) | at least 1 | 1 | vddh_slew |
-| vco_mismatch_slow (sigma/mean, 30 samples, slow) | at most 0.05 | 0.0389 | vco |
+| vco_mismatch_slow (sigma/mean, 30 samples, slow) | at most 0.05 | 0.0437 | vco |
 | loop_gain_vg (vref to MR gate loop, schematic leaves, tt, slow, fast) | at most 0.5 | 0.316, 0.320, 0.310 | loop_gain |
 | loop_gain_pg (mirror loop at pg, schematic leaves, tt, slow, fast) | at most 0.5 | 0.505, 0.509, 0.496 (not met at tt and slow) | loop_gain |
 | vref noise at 100 Hz and 1 kHz (tt) | reported | 4.95 and 3.67 uV/sqrt(Hz) | noise |
 | vref noise, 0.1 to 10 Hz, rms (tt, slow, fast) | reported | 84.2, 87.2, 80.9 uV | noise |
 | ring period jitter, estimate from .noise (tt, fast; slow not measured) | reported | 20.2, 24.2 ns rms | ring_jitter |
-| tempco_mismatch (each of 30 samples, tt, VDDH 2.0 V) | at most 250 ppm/C | 14.9 to 78.8 ppm/C | tempco |
-| line_mismatch (each of 30 samples, tt) | at most 1 %/V | 0.079 to 0.092 %/V | line |
-| vref_spread (sigma/mean, 30 samples, tt, 27 C) | reported | 0.0087 | tempco |
+| tempco_mismatch (each of 30 samples, tt, VDDH 2.0 V) | at most 250 ppm/C | 16.1 to 194.7 ppm/C | tempco |
+| line_mismatch (each of 30 samples, tt) | at most 1 %/V | 0.070 to 0.093 %/V | line |
+| vref_spread (sigma/mean, 30 samples, tt, 27 C) | reported | 0.0141 | tempco |
 | ready time under mismatch, slowest crossing, 30 samples | mean + 3 sigma at most 250 us | 220.6 us (`make ready-mismatch`) | wakeup |
 
 The reference core is judged on its own in `signoff/refcore.toml` (kind
@@ -160,7 +165,7 @@ make wakeup
 
 The plot above was drawn by `make datasheet-plots` (`scripts/plot_wakeup.py`)
 from the tt wakeup run of the `signoff run` that gave the tables above (extracted refcore, other
-blocks schematic). en rises at 10 us, vref settles within 1 % 41.1 us
+blocks schematic). en rises at 10 us, vref settles within 1 % 40.1 us
 after it, the ring starts
 once core_ok has risen, and ready and the clock follow once the count of three
 cycles ends.
@@ -175,47 +180,39 @@ make test
 (the model in Verilator and Icarus), runs `signoff run` on the macro's
 configuration on seven cores side by side with the other configurations on
 the eighth, draws the wake-up plot from its own run and prints
-`signoff/pending`. Its last clean-clone run, of commit dffbec4 with an empty
-HOME on this machine's eight cores, took 2182 s (36 minutes) and exited 0.
-Two outside runs made for this step (`make ready-mismatch` on three cores and
-a contribution run of `make vco-contrib` on three) shared the machine for
-nearly all of it, so about 13 simulations ran on 8 cores, and the time is an
-upper bound. No run on an otherwise idle machine was made of this commit.
-The run before, of commit 325ef36 with the machine to itself, took 1962 s
-(33 minutes). signoff's last line is the verdict, and only SIGNOFF PASS is
-signed off.
+`signoff/pending`. Its last clean-clone run, of commit 0a6f175 with an empty
+HOME on this machine's eight cores and no other run on the machine, took
+2319 s (39 minutes) and exited 0. signoff's last line is the verdict, and only
+SIGNOFF PASS is signed off.
 
 The table below gives each bench's simulation time in core-minutes in that
 run, read from its run folders by `make core-minutes` (`scripts/core_minutes.py`,
 the time from each run's log being opened to its folder's last write, one core
 a run and two for the flow; the planted faults' reruns are not counted).
-Because the machine was oversubscribed, each figure is wall-clock time on a
-shared core. The vco runs took 50 s each here, against 29 to 36 s each when
-four or five simulations shared the machine, so the total of 214.5 is about
-1.5 times what the same runs take on cores of their own, against the 100
-core-minutes aimed at. Before this step a vco run took 79 s and a tempco run
-80 s at tt with the machine nearly idle (design notes, sections 10.1 and
-10.2).
+Seven simulations shared seven cores for most of the run. The total of
+213.2 is more than twice the 100 core-minutes aimed at; the en_pulse bench,
+three whole-macro runs of 0.56 to 0.70 ms each, added 46.2 of it.
 
 | Bench | Runs | Core-minutes |
 |-------|-----:|-------------:|
-| vco (3 corners and 60 mismatch samples) | 63 | 52.1 |
-| wakeup | 4 | 45.4 |
-| current | 3 | 33.2 |
-| supply_loss | 1 | 19.3 |
-| model | 3 | 18.5 |
-| vddh_slew | 1 | 18.1 |
-| ring_jitter | 3 | 10.7 |
-| tempco (3 corners and 30 samples) | 33 | 4.4 |
-| startup | 3 | 4.2 |
-| flow | 1 | 3.6 |
-| powerdown | 3 | 2.9 |
-| line (3 corners and 30 samples) | 33 | 1.4 |
-| loop_gain | 3 | 0.3 |
-| noise | 3 | 0.2 |
-| psrr | 3 | 0.2 |
+| en_pulse | 3 | 46.2 |
+| vco (3 corners and 60 mismatch samples) | 63 | 39.9 |
+| wakeup | 4 | 33.8 |
+| current | 3 | 23.8 |
+| vddh_slew | 1 | 17.1 |
+| supply_loss | 1 | 16.6 |
+| model | 3 | 13.4 |
+| ring_jitter | 3 | 9.4 |
+| tempco (3 corners and 30 samples) | 33 | 4.0 |
+| startup | 3 | 2.8 |
+| powerdown | 3 | 2.3 |
+| flow | 1 | 2.2 |
+| line (3 corners and 30 samples) | 33 | 1.2 |
+| loop_gain | 3 | 0.2 |
+| noise | 3 | 0.1 |
+| psrr | 3 | 0.1 |
 | sequencer, sequencer_reset | 2 | 0.0 |
-| total | 162 | 214.5 |
+| total | 165 | 213.2 |
 
 Longer runs are make targets whose results are recorded:
 `make model-check` (the model's wake-up against the transistors at each
