@@ -1020,10 +1020,13 @@ the same runs a 50 ns low at tt moved vref by 0.20 %, the kick then fired
 into the running core, took vref up to 16 % high and left it within 1 %
 again 46 us after en returned. At fast the same low let pd_h's clamps pull
 vref down to 0.62 V before the kick restarted the core. ready waits for the
-timer, and in the en_pulse bench it came 104.8 us after en returned at tt,
+timer, and in the en_pulse bench it came 105.1 us after en returned at tt,
 with vref 0.037 % from its settled value. Lows of 300 ns and longer are
 ended by pd_h's clamps as before, and the wake-up that follows is a normal
-one.
+one. On the whole macro, lows of 25 ns, 150 ns and 3 us
+(``benches/review/en_pulse_widths.sp``) gave ready 105.1, 128.4 and 145.9 us
+(tt), 125.4, 125.2 and 197.0 us (slow) and 119.8, 140.3 and 140.3 us (fast)
+after en's return, with vref within 0.037 % of its settled value.
 
 The power-down order (``make review-r12``, en falling on the running macro in
 a clock-high phase) now gives ready and clk low 99.0 ns (tt), 211.5 ns

@@ -816,31 +816,6 @@ VDDH, and CT by 0.2 um a side. CT then went back from 13.5 to 14 um a side
        0.022 % from its final value, and clk stays under 17 mV before it
        (r2_ok = 1).
      - R2
-   * - r12_tt, r12_slow, r12_fast (en-low repair)
-     - review-r12
-     - Extracted refcore with the kick cleared on every en low. ready and
-       clk are low at 7.4, 11.9 and 4.4 ns after en falls, and vref leaves
-       its band at 106.4, 223.4 and 38.2 ns (margins +99.0, +211.5,
-       +33.8 ns, r12_ok = 1).
-     - R12, R45
-   * - en_low_core_tt, en_low_core_slow, en_low_core_fast
-     - review-en-pulse
-     - Extracted refcore with en_ctrl and a diode load on ibias, en low for
-       50 ns and 300 ns. st is below 0.1 V 18, 24 and 15 ns after the
-       driver's input edge (tt, slow, fast), kn passes mid-rail after 201,
-       343 and 108 ns and the timer is cleared after 231, 432 and 98 ns
-       (50 ns lows). A 50 ns low leaves the core running, and the kick then
-       takes vref up to 16, 10 and 20 % high, within 1 % again 46, 53 and
-       44 us after en returns. A 300 ns low stops the core, which restarts.
-     - R45
-   * - en_pulse_tt, en_pulse_slow, en_pulse_fast
-     - review-en-pulse
-     - Whole macro, extracted refcore, ready high, en low for 25 ns, 150 ns
-       and 3 us. ready falls at every low and returns 105.1, 128.4 and
-       145.9 us (tt), 125.4, 125.2 and 197.0 us (slow) and 119.8, 140.3 and
-       140.3 us (fast) after en returns, with vref at most 0.037 % from its
-       settled value.
-     - R45
 
 3 Crossings
 ===========
