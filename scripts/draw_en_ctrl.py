@@ -13,11 +13,17 @@ VH, VS = -260, 600
 s = Sheet({"VDDH": VH, "VSS": VS}, writer="scripts/draw_en_ctrl.py")
 
 
-def wire_load(name, net, x, y, tap, value, note=None, note_at=None):
-    """cparasitic from net to VSS, below the tap point on the net's wire."""
+def wire_load(name, net, x, y, tap, value, note=None, note_at=None, vss_label=None):
+    """cparasitic from net to VSS, below the tap point on the net's wire. With
+    vss_label, VSS is a pin label of that name just below the capacitor, for one
+    drawn above other devices, in place of a wire down to the VSS rail."""
     s.cap(CPARA, name, x, y, net, "VSS", f"model=cparasitic C={value}")
     s.wire(net, (x, tap), (x, y - 30))
-    s.wire("VSS", (x, y + 30), (x, VS))
+    if vss_label:
+        s.wire("VSS", (x, y + 30), (x, y + 50))
+        s.label("lab_pin", x, y + 50, "VSS", flip=1, name=vss_label)
+    else:
+        s.wire("VSS", (x, y + 30), (x, VS))
     if note:
         s.text(*note_at, note)
 
@@ -76,10 +82,7 @@ wire_load("C4", "sn", 600, 80, 20, "5f")
 
 # sp is held only by MP3 while en is high. Without its wire load a transient
 # stalled there (timestep too small) as core_ok rose.
-s.cap(CPARA, "C8", 290, -60, "sp", "VSS", "model=cparasitic C=1f")
-s.wire("sp", (290, -120), (290, -90))
-s.wire("VSS", (290, -30), (290, -10))
-s.label("lab_pin", 290, -10, "VSS", flip=1, name="l28")
+wire_load("C8", "sp", 290, -60, -120, "1f", vss_label="l28")
 
 # ---- enable buffers ---------------------------------------------------------------
 s.mos("p", "MP4", 680, -180, "1u", "0.5u", "en_h", "sn", "VDDH", "VDDH")
